@@ -1,0 +1,93 @@
+DIVRESO whole-circuit conversion from reset release
+* =============================================================================
+* modulator.spice  whole modulator, calibration then 2,000-clock record
+* =============================================================================
+
+.include spice/resonator.spice
+.include spice/replica.spice
+.include spice/rctrim_cosim.spice
+.include spice/modulator.spice
+
+.param fclk  = 4e6
+.param tclk  = {1/fclk}
+.param fin   = 20e3
+.param ain   = {0.5*10**(-3/20)/2}
+.param trel  = {4*tclk}
+
+* -----------------------------------------------------------------------------
+* Supplies and references
+* -----------------------------------------------------------------------------
+* Each source sits behind its own impedance. A 0 V source at every pin
+* gives the current into the IP, positive inward.
+vsup   vsup   0 {vdd}
+rsup   vsup   vdd_s 0.5
+csup   vdd_s  0 100n
+vvdd   vdd_s  vdd_pin 0
+
+vrp    vrp_s  0 {vrefp}
+rrp    vrp_s  vrp_r 100
+vivrp  vrp_r  vrefp_pin 0
+
+vrn    vrn_s  0 {vrefn}
+rrn    vrn_s  vrn_r 100
+vivrn  vrn_r  vrefn_pin 0
+
+iiref  vdd_s  iref_s {iref}
+rirefo iref_s 0 100meg
+viiref iref_s iref_pin 0
+
+* -----------------------------------------------------------------------------
+* Clocks and reset
+* -----------------------------------------------------------------------------
+* 1 ns edges, 50% points on k*tclk for CLK and at 12.5% and 87.5% for CLK75
+vclk   clk_s  0 pulse(0 {vdd} {-0.5n+tclk} 1n 1n {tclk/2-1n} {tclk})
+rclk   clk_s  clk 50
+vck75  ck75_s 0 pulse(0 {vdd} {tclk/8-0.5n} 1n 1n {0.75*tclk-1n} {tclk})
+rck75  ck75_s ck75 50
+vrstn  rstn_s 0 pwl(0 0 {trel-0.5n} 0 {trel+0.5n} {vdd})
+rrstn  rstn_s rstn 50
+
+* -----------------------------------------------------------------------------
+* Input tone, -3 dBFS differential around VCM
+* -----------------------------------------------------------------------------
+vinp   inp_s  0 sin(0.9 {ain} {fin})
+rinp   inp_s  inp 1k
+vinn   inn_s  0 sin(0.9 {-ain} {fin})
+rinn   inn_s  inn 1k
+
+* -----------------------------------------------------------------------------
+* Device under test
+* -----------------------------------------------------------------------------
+xmod vdd_pin 0 inp inn vrefp_pin vrefn_pin iref_pin clk ck75 rstn dout ready
++ trim2 trim1 trim0 modulator
+cdout  dout  0 10f
+cready ready 0 10f
+
+.model rctrim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rctrim.vvp"]
+
+.control
+save v(rstn) v(ready) v(clk) v(dout) v(xmod.outp) v(xmod.outn) v(inp) v(inn)
++ v(vdd_pin) i(vvdd) v(vrefp_pin) i(vivrp) v(vrefn_pin) i(vivrn) v(iref_pin) i(viiref)
+tran 1n 531u 0 2n
+let rstn      = v(rstn)
+let ready     = v(ready)
+let clk       = v(clk)
+let dout      = v(dout)
+let outp      = v(xmod.outp)
+let outn      = v(xmod.outn)
+let inp       = v(inp)
+let inn       = v(inn)
+let vdd_pin   = v(vdd_pin)
+let i_vdd     = i(vvdd)
+let vrefp_pin = v(vrefp_pin)
+let i_vrefp   = i(vivrp)
+let vrefn_pin = v(vrefn_pin)
+let i_vrefn   = i(vivrn)
+let iref_pin  = v(iref_pin)
+let i_iref    = i(viiref)
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.dat rstn ready clk dout outp outn inp inn vdd_pin i_vdd vrefp_pin i_vrefp vrefn_pin i_vrefn iref_pin i_iref
+.endc
+
+.end
