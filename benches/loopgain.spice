@@ -1,0 +1,147 @@
+DIVRESO core loop gain by double injection
+* =============================================================================
+* loopgain.spice  op-amp loop gain inside the resonator network
+* =============================================================================
+
+.include spice/opamp.spice
+.include spice/cmfb.spice
+.include spice/capbank.spice
+.include spice/resonator.spice
+.include spice/strongarm.spice
+
+.param vdd=1.8 vcm=0.9 ibias=2u
+
+* -----------------------------------------------------------------------------
+* Supplies and bias
+* -----------------------------------------------------------------------------
+VSUP  SUPPLY 0    {vdd}
+RSUP  SUPPLY VDD  1
+CDEC  VDD    0    100p
+VREF  CMSRC  0    {vcm}
+RCM   CMSRC  VCM  1k
+IBIAS VDD    IB   {ibias}
+RIB   VDD    IB   50meg
+
+* -----------------------------------------------------------------------------
+* Inputs at the common mode, code 3, reset low
+* -----------------------------------------------------------------------------
+RINP  CMSRC  INP  1k
+RINN  CMSRC  INN  1k
+VHI   LOGICHI 0   {vdd}
+RT0   LOGICHI T0  1k
+RT1   LOGICHI T1  1k
+RT2   0       T2  1k
+RRST  0       RST 1k
+
+* -----------------------------------------------------------------------------
+* Core
+* -----------------------------------------------------------------------------
+XDUT VDD 0 INP INN SUMP SUMN AINP AINN OUTP OUTN VCM IB T0 T1 T2 RST resonator
+
+* Comparator as the load, held in evaluation, where its input pair conducts
+* and loads the outputs most
+RCLK  LOGICHI CLK 1k
+XCMP  VDD 0 OUTP OUTN CLK DECP DECN strongarm
+
+* The 1 MH inductors close the DC loop only, so an offset cannot rail the
+* op-amp in the operating point. They are open over the band.
+LDCP  OUTP SUMP 1meg
+LDCN  OUTN SUMN 1meg
+
+* -----------------------------------------------------------------------------
+* Injection at the joined summing node and op-amp input
+* -----------------------------------------------------------------------------
+VINP  AINP SUMP dc 0 ac 0.5
+VINN  SUMN AINN dc 0 ac 0.5
+IINP  0    AINP dc 0 ac 0
+IINN  AINN 0    dc 0 ac 0
+
+.control
+set noaskquit
+op
+
+* voltage injection
+ac dec 40 10 1g
+let tv = -(v(sump) - v(sumn)) / (v(ainp) - v(ainn))
+
+* current injection
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter iinp acmag = 0.5
+alter iinn acmag = 0.5
+ac dec 40 10 1g
+* VINN points from SUMN to AINN, so its current enters the network negated
+let isum = i(vinp) + i(vinn)
+let iamp = 1 - isum
+let ti = isum / iamp
+
+let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
+let gain_db = db(t)
+let phase_deg = 180 / pi * cph(t)
+let f = real(frequency)
+
+* 0 dB crossings, interpolated on the log grid
+let n = length(f)
+let k = 1
+let count = 0
+let last_falling = -1
+let fx = vector(40)
+let px = vector(40)
+while k < n
+  let g0 = gain_db[k - 1]
+  let g1 = gain_db[k]
+  if (g0 >= 0 & g1 < 0) | (g0 < 0 & g1 >= 0)
+    let a = g0 / (g0 - g1)
+    let fk = f[k - 1] * (f[k] / f[k - 1]) ^ a
+    let pk = phase_deg[k - 1] + a * (phase_deg[k] - phase_deg[k - 1])
+    if count < 40
+      let fx[count] = fk
+      let px[count] = pk
+      if (g1 < g0) & (fk > 1e6)
+        let last_falling = count
+      end
+      let count = count + 1
+    end
+  end
+  let k = k + 1
+end
+
+* phase folded into (-180, 180]
+let j = 0
+while j < count
+  let p = px[j]
+  while p > 180
+    let p = p - 360
+  end
+  while p <= -180
+    let p = p + 360
+  end
+  let px[j] = p
+  let j = j + 1
+end
+
+if last_falling >= 0
+  let ugbw_mhz = fx[last_falling] / 1e6
+  let pm_deg = 180 + px[last_falling]
+  if pm_deg > 180
+    let pm_deg = pm_deg - 360
+  end
+  print ugbw_mhz pm_deg
+else
+  echo "no falling crossing above 1 MHz"
+end
+
+let j = 0
+while j < count
+  if j < last_falling | last_falling < 0
+    let m = j + 1
+    let value = px[j]
+    let freq = fx[j] / 1e3
+    echo phase_x{$&m}_deg = $&value
+    echo freq_x{$&m}_khz = $&freq
+  end
+  let j = j + 1
+end
+.endc
+
+.end

@@ -1,0 +1,134 @@
+DIVRESO core input-referred noise with the DAC in its gap
+* =============================================================================
+* noise.spice  in-band input-referred noise of the loop filter
+* =============================================================================
+
+.include spice/opamp.spice
+.include spice/cmfb.spice
+.include spice/capbank.spice
+.include spice/resonator.spice
+.include spice/dac.spice
+
+.param vdd=1.8 vcm=0.9 ibias=2u vrefp=1.3 vrefn=0.5
+
+* -----------------------------------------------------------------------------
+* Supplies, references and bias
+* -----------------------------------------------------------------------------
+* Bench resistors carry noisy=0 so that only the IP is counted.
+VSUP  SUPPLY  0      {vdd}
+RSUP  SUPPLY  VDD    1 noisy=0
+CDEC  VDD     0      100p
+VREF  CMSRC   0      {vcm}
+RCM   CMSRC   VCM    1k noisy=0
+VRP   REFPSRC 0      {vrefp}
+RRP   REFPSRC VREFP  100 noisy=0
+VRN   REFNSRC 0      {vrefn}
+RRN   REFNSRC VREFN  100 noisy=0
+IBIAS VDD     IB     {ibias}
+RIB   VDD     IB     50meg noisy=0
+
+* -----------------------------------------------------------------------------
+* Differential input source
+* -----------------------------------------------------------------------------
+VSIG  SIG     0      dc 0 ac 1
+ESP   SRCP    CMSRC  SIG 0  0.5
+ESN   SRCN    CMSRC  SIG 0 -0.5
+RINP  SRCP    INP    1k noisy=0
+RINN  SRCN    INN    1k noisy=0
+
+* -----------------------------------------------------------------------------
+* Logic levels: code 3, reset low, DAC enabled, CLK75 low (gap)
+* -----------------------------------------------------------------------------
+VHI   LOGICHI 0      {vdd}
+RT0   LOGICHI T0     1k noisy=0
+RT1   LOGICHI T1     1k noisy=0
+RT2   0       T2     1k noisy=0
+RRST  0       RST    1k noisy=0
+REN   LOGICHI EN     1k noisy=0
+RC75  0       CLK75  1k noisy=0
+RD    LOGICHI D      1k noisy=0
+RDB   0       DB     1k noisy=0
+
+* -----------------------------------------------------------------------------
+* Core and DAC
+* -----------------------------------------------------------------------------
+XDUT  VDD 0 INP INN SUMP SUMN SUMP SUMN OUTP OUTN VCM IB T0 T1 T2 RST resonator
+XDAC  VDD 0 D DB CLK75 EN VREFP VREFN SUMP SUMN dac
+LDCP  OUTP SUMP 1meg
+LDCN  OUTN SUMN 1meg
+CLP   OUTP 0 20f
+CLN   OUTN 0 20f
+
+.control
+set noaskquit
+op
+noise v(outp, outn) vsig dec 50 20 50k 1
+
+* After the analysis the totals plot is current, and the spectra are in noise1
+let vn_in_uv = inoise_total * 1e6
+setplot noise1
+
+* Input-referred power of each group, on the same frequency grid
+let f = frequency
+let n = length(f)
+let df = f * 0
+let df[0] = (f[1] - f[0]) / 2
+let df[n - 1] = (f[n - 1] - f[n - 2]) / 2
+let k = 1
+while k < n - 1
+  let df[k] = (f[k + 1] - f[k - 1]) / 2
+  let k = k + 1
+end
+let gain2 = (onoise_spectrum / inoise_spectrum) ^ 2
+let weight = df / gain2
+let p_total = mean(inoise_spectrum ^ 2 * df) * n
+
+let s_r1 = f * 0
+foreach side p n
+  foreach unit 1 2 3 4 5 6
+    let s_r1 = s_r1 + onoise_r.xdut.xr1{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr1{$side}_{$unit}.rhead ^ 2
+  end
+end
+
+let s_dac = f * 0
+foreach side p n
+  foreach unit 1 2 3 4 5 6
+    let s_dac = s_dac + onoise_r.xdac.xr{$side}{$unit}.rbody ^ 2 + onoise_r.xdac.xr{$side}{$unit}.rhead ^ 2
+  end
+end
+
+let s_net = f * 0
+foreach side p n
+  let s_net = s_net + onoise_r.xdut.xr2{$side}.rbody ^ 2 + onoise_r.xdut.xr2{$side}.rhead ^ 2
+  let s_net = s_net + onoise_r.xdut.xr3{$side}.rbody ^ 2 + onoise_r.xdut.xr3{$side}.rhead ^ 2
+  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
+    let s_net = s_net + onoise_r.xdut.xr5{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr5{$side}_{$unit}.rhead ^ 2
+    let s_net = s_net + onoise_r.xdut.xr7{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr7{$side}_{$unit}.rhead ^ 2
+  end
+  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
+    let s_net = s_net + onoise_r.xdut.xr4{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr4{$side}_{$unit}.rhead ^ 2
+    let s_net = s_net + onoise_r.xdut.xr6{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr6{$side}_{$unit}.rhead ^ 2
+  end
+end
+
+let share_r1_pct = 100 * mean(s_r1 * weight) * n / p_total
+let share_rdac_pct = 100 * mean(s_dac * weight) * n / p_total
+let share_network_pct = 100 * mean(s_net * weight) * n / p_total
+* ngspice lists no per-device noise for the kit's MOSFETs, so the op-amp share
+* is what the resistors leave. It includes the few switch channels, which are
+* tiny next to the op-amp and CMFB.
+let share_opamp_pct = 100 - share_r1_pct - share_rdac_pct - share_network_pct
+
+* A model that dropped the poly noise would read low, so the total is
+* withheld unless R1 shows about its thermal share.
+print share_r1_pct share_rdac_pct share_network_pct share_opamp_pct
+let r1_share = share_r1_pct
+setplot noise2
+if noise1.r1_share > 5
+  print vn_in_uv
+else
+  echo "R1 makes almost no noise, total not judged"
+end
+.endc
+
+.end

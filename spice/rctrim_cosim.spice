@@ -1,0 +1,59 @@
+* =============================================================================
+* rctrim_cosim.spice  calibration logic in d_cosim with kit buffers
+* =============================================================================
+* The d_cosim model rctrim_logic is defined by the testbench, because only a
+* deck can give the path of the compiled RTL (build/rtl/rctrim.vvp).
+
+.subckt rctrim_cosim VDD VSS CLK RSTN DEC TRIM2 TRIM1 TRIM0 CHARGE CLKC REPEN
++ READY
+
+* -----------------------------------------------------------------------------
+* Bridges
+* -----------------------------------------------------------------------------
+* The input thresholds are equal, because adc_bridge gives X between them and
+* Icarus counts 0 to X and X to 1 as two rising edges. The delays are cut to
+* 10 ps from the 1 ns default, so CHARGE and CLKC follow the same clock edge
+* within a buffer delay.
+.model rctrim_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay=10p fall_delay=10p
+.model rctrim_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
++ t_rise=100p t_fall=100p
+
+ain  [clki RSTN DEC] [dclk drstn ddec] rctrim_in
+alog [dclk drstn ddec] [dt2 dt1 dt0 dcharge dclken drepen dready] rctrim_logic
+aout [dt2 dt1 dt0 dcharge dclken drepen dready]
++    [t2 t1 t0 charge clken repen ready] rctrim_out
+
+* -----------------------------------------------------------------------------
+* Clock and output buffers
+* -----------------------------------------------------------------------------
+xbclk CLK    VSS VSS VDD VDD clki   sky130_fd_sc_hd__clkbuf_2 ; one clock load for the logic and gate
+xbt2  t2     VSS VSS VDD VDD TRIM2  sky130_fd_sc_hd__buf_4    ; drives all banks and the replica
+xbt1  t1     VSS VSS VDD VDD TRIM1  sky130_fd_sc_hd__buf_4    ; drives all banks and the replica
+xbt0  t0     VSS VSS VDD VDD TRIM0  sky130_fd_sc_hd__buf_4    ; drives all banks and the replica
+xbchg charge VSS VSS VDD VDD CHARGE sky130_fd_sc_hd__buf_2    ; one replica gate
+xbcen clken  VSS VSS VDD VDD clkenb sky130_fd_sc_hd__buf_2    ; one and2 input
+xbren repen  VSS VSS VDD VDD REPEN  sky130_fd_sc_hd__buf_2    ; replica enable
+xbrdy ready  VSS VSS VDD VDD READY  sky130_fd_sc_hd__buf_2    ; reset and DAC enable
+
+* -----------------------------------------------------------------------------
+* Comparator clock gate
+* -----------------------------------------------------------------------------
+* clkc_en is registered on the falling edge, so it moves only while CLK is
+* low and the gate output cannot produce a runt pulse.
+xclkc clki clkenb VSS VSS VDD VDD CLKC sky130_fd_sc_hd__and2_1 ; drives one StrongARM clock input
+
+* -----------------------------------------------------------------------------
+* Wire loads (estimated, remove when drawn)
+* -----------------------------------------------------------------------------
+cwclki  clki   VSS 10f
+cwclken clkenb VSS 3f
+cwt2    TRIM2  VSS 50f
+cwt1    TRIM1  VSS 50f
+cwt0    TRIM0  VSS 50f
+cwchg   CHARGE VSS 5f
+cwren   REPEN  VSS 5f
+cwrdy   READY  VSS 20f
+cwclkc  CLKC   VSS 5f
+
+.ends rctrim_cosim

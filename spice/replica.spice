@@ -1,0 +1,113 @@
+* =============================================================================
+* replica.spice  replica RC and comparator for the trim search
+* =============================================================================
+
+.subckt replica VDD VSS VREFP VREFN EN CHARGE CLKC T0 T1 T2 DEC
+
+* -----------------------------------------------------------------------------
+* Control
+* -----------------------------------------------------------------------------
+xchg CHARGE EN VSS VSS VDD VDD hold sky130_fd_sc_hd__nand2_1 ; minimum size, two switch gates
+xenb EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1 ; minimum size, one switch gate
+
+* -----------------------------------------------------------------------------
+* Replica resistor, 9 units
+* -----------------------------------------------------------------------------
+xsc   rtop hold VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.1% of R_rep at slow_cold
+xrr1  rtop rr1  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit, 9 make about 850 kOhm at tt
+xrr2  rr1  rr2  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrr3  rr2  rr3  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrr4  rr3  rr4  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrr5  rr4  rr5  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrr6  rr5  rr6  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrr7  rr6  rr7  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrr8  rr7  rr8  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrr9  rr8  vc   VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+
+* -----------------------------------------------------------------------------
+* Discharge to VREFN
+* -----------------------------------------------------------------------------
+xsd vc hold VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 ns against 1 us of discharge
+
+* -----------------------------------------------------------------------------
+* Replica bank, fixed part
+* -----------------------------------------------------------------------------
+xcf1 VSS vc  sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28 ; 1.852 pF, sets code 3.4 at 3 us at tt
+xcf2 VSS vc  sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28 ; second half of the fixed part
+
+* -----------------------------------------------------------------------------
+* Replica bank, binary parts
+* -----------------------------------------------------------------------------
+* Built as in the filter bank, with the switches on the moving node and the
+* bottom plates facing them.
+xcb0 VSS nb0 sky130_fd_pr__cap_mim_m3_1 w=13.2  l=13.2  ; 0.356 pF, 0.070 of C_rep
+xcb1 VSS nb1 sky130_fd_pr__cap_mim_m3_1 w=18.73 l=18.73 ; 0.713 pF, 0.140 of C_rep
+xcb2 VSS nb2 sky130_fd_pr__cap_mim_m3_1 w=26.54 l=26.54 ; 1.425 pF, 0.280 of C_rep
+xn0 nb0 T0  vc VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; same switches as the filter bank
+xp0 nb0 t0b vc VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; carries the current near 0.9 V
+xn1 nb1 T1  vc VSS sky130_fd_pr__nfet_01v8_lvt w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  ; twice the LSB switch
+xp1 nb1 t1b vc VDD sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the LSB switch
+xn2 nb2 T2  vc VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; four times the LSB switch
+xp2 nb2 t2b vc VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; four times the LSB switch
+xi0 T0 VSS VSS VDD VDD t0b sky130_fd_sc_hd__inv_1 ; minimum size, static gate
+xi1 T1 VSS VSS VDD VDD t1b sky130_fd_sc_hd__inv_1 ; minimum size, static gate
+xi2 T2 VSS VSS VDD VDD t2b sky130_fd_sc_hd__inv_1 ; minimum size, static gate
+
+* -----------------------------------------------------------------------------
+* Threshold divider, midpoint of VREFP and VREFN
+* -----------------------------------------------------------------------------
+* The divider is the replica's own, because the filter VCM is loaded by the
+* filter reset. It settles within 8 time constants before the first compare.
+xtp  dtop enb  VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched in on-resistance to xtn
+xrt1 dtop rt1  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit, 2 a side give 95 kOhm
+xrt2 rt1  vth  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrb1 vth  rb1  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrb2 rb1  dbot VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xtn  dbot EN   VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.3 V of drive from VREFN
+
+* -----------------------------------------------------------------------------
+* Threshold bank
+* -----------------------------------------------------------------------------
+* A copy of the replica bank, switched by the same code. The comparator input
+* pair pulls about 90 fC from each input when CLKC rises, so the two nodes
+* need equal capacitance to see the same kick.
+xdf1 VSS vth sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28 ; copy of xcf1
+xdf2 VSS vth sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28 ; copy of xcf2
+xdb0 VSS db0 sky130_fd_pr__cap_mim_m3_1 w=13.2  l=13.2  ; copy of xcb0
+xdb1 VSS db1 sky130_fd_pr__cap_mim_m3_1 w=18.73 l=18.73 ; copy of xcb1
+xdb2 VSS db2 sky130_fd_pr__cap_mim_m3_1 w=26.54 l=26.54 ; copy of xcb2
+xdn0 db0 T0  vth VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; copy of xn0
+xdp0 db0 t0b vth VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; copy of xp0
+xdn1 db1 T1  vth VSS sky130_fd_pr__nfet_01v8_lvt w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  ; copy of xn1
+xdp1 db1 t1b vth VDD sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of xp1
+xdn2 db2 T2  vth VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; copy of xn2
+xdp2 db2 t2b vth VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; copy of xp2
+
+* -----------------------------------------------------------------------------
+* Comparator and latch
+* -----------------------------------------------------------------------------
+xcmp VDD VSS vc vth CLKC cmpp cmpn strongarm
+xlat VDD VSS cmpn cmpp DEC decb srlatch
+
+* -----------------------------------------------------------------------------
+* Wire loads (estimated, remove when drawn)
+* -----------------------------------------------------------------------------
+cwvc   vc   VSS 20f
+cwvth  vth  VSS 20f
+cwrtop rtop VSS 3f
+cwhold hold VSS 5f
+cwenb  enb  VSS 3f
+cwnb0  nb0  VSS 4f
+cwnb1  nb1  VSS 6f
+cwnb2  nb2  VSS 10f
+cwdb0  db0  VSS 4f
+cwdb1  db1  VSS 6f
+cwdb2  db2  VSS 10f
+cwt0b  t0b  VSS 2f
+cwt1b  t1b  VSS 2f
+cwt2b  t2b  VSS 2f
+cwcmpp cmpp VSS 3f
+cwcmpn cmpn VSS 3f
+cwdec  DEC  VSS 5f
+
+.ends replica
