@@ -39,7 +39,9 @@ viiref iref_s iref_pin 0
 * -----------------------------------------------------------------------------
 * Clocks and reset
 * -----------------------------------------------------------------------------
-* 1 ns edges, 50% points on k*tclk for CLK and at 12.5% and 87.5% for CLK75
+* 1 ns edges, 50% points on k*tclk for CLK and at 12.5% and 87.5% of the
+* period for CLK75. The breakpoints of the edges keep the time step short
+* while the StrongARM regenerates.
 vclk   clk_s  0 pulse(0 {vdd} {-0.5n+tclk} 1n 1n {tclk/2-1n} {tclk})
 rclk   clk_s  clk 50
 vck75  ck75_s 0 pulse(0 {vdd} {tclk/8-0.5n} 1n 1n {0.75*tclk-1n} {tclk})
@@ -66,9 +68,13 @@ cready ready 0 10f
 .model rctrim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rctrim.vvp"]
 
 .control
+* ngspice cuts trtol to 1 for any XSPICE instance, which triples the run
+* time of this deck. The default of 7 is restored.
+set xtrtol=7
 save v(rstn) v(ready) v(clk) v(dout) v(xmod.outp) v(xmod.outn) v(inp) v(inn)
 + v(vdd_pin) i(vvdd) v(vrefp_pin) i(vivrp) v(vrefn_pin) i(vivrn) v(iref_pin) i(viiref)
-tran 1n 531u 0 2n
+* 1 us in reset, 30 us to settle, 2,000 clocks of record and one spare
+tran 5n 531.25u
 let rstn      = v(rstn)
 let ready     = v(ready)
 let clk       = v(clk)

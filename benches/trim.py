@@ -20,7 +20,8 @@ from divreso.polefit import fit_resonance  # noqa: E402
 F0_NOMINAL_HZ = 38.73e3
 RESET_CODE = 3
 CLOCK_S = 250e-9
-RELEASE_S = 4 * CLOCK_S
+# release on a falling edge, half a clock from any sampling edge
+RELEASE_S = 4.5 * CLOCK_S
 STOP_S = RELEASE_S + 57 * CLOCK_S
 
 # Lines of an ngspice log that void the run. The Icarus model runs for the
@@ -100,7 +101,9 @@ iacn   sumn   0      dc 0 ac 0.5
 
 .control
 save v(ready) v(trim2) v(trim1) v(trim0) v(outp) v(outn)
-tran 2n {stop} 0 5n
+* A 0.1 ns step keeps the first time point at 10 ps. From 20 ps, 3 of 60
+* mismatch runs stopped at the start with a time step too small.
+tran 0.1n {stop} 0 5n
 
 meas tran tready when v(ready)={half} rise=1
 meas tran bit2 find v(trim2) at={read}

@@ -32,7 +32,7 @@ xres VDD VSS INP INN sump sumn sump sumn outp outn vcm ibres TRIM0 TRIM1 TRIM2
 * -----------------------------------------------------------------------------
 xcmp VDD VSS outp outn clki cmpp cmpn strongarm
 xlat VDD VSS cmpn cmpp bit bitb srlatch
-xbout bit VSS VSS VDD VDD DOUT sky130_fd_sc_hd__buf_2
+xbout bitb VSS VSS VDD VDD DOUT sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
 * Feedback DAC

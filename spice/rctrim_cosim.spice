@@ -14,9 +14,11 @@
 * Icarus counts 0 to X and X to 1 as two rising edges. The delays are cut to
 * 10 ps from the 1 ns default, so CHARGE and CLKC follow the same clock edge
 * within a buffer delay.
+* The outputs start low and stay low until the first clock edge with RSTN low
+* resets the logic. An unknown output is driven low too, the reset level.
 .model rctrim_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=10p fall_delay=10p
-.model rctrim_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
+.model rctrim_out dac_bridge out_low=0 out_high={vdd} out_undef=0
 + t_rise=100p t_fall=100p
 
 ain  [clki RSTN DEC] [dclk drstn ddec] rctrim_in

@@ -32,8 +32,8 @@ xsd vc hold VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * -----------------------------------------------------------------------------
 * Replica bank, fixed part
 * -----------------------------------------------------------------------------
-xcf1 VSS vc  sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28 ; 1.852 pF, sets code 3.4 at 3 us at tt
-xcf2 VSS vc  sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28 ; second half of the fixed part
+xcf1 VSS vc  sky130_fd_pr__cap_mim_m3_1 w=30.42 l=30.42 ; 1.869 pF, 3 us crossing at code 3.32 at tt
+xcf2 VSS vc  sky130_fd_pr__cap_mim_m3_1 w=30.42 l=30.42 ; second half of the fixed part
 
 * -----------------------------------------------------------------------------
 * Replica bank, binary parts
@@ -71,8 +71,8 @@ xtn  dbot EN   VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * A copy of the replica bank, switched by the same code. The comparator input
 * pair pulls about 90 fC from each input when CLKC rises, so the two nodes
 * need equal capacitance to see the same kick.
-xdf1 VSS vth sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28 ; copy of xcf1
-xdf2 VSS vth sky130_fd_pr__cap_mim_m3_1 w=30.28 l=30.28 ; copy of xcf2
+xdf1 VSS vth sky130_fd_pr__cap_mim_m3_1 w=30.42 l=30.42 ; copy of xcf1
+xdf2 VSS vth sky130_fd_pr__cap_mim_m3_1 w=30.42 l=30.42 ; copy of xcf2
 xdb0 VSS db0 sky130_fd_pr__cap_mim_m3_1 w=13.2  l=13.2  ; copy of xcb0
 xdb1 VSS db1 sky130_fd_pr__cap_mim_m3_1 w=18.73 l=18.73 ; copy of xcb1
 xdb2 VSS db2 sky130_fd_pr__cap_mim_m3_1 w=26.54 l=26.54 ; copy of xcb2
