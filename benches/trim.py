@@ -18,6 +18,7 @@ from divreso import MeasurementError  # noqa: E402
 from divreso.polefit import fit_resonance  # noqa: E402
 
 F0_NOMINAL_HZ = 38.73e3
+ATTEMPT_S = 240
 RESET_CODE = 3
 CLOCK_S = 250e-9
 # release on a falling edge, half a clock from any sampling edge
@@ -198,6 +199,22 @@ def read_resonance(path):
         fail(f"{path.name}: {error}")
 
 
+def run_ngspice(deck, log_path):
+    # About one session in 60 hangs in the operating point of the first AC
+    # run, after d_cosim reports that its VVP has already run. The same deck
+    # and seed then run through, so a hung session is killed and run once
+    # more. A second hang fails the run.
+    for attempt in (1, 2):
+        with open(log_path, "w") as log_file:
+            try:
+                # line-buffered, so the messages keep their order in the log
+                return subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent,
+                                      stdout=log_file, stderr=subprocess.STDOUT, timeout=ATTEMPT_S)
+            except subprocess.TimeoutExpired:
+                print(f"trim: ngspice hung for {ATTEMPT_S} s (attempt {attempt})", file=sys.stderr)
+    fail(f"ngspice hung twice, see {log_path}")
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -211,10 +228,7 @@ def main():
     deck = write_deck(folder, header, netlist, vdd)
 
     log_path = folder / "trim.log"
-    with open(log_path, "w") as log_file:
-        # line-buffered, so the messages keep their order in the log
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=log_file,
-                              stderr=subprocess.STDOUT, timeout=1800)
+    done = run_ngspice(deck, log_path)
     log = log_path.read_text(errors="replace")
     if done.returncode != 0:
         fail(f"ngspice exited with {done.returncode}, see {log_path}")

@@ -27,8 +27,11 @@ def valid_time(t, vdiff, bits_t, bits, u_t, u, t_release, full_scale,
     * density: for a bit at time bits_t[j], the window is bits j to
       j+window-1. It is in tolerance when the mean of those +/-1 bits differs
       from the mean of u / full_scale over the same samples by tolerance or
-      less. The instant is the time of the first bit from which every
-      window up to the end of the record is in tolerance.
+      less. The instant is the centre of the first window from which every
+      window up to the end of the record is in tolerance, the time of bit
+      j+window//2. A leading window would credit the stream with bits that
+      are still held in reset, and a trailing one would add the whole
+      window to the valid time.
 
     Only samples at or after t_release count. u is read at bits_t by linear
     interpolation. full_scale is the input that drives the bit density to
@@ -66,7 +69,7 @@ def swing_settled(t, vdiff, t_from, swing_max=0.6):
 
 def density_settled(bits_t, bits, u_t, u, t_from, full_scale, window=40,
                     tolerance=0.1):
-    """Time of the first bit from which every window tracks the input."""
+    """Centre of the first window from which every window tracks the input."""
     bits_t, bits = check_trace(bits_t, bits, "bits")
     bits = bipolar(bits)
     u_t, u = check_trace(u_t, u, "input")
@@ -92,9 +95,8 @@ def density_settled(bits_t, bits, u_t, u, t_from, full_scale, window=40,
         raise NeverValid(
             f"bit density misses the input by {abs(bit_mean[-1] - input_mean[-1]):.3g} "
             f"of full scale in the last window, tolerance {tolerance:g}")
-    if not np.any(failing):
-        return bits_t[0]
-    return bits_t[np.nonzero(failing)[0][-1] + 1]
+    first = np.nonzero(failing)[0][-1] + 1 if np.any(failing) else 0
+    return bits_t[first + window // 2]
 
 
 def peak_swing(t, vdiff, t_from, t_to):

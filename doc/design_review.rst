@@ -9,9 +9,9 @@ DIVRESO design review
 1. Scope
 ========
 
-The plan was reviewed before design work by reading it against the
-specification and the locked limits. A second reading of the plan and the
-specification added four cases. Each finding below names a concrete failing
+Before design work the plan was read against the specification and the
+locked limits, and each fault found was recorded with a failing case. A
+second reading of the plan and the specification added four cases. Each finding below names a concrete failing
 case, its severity, the fix taken in the design and the test or run that
 covers it. Where the covering part is not built yet, the case is held on the
 pending list of the sign-off configuration.
@@ -36,14 +36,15 @@ The table below lists the findings of the first review.
      - Blocks tau_trimmed
      - The replica bank is half an LSB below the filter bank, so the
        successive-approximation search rounds to the nearest code.
-     - Icarus search test at RC factors 1.00, 1.03 and both ends of the
-       range; trim bench at every corner with 20 mismatch samples.
+     - Icarus search test (tests/test_rctrim.py) at RC factors 1.00, 1.03,
+       0.746, 1.305 and at the centre of every code; trim bench at every
+       corner with 20 mismatch samples.
    * - 2
      - A bank fitted to the three locked corners leaves no margin there and
        misses the crossings of the supply, temperature and passive ranges.
      - Margin loss, misses at the crossings
-     - The bank was refitted over the continuous range (section 3, case 2).
-     - Trim bench; crossing runs of the trim bench outside CI.
+     - The bank was refitted over a continuous range (section 3, case 2).
+     - Trim bench at the three corners. The crossings are still open.
    * - 3
      - C1 to C3 give no DC feedback, so an AC or noise run of the core
        rails the op-amp on any mismatch offset.
@@ -118,10 +119,15 @@ handled.
      - The bank fitted at five points leaves up to 5.2% of rounding error
        between them (RC factor 1.275), 7.3% with the other errors.
      - Could miss tau_trimmed between corners
-     - The kit gives RC factors of 0.746 to 1.305 for the 0.35 um unit. The
-       bank was refitted over that continuous range as 0.797 C plus steps of
-       0.070 C, which bounds the rounding error at 4.2%.
-     - Trim bench; search test at the code boundaries.
+     - The bank was refitted as 0.797 C plus steps of 0.070 C, which bounds
+       the rounding error at 4.2% over RC factors of 0.746 to 1.305. That
+       range was taken with typical transistors. The kit's poly width
+       shift moves with the transistor corner too, and the RC factor of the
+       0.35 um unit then spans 0.720 (ss, 0 C, low) to 1.353 (ff, 70 C,
+       high), outside the 0.777 to 1.255 that the bank covers. The case
+       still holds at the crossings and is listed as pending.
+     - Trim bench at the three corners (tau_trimmed met); search test at
+       every code centre; crossing runs pending.
    * - 3
      - The filter held in reset ties VCM to the op-amp outputs, so the CMFB
        offset moves the calibration threshold (18 mV for 5 mV).

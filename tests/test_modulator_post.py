@@ -170,7 +170,10 @@ def test_density_settles_last(tmp_path, capsys, monkeypatch):
     Synthetic(stuck_until_us=25.0, excursion_end_us=16.0).write(tmp_path)
     code, values, errors = run(tmp_path, capsys, monkeypatch)
     assert code == 0, errors
-    assert 25.0 - 12 * PERIOD * 1e6 <= values["t_valid_us"] <= 25.0
+    # the density instant is the centre of its first good window
+    centre_us = 20 * PERIOD * 1e6
+    assert (25.0 - 12 * PERIOD * 1e6 + centre_us <= values["t_valid_us"]
+            <= 25.0 + centre_us)
 
 
 def test_file_argument_and_defaults(nominal, tmp_path, capsys, monkeypatch):

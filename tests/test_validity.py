@@ -12,6 +12,8 @@ from divreso.validity import (NeverValid, density_settled, peak_swing,
 PERIOD = 250e-9
 RELEASE = 10e-6
 FULL_SCALE = 0.6
+WINDOW = 40
+CENTRE = WINDOW // 2 * PERIOD
 
 
 def swing_trace(end_of_excursion, polarity=1.0, stop=200e-6):
@@ -81,18 +83,19 @@ def test_swing_never_settles():
 
 def test_density_settles_at_known_clock():
     # at -0.5 of full scale each stuck bit adds 1.5/40, so 2 or 3 stuck bits
-    # fit in the first good window depending on the pattern phase
+    # fit in the first good window depending on the pattern phase, and the
+    # instant is that window's centre
     for stuck_until in (100, 101, 102, 103):
         bits_t, bits, u = stuck_stream(stuck_until)
         settled = density_settled(bits_t, bits, bits_t, u, 0, FULL_SCALE)
-        expected = bits_t[stuck_until] - 2.5 * PERIOD
+        expected = bits_t[stuck_until] - 2.5 * PERIOD + CENTRE
         assert abs(settled - expected) <= PERIOD
 
 
 def test_density_ignores_bits_before_release():
     bits_t, bits, u = stuck_stream(0)
     settled = density_settled(bits_t, bits, bits_t, u, 40 * PERIOD, FULL_SCALE)
-    assert settled == bits_t[40]
+    assert settled == bits_t[40 + WINDOW // 2]
 
 
 def test_density_of_a_sine():
@@ -100,7 +103,7 @@ def test_density_of_a_sine():
     level = 0.59 * np.sin(2 * np.pi * 20e3 * np.arange(clocks) * PERIOD)
     bits_t, bits, u = stuck_stream(300, clocks, level)
     settled = density_settled(bits_t, bits, bits_t, u, 0, FULL_SCALE)
-    assert bits_t[300] - 12 * PERIOD <= settled <= bits_t[300]
+    assert bits_t[300] - 12 * PERIOD + CENTRE <= settled <= bits_t[300] + CENTRE
 
 
 def test_density_sign_error_never_settles():
@@ -150,7 +153,7 @@ def test_valid_time_takes_the_later_part(swing_end, stuck_until):
     if swing_end > bits_t[stuck_until]:
         assert result == pytest.approx(swing_end - RELEASE, abs=1e-12)
     else:
-        assert abs(result - (bits_t[stuck_until] - RELEASE)) <= 3.5 * PERIOD
+        assert abs(result - (bits_t[stuck_until] + CENTRE - RELEASE)) <= 3.5 * PERIOD
 
 
 # -----------------------------------------------------------------------------

@@ -1,0 +1,148 @@
+# DIVRESO
+
+DIVRESO is a single-bit, third-order continuous-time delta-sigma modulator on
+SKY130, made as the sensor ADC of a wearable health patch. It samples at 4 MHz,
+converts a 50 kHz band (OSR 40) and targets 64 dB peak SNDR at the worst corner
+within 220 uW from a 1.62 to 1.98 V supply at 0 to 70 C.
+
+The loop filter is one fully differential op-amp with an RC network that forms
+a resonator, so the third order costs a single active stage. Positive feedback
+through the cross-coupled R5 cancels the s^2 term of the filter denominator
+when R4 = 3 R5 (Cho, Kim and Kim, "A Low-Power Continuous-Time Delta-Sigma
+Modulator Using a Resonant Single Op-Amp Third-Order Loop Filter", IEEE
+Transactions on Circuits and Systems II, 2018, Section III.A). A StrongARM
+latch and an SR latch quantize the filter output, and a switched-resistor DAC
+returns the bit to the summing nodes as a return-to-zero pulse of 75% duty.
+After reset a replica RC, read by a second StrongARM, is trimmed by a
+SystemVerilog state machine that binary-searches the 3-bit capacitor code,
+writes it to every bank and releases the modulator.
+
+```
+            +------------------- resonator (core) ------------------------+
+ INP/INN -->| R1, R6, R7 --> SUM --+--> AIN --> op-amp + CMFB --> OUT --+--|--> StrongARM --> SR latch --> DOUT
+            |   C1-C2-C3 banks, R2..R5 twin-T, R5 cross-coupled           |        ^ CLK           |
+            +-------------------------------------------------------------+        |               |
+                     ^ SUMP/SUMN                                                   |               |
+                     +------------- RZ switched-resistor DAC <--- CLK75 ------------+---------------+
+ VREFP/VREFN ------> DAC, replica          IREF --> bias --> op-amp, CMFB
+ RSTN, CLK --> rctrim state machine <-- replica RC + StrongARM;  rctrim --> TRIM[2:0] (all banks), READY
+```
+
+## 1. Results
+
+The figures below come from the whole sign-off run of this tree,
+`signoff run signoff/divreso.toml` of 2026-12-21 (report in
+`build/signoff/divreso/report.json`, table in
+`build/signoff/divreso/spec/values.csv`), except where the text says
+otherwise. Every figure is from transistor-level schematics with estimated
+wire loads, marked "schematic". No block is drawn and the model is not built
+yet, so no figure is "extracted" or "model". The noise figure is an estimate
+from .noise, because ngspice has no periodic noise analysis.
+
+The table below gives each row of the specification that is measured on
+transistors, at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, 0 C,
+resistors and capacitors high) and fast-hot (ff, 1.98 V, 70 C, resistors and
+capacitors low) corners. The trim rows hold the worst of 20 mismatch samples
+a corner. They come from `signoff sim signoff/divreso.toml trim --samples 20`,
+because in the whole run one of the 60 trim samples hung in ngspice (the trim
+bench now kills and reruns such a session once).
+
+| Row | Limit | tt | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| In-band input-referred noise (uV rms, .noise estimate) | <= 70 | 48.5 | 51.3 | 45.0 | schematic |
+| Op-amp loop in the network, UGBW (MHz) | >= 4.6 | 11.87 | 13.41 | 10.21 | schematic |
+| Op-amp loop in the network, phase margin (deg) | >= 55 | 71.8 | 67.8 | 77.0 | schematic |
+| CMFB step overshoot (%) | <= 20 | 0 | 0 | 0 | schematic |
+| Time constant error after calibration (%) | -6 to 6 | 0.91 to 1.42 | -3.49 to -2.97 | -2.18 to -1.70 | schematic |
+| Time constant error before calibration, code 3 (%) | reported | 0.91 to 1.42 | 23.1 to 23.8 | -19.5 to -19.1 | schematic |
+| Code chosen by the calibration | | 3 | 0 | 6 | schematic |
+| Reset release to a valid bitstream (us) | <= 30 | 16.15 | 16.90 | 15.90 | schematic |
+| Peak differential filter output (V) | <= 0.6 | 0.238 | 0.230 | 0.228 | schematic |
+| Power in conversion (uW) | <= 220 | 130.3 | | | schematic |
+| Whole-circuit SNDR, 2,000 clocks, -3 dBFS 20 kHz (dB) | >= 60 at tt, >= 56 | 71.9 | 67.1 | 69.3 | schematic |
+| Peak SNDR after calibration (dB) | >= 64 | | | | model, not built |
+| Model resonance against the AC run (%) | -3 to 3 | | | | model, not built |
+
+The valid time is counted from RSTN rising to the centre of the first
+40-clock window from which the bit density stays within 0.1 of the input
+(scaled to the DAC level), or to the last exit of the filter output from
++/-0.6 V, whichever is later. READY rises 54 clocks (13.25 us) after RSTN.
+The model, the self-checking bench of the calibration logic, its flow and
+the drawn core are not built yet, and their rows stand in `signoff/pending`.
+
+The spectrum of the typical record is shown below (`make spectrum`).
+
+![Output spectrum at tt](doc/spectrum_tt.png)
+
+## 2. Blocks
+
+The circuit is written as one hand-written SPICE subcircuit per block.
+
+| Block | File | Function |
+|---|---|---|
+| opamp | spice/opamp.spice | two-stage op-amp, feedforward compensation, NMOS input |
+| cmfb | spice/cmfb.spice | continuous-time common-mode feedback |
+| capbank | spice/capbank.spice | 0.797 C/2 fixed and 3-bit binary bank, transmission gates |
+| resonator | spice/resonator.spice | core: op-amp, CMFB, R1 to R7, six banks, reset switches |
+| bias | spice/bias.spice | mirrors from IREF, VCM divider |
+| strongarm | spice/strongarm.spice | StrongARM latch |
+| srlatch | spice/srlatch.spice | NAND SR latch |
+| dac | spice/dac.spice | return-to-zero switched-resistor DAC |
+| replica | spice/replica.spice | replica RC, own threshold divider, second StrongARM |
+| rctrim | rtl/rctrim.sv | calibration state machine |
+| rctrim_cosim | spice/rctrim_cosim.spice | d_cosim bridges and kit buffers around rctrim |
+| modulator | spice/modulator.spice | top level |
+
+The top level has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | differential input, 1 Vpp full scale around 0.9 V |
+| VREFP, VREFN | input | DAC reference, 1.3 V and 0.5 V |
+| IREF | input | 2 uA reference current |
+| CLK | input | 4 MHz sampling clock, 50% duty |
+| CLK75 | input | DAC pulse, high from 12.5% to 87.5% of the period |
+| RSTN | input | reset, calibration starts when it rises |
+| DOUT | output | bit stream, high for a positive input |
+| READY | output | calibration done, filter released |
+| TRIM2 to TRIM0 | output | capacitor code chosen by the calibration |
+
+## 3. Use
+
+The typical whole-circuit conversion, with its spectrum written to
+`doc/spectrum_tt.png`, is run by
+
+    make spectrum
+
+The tests (pytest on the measurement code and the Icarus search test) and
+`signoff run` on each configuration in `signoff/` are run by
+
+    make test
+
+`.ci/run` installs the Python packages in a virtual environment and calls
+`make test`. It prints the run time of each bench at each corner.
+
+## 4. Sign-off
+
+The project needs `signoff`, the sign-off tool of the machine. It runs the
+benches at the typical, slow-cold and fast-hot corners, with 20 mismatch
+samples where the specification asks for them, and holds each figure to the
+limits in `signoff/divreso.limits.toml`. Its last line is the verdict, and
+only SIGNOFF PASS is signed off. Every row that is not met or not built yet
+stands in `signoff/pending` with its reason, and `signoff run` reports
+SIGNOFF OPEN while any does.
+
+## 5. Tools and packages
+
+The benches run on ngspice 45 with the sky130A PDK, the calibration logic on
+Icarus Verilog 13 through d_cosim, and the measurement code on Python 3 with
+numpy (matplotlib for the spectrum, pytest for the tests). No package named by
+the specification was replaced.
+
+## 6. Documents
+
+- `doc/design_review.rst`: the review findings of the plan with their fixes
+  and the runs that cover them.
+- `doc/notes/`: one short note for each design failure met, with its cause
+  and fix.
