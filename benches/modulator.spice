@@ -91,6 +91,10 @@ let vrefn_pin = v(vrefn_pin)
 let i_vrefn   = i(vivrn)
 let iref_pin  = v(iref_pin)
 let i_iref    = i(viiref)
+* The post script takes t_valid from RSTN rising to the later of the last
+* exit of OUTP-OUTN from +/-0.6 V and the centre of the first 40-clock window
+* from which the bit density stays within 0.1 of the input, scaled to the
+* DAC level of 0.75 (VREFP-VREFN).
 set wr_singlescale
 set wr_vecnames
 wrdata modulator.dat rstn ready clk dout outp outn inp inn vdd_pin i_vdd vrefp_pin i_vrefp vrefn_pin i_vrefn iref_pin i_iref
