@@ -19,3 +19,8 @@ counted as measured.
 **Loop-gain injection sign.** The first loop-gain bench read -8 dB at 1 GHz,
 because the current through the N-side injection source enters the network
 negated. The bench sums the two currents with that sign.
+
+**Valid time before READY.** The first definition took the start of the
+first good 40-clock window, and the typical run read 11.15 us, before READY
+at 13.25 us, because the window still held bits from the reset phase. The
+density instant is now the centre of that window, which read 16.15 us.

@@ -30,22 +30,19 @@ writes it to every bank and releases the modulator.
 
 ## 1. Results
 
-The figures below come from the whole sign-off run of this tree,
-`signoff run signoff/divreso.toml` of 2026-12-21 (report in
-`build/signoff/divreso/report.json`, table in
-`build/signoff/divreso/spec/values.csv`), except where the text says
-otherwise. Every figure is from transistor-level schematics with estimated
-wire loads, marked "schematic". No block is drawn and the model is not built
-yet, so no figure is "extracted" or "model". The noise figure is an estimate
-from .noise, because ngspice has no periodic noise analysis.
+The figures below come from one whole sign-off run, `.ci/run` (which calls
+`signoff run signoff/divreso.toml`) on a fresh clone of commit 443f6ea on
+2026-12-21, whose table is `build/signoff/divreso/spec/values.csv`. Every
+figure is from transistor-level schematics with estimated wire loads, marked
+"schematic". No block is drawn and the model is not built yet, so no figure
+is "extracted" or "model". The noise figure is an estimate from .noise,
+because ngspice has no periodic noise analysis.
 
 The table below gives each row of the specification that is measured on
 transistors, at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, 0 C,
 resistors and capacitors high) and fast-hot (ff, 1.98 V, 70 C, resistors and
-capacitors low) corners. The trim rows hold the worst of 20 mismatch samples
-a corner. They come from `signoff sim signoff/divreso.toml trim --samples 20`,
-because in the whole run one of the 60 trim samples hung in ngspice (the trim
-bench now kills and reruns such a session once).
+capacitors low) corners. The trim rows give the range of 20 mismatch samples
+a corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -56,6 +53,7 @@ bench now kills and reruns such a session once).
 | Time constant error after calibration (%) | -6 to 6 | 0.91 to 1.42 | -3.49 to -2.97 | -2.18 to -1.70 | schematic |
 | Time constant error before calibration, code 3 (%) | reported | 0.91 to 1.42 | 23.1 to 23.8 | -19.5 to -19.1 | schematic |
 | Code chosen by the calibration | | 3 | 0 | 6 | schematic |
+| Third harmonic at 60 kHz, own stretch row (dBc) | <= -55 | -62.1 | -60.7 | -62.5 | schematic |
 | Reset release to a valid bitstream (us) | <= 30 | 16.15 | 16.90 | 15.90 | schematic |
 | Peak differential filter output (V) | <= 0.6 | 0.238 | 0.230 | 0.228 | schematic |
 | Power in conversion (uW) | <= 220 | 130.3 | | | schematic |
@@ -70,7 +68,9 @@ The valid time is counted from RSTN rising to the centre of the first
 The model, the self-checking bench of the calibration logic, its flow and
 the drawn core are not built yet, and their rows stand in `signoff/pending`.
 
-The spectrum of the typical record is shown below (`make spectrum`).
+The spectrum below was written by `python3 -m divreso.spectrum_plot` from
+the record of `signoff sim signoff/divreso.toml modulator --corner tt`, the
+two steps of `make spectrum`, and reads the same 71.9 dB.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
