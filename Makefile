@@ -2,14 +2,32 @@
 # Makefile  DIVRESO build, tests and sign-off
 # =============================================================================
 
-PYTHON   ?= python3
 SIGNOFF  ?= signoff
+BASE_PY  ?= python3
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test pytest signoff spectrum clean
+# Every recipe, and every script that signoff starts, finds the project's own
+# Python first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLCONFIGDIR := $(abspath build/mpl)
+
+.PHONY: all venv rtl test pytest signoff spectrum clean
 
 all: rtl
+
+# -----------------------------------------------------------------------------
+# Python environment
+# -----------------------------------------------------------------------------
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PY) -m venv $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
 
 # -----------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -25,10 +43,10 @@ build/rtl/rctrim.vvp: rtl/rctrim.sv
 # -----------------------------------------------------------------------------
 test: rtl pytest signoff
 
-pytest:
+pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: venv rtl
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -37,7 +55,7 @@ signoff: rtl
 # -----------------------------------------------------------------------------
 # Typical conversion and its spectrum
 # -----------------------------------------------------------------------------
-spectrum: rtl
+spectrum: venv rtl
 	$(SIGNOFF) sim signoff/divreso.toml modulator --corner tt
 	$(PYTHON) -m divreso.spectrum_plot \
 	  build/signoff/divreso.sim.modulator/spec/modulator/tt/modulator.dat \

@@ -64,6 +64,11 @@ op
 ac dec 40 10 1g
 let tv = -(v(sump) - v(sumn)) / (v(ainp) - v(ainn))
 
+* first-stage gain at 1 kHz, positive while the cross-coupled load stays
+* below its diode; a latched stage turns its sign
+let stage1 = -real((v(xdut.xamp.x1p) - v(xdut.xamp.x1n)) / (v(ainp) - v(ainn)))
+meas ac stage1_gain find stage1 at=1e3
+
 * current injection
 alter vinp acmag = 0
 alter vinn acmag = 0

@@ -16,6 +16,10 @@ WINDOWS = {
 
 HARMONICS = range(2, 10)
 
+# A tone's lobe must stand this far above the in-band noise floor of the same
+# number of bins, or the record holds no tone (a stuck loop, a constant stream).
+TONE_MARGIN = 10.0
+
 
 class SndrResult(NamedTuple):
     sndr_db: float
@@ -139,6 +143,13 @@ def sndr(bits, fs, fin, band, window="hann", full_scale=1.0):
 
     signal = np.sum(power[signal_bins])
     noise_per_bin = np.mean(power[noise_bins])
+    floor = noise_per_bin * signal_bins.size
+    if not signal > TONE_MARGIN * floor:
+        raise MeasurementError(
+            f"sndr: no tone above the noise floor at bin {tone_bin} "
+            f"({_decibels(signal / floor) if floor > 0 else 0:.1f} dB over the "
+            f"noise of its {signal_bins.size} bins, "
+            f"{10 * np.log10(TONE_MARGIN):.0f} dB needed)")
     distortion = np.sum(power[harmonic])
     noise_and_distortion = (distortion
                             + noise_per_bin * (band_bin - np.count_nonzero(harmonic)))
@@ -162,6 +173,10 @@ def sndr(bits, fs, fin, band, window="hann", full_scale=1.0):
         signal_dbfs=float(10 * np.log10(signal / (full_scale ** 2 / 2))),
         hd3_dbc=float(10 * np.log10(third_power / signal)),
     )
+
+
+def _decibels(ratio):
+    return float(10 * np.log10(ratio)) if ratio > 0 else float("-inf")
 
 
 def _folded_bin(index, length):

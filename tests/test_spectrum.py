@@ -129,3 +129,36 @@ def test_nan_in_record():
 def test_unknown_window():
     with pytest.raises(MeasurementError, match="unknown window 'kaiser'"):
         sndr(tone(2000), FS, FIN, BAND, window="kaiser")
+
+
+@pytest.mark.parametrize("level", [1.0, 0.0, -1.0])
+def test_constant_stream_has_no_tone(level):
+    with pytest.raises(MeasurementError, match="no tone above the noise floor"):
+        sndr(np.full(2000, level), FS, FIN, BAND)
+
+
+def test_alternating_stream_has_no_tone():
+    bits = np.tile([1.0, 0.0], 1000)
+    with pytest.raises(MeasurementError, match="no tone above the noise floor"):
+        sndr(bits, FS, FIN, BAND)
+
+
+def test_noise_alone_has_no_tone():
+    record = np.random.default_rng(11).normal(0, 0.1, 2000)
+    with pytest.raises(MeasurementError, match="no tone above the noise floor"):
+        sndr(record, FS, FIN, BAND)
+
+
+@pytest.mark.parametrize("over_db, found", [(20.0, True), (3.0, False)])
+def test_tone_margin_over_floor(over_db, found):
+    # tone lobe (5 hann bins) against the noise of as many bins
+    length = 40000
+    noise = np.random.default_rng(5).normal(0, 0.01, length)
+    per_bin = 2 * 0.01 ** 2 / length
+    amplitude = np.sqrt(2 * 5 * per_bin * 10 ** (over_db / 10))
+    record = tone(length, amplitude) + noise
+    if found:
+        assert sndr(record, FS, FIN, BAND).signal_dbfs < -30
+    else:
+        with pytest.raises(MeasurementError, match="no tone"):
+            sndr(record, FS, FIN, BAND)
