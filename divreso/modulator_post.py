@@ -196,6 +196,10 @@ def measure_ready(record):
     rises = rises[rises > record.release]
     if rises.size == 0:
         raise MeasurementError("ready never rises after rstn")
+    if rises[0] > record.start:
+        raise MeasurementError(
+            f"ready rises at {rises[0] * 1e6:.6g} us, after the conversion "
+            f"record starts at {record.start * 1e6:.6g} us")
     return (rises[0] - record.release) * 1e6
 
 
@@ -215,24 +219,28 @@ def main(argv=None):
             spectrum["result"] = measure_spectrum(record, arguments)
         return getattr(spectrum["result"], field)
 
+    # READY first: a record whose calibration never ended holds the loop in
+    # reset, and every other figure of it would be meaningless.
     figures = (
+        ("ready_us",   lambda: measure_ready(record)),
         ("t_valid_us", lambda: measure_valid_time(record, arguments)),
         ("vout_pk",    lambda: measure_swing(record)),
         ("power_uw",   lambda: measure_power(record)),
         ("sndr_db",    lambda: spectrum_figure("sndr_db")),
         ("hd3_dbc",    lambda: spectrum_figure("hd3_dbc")),
-        ("ready_us",   lambda: measure_ready(record)),
     )
-    failures = 0
+    values = []
     for name, measure in figures:
         try:
-            value = measure()
+            values.append((name, measure()))
         except MeasurementError as error:
             print(f"modulator_post: {name}: {error}", file=sys.stderr)
-            failures += 1
-            continue
+            print("modulator_post: the record fails, no figure is printed",
+                  file=sys.stderr)
+            return 1
+    for name, value in values:
         print(f"{name} = {value:.6g}")
-    return 1 if failures else 0
+    return 0
 
 
 if __name__ == "__main__":

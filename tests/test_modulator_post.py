@@ -146,8 +146,8 @@ def test_figures(nominal, tmp_path, capsys, monkeypatch):
     nominal.write(tmp_path)
     code, values, errors = run(tmp_path, capsys, monkeypatch)
     assert code == 0, errors
-    assert list(values) == ["t_valid_us", "vout_pk", "power_uw", "sndr_db",
-                            "hd3_dbc", "ready_us"]
+    assert list(values) == ["ready_us", "t_valid_us", "vout_pk", "power_uw",
+                            "sndr_db", "hd3_dbc"]
     # counted from the RSTN crossing, half an edge after the clock instant
     assert values["t_valid_us"] == pytest.approx(20.0 - EDGE / 2 * 1e6,
                                                  abs=1e-5)
@@ -255,8 +255,7 @@ def test_never_valid(tmp_path, capsys, monkeypatch):
     code, values, errors = run(tmp_path, capsys, monkeypatch)
     assert code != 0
     assert "t_valid_us" in errors and "end of the record" in errors
-    assert "t_valid_us" not in values
-    assert values["power_uw"] == pytest.approx(POWER_UW, rel=1e-5)
+    assert values == {}
 
 
 def test_tone_off_bin(nominal, tmp_path, capsys, monkeypatch):
@@ -264,4 +263,30 @@ def test_tone_off_bin(nominal, tmp_path, capsys, monkeypatch):
     code, values, errors = run(tmp_path, capsys, monkeypatch, "--fin", "21e3")
     assert code != 0
     assert "sndr_db" in errors and "bin" in errors
-    assert "sndr_db" not in values and "hd3_dbc" not in values
+    assert values == {}
+
+
+def test_calibration_never_ran(tmp_path, capsys, monkeypatch):
+    # READY low throughout, the loop held in reset, DOUT at a density of 0.5
+    synthetic = Synthetic()
+    synthetic.columns["ready"][:] = 0.0
+    clock_count = np.floor(synthetic.t / PERIOD + 1e-9).astype(int)
+    synthetic.columns["dout"] = np.where(clock_count % 2 == 0, VDD, 0.0)
+    synthetic.columns["outp"][:] = 0.9
+    synthetic.columns["outn"][:] = 0.9
+    synthetic.write(tmp_path)
+    code, values, errors = run(tmp_path, capsys, monkeypatch)
+    assert code != 0
+    assert "ready never rises" in errors
+    assert values == {}
+
+
+def test_ready_after_record_start(tmp_path, capsys, monkeypatch):
+    synthetic = Synthetic()
+    late = (RECORD_CLOCK + 10) * PERIOD
+    synthetic.columns["ready"] = VDD * np.clip((synthetic.t - late) / EDGE, 0, 1)
+    synthetic.write(tmp_path)
+    code, values, errors = run(tmp_path, capsys, monkeypatch)
+    assert code != 0
+    assert "after the conversion record starts" in errors
+    assert values == {}
