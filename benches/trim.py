@@ -9,42 +9,41 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from divreso import MeasurementError  # noqa: E402
 from divreso.polefit import fit_resonance  # noqa: E402
+from divreso.wrdata import read_wrdata  # noqa: E402
 
 F0_NOMINAL_HZ = 38.73e3
-ATTEMPT_S = 240
 RESET_CODE = 3
 CLOCK_S = 250e-9
 # release on a falling edge, half a clock from any sampling edge
 RELEASE_S = 4.5 * CLOCK_S
 STOP_S = RELEASE_S + 57 * CLOCK_S
+WITNESS_TOLERANCE = 1e-6
 
-# Lines of an ngspice log that void the run. The Icarus model runs for the
-# first analysis only, so after the search its messages about a VVP that has
-# already run are expected. The AC runs take their code from their own sources.
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|"
-                   r"simulation\(s\) aborted|Unable to open|no such vector", re.M)
-FATAL_IN_SEARCH = re.compile(r"Message: .*(failed to|cannot open|mismatched)|has already run", re.M)
+                   r"simulation\(s\) aborted|Unable to open|no such vector|"
+                   r"Message: .*(failed to|cannot open|mismatched)|has already run", re.M)
 
-DECK = """DIVRESO trim search and resonator AC
-* =============================================================================
-* trim.sp  calibration through the RTL, then AC of the core
-* =============================================================================
+# =============================================================================
+# Decks
+# =============================================================================
+# The search and the AC run are two ngspice sessions. d_cosim starts its VVP
+# again for every analysis after the first, and that restart can deadlock
+# ngspice, so the AC session holds no logic at all. Both sessions place the
+# same kit devices in the same order up to the witness resistor, so they draw
+# the same mismatch, and the core comes last in the AC session. The witness
+# value is compared between the two logs.
 
+COMMON = """\
 .include "{header}"
 .include "{netlist}"
 .include "{root}/spice/replica.spice"
 .include "{root}/spice/rctrim_cosim.spice"
-.include "{root}/spice/resonator.spice"
-
-.model rctrim_logic d_cosim simulation="ivlng" sim_args=["rctrim.vvp"]
-
+{core_include}
 * -----------------------------------------------------------------------------
 * Supplies and references
 * -----------------------------------------------------------------------------
@@ -59,21 +58,73 @@ vcm    vcm_s  0      {{(vrefp+vrefn)/2}}
 rcm    vcm_s  vcm    1k
 iib    vdd    ib     {{iref}}
 rib    vdd    ib     50meg
+"""
+
+SEARCH_DECK = """DIVRESO trim search
+* =============================================================================
+* search.sp  calibration through the RTL
+* =============================================================================
+
+{common}
+.model rctrim_logic d_cosim simulation="ivlng" sim_args=["rctrim.vvp"]
 
 * -----------------------------------------------------------------------------
 * Clock and reset release
 * -----------------------------------------------------------------------------
+* The top level buffers CLK once for the quantizer and the logic.
 vclk   clk_s  0      pulse(0 {{vdd}} {clock_start} 1n 1n {clock_high} {clock})
 rclk   clk_s  clk    50
+xbclk  clk    0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
+cwclk  clki   0      20f
 vrstn  rstn_s 0      pwl(0 0 {release_start} 0 {release_end} {{vdd}})
 rrstn  rstn_s rstn   50
 
 * -----------------------------------------------------------------------------
 * Calibration
 * -----------------------------------------------------------------------------
-xcal vdd 0 clk rstn dec trim2 trim1 trim0 charge clkc repen ready rctrim_cosim
+xcal vdd 0 clki rstn dec trim2 trim1 trim0 charge clkc repen ready rctrim_cosim
 xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 dec replica
 cready ready 0 20f
+xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.35 l=94
+
+.control
+save v(ready) v(trim2) v(trim1) v(trim0)
+* A 0.1 ns step keeps the first time point at 10 ps. From 20 ps, 3 of 60
+* mismatch runs stopped at the start with a time step too small.
+tran 0.1n {stop} 0 5n
+
+meas tran tready when v(ready)={half} rise=1
+meas tran bit2 find v(trim2) at={read}
+meas tran bit1 find v(trim1) at={read}
+meas tran bit0 find v(trim0) at={read}
+let code = 4 * (bit2 gt {half}) + 2 * (bit1 gt {half}) + (bit0 gt {half})
+echo "search code $&code ready $&tready"
+let witness = @r.xwitness.rbody[resistance]
+echo "witness $&witness"
+.endc
+
+.end
+"""
+
+AC_DECK = """DIVRESO trim resonator AC
+* =============================================================================
+* ac.sp  resonator core AC at the searched code and at the reset code
+* =============================================================================
+
+{common}
+* -----------------------------------------------------------------------------
+* Calibration devices at rest
+* -----------------------------------------------------------------------------
+* The same kit devices as the search session, in its order, with the clock
+* and every logic output held low.
+rclk   0      clk    50
+xbclk  clk    0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
+cwclk  clki   0      20f
+xdrv vdd 0 clki 0 0 0 0 0 0 0 trim2 trim1 trim0 charge clkc repen ready
++ rctrim_drivers
+xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 dec replica
+cready ready 0 20f
+xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.35 l=94
 
 * -----------------------------------------------------------------------------
 * Core, code from its own sources
@@ -101,34 +152,25 @@ iacp   0      sump   dc 0 ac 0.5
 iacn   sumn   0      dc 0 ac 0.5
 
 .control
-save v(ready) v(trim2) v(trim1) v(trim0) v(outp) v(outn)
-* A 0.1 ns step keeps the first time point at 10 ps. From 20 ps, 3 of 60
-* mismatch runs stopped at the start with a time step too small.
-tran 0.1n {stop} 0 5n
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn)
 
-meas tran tready when v(ready)={half} rise=1
-meas tran bit2 find v(trim2) at={read}
-meas tran bit1 find v(trim1) at={read}
-meas tran bit0 find v(trim0) at={read}
-let code = 4 * (bit2 gt {half}) + 2 * (bit1 gt {half}) + (bit0 gt {half})
-let level2 = {vdd} * (bit2 gt {half})
-let level1 = {vdd} * (bit1 gt {half})
-let level0 = {vdd} * (bit0 gt {half})
-echo "search code $&code ready $&tready"
-
-* trimmed code
-alter vt2 dc = $&level2
-alter vt1 dc = $&level1
-alter vt0 dc = $&level0
+* searched code
 ac dec 60 2k 500k
-wrdata ac_trimmed.txt v(outp)-v(outn)
+let vout = v(outp) - v(outn)
+wrdata ac_trimmed.dat vout
 
 * reset code
-alter vt2 dc = {level2}
-alter vt1 dc = {level1}
-alter vt0 dc = {level0}
+alter vt2 dc = {reset2}
+alter vt1 dc = {reset1}
+alter vt0 dc = {reset0}
 ac dec 60 2k 500k
-wrdata ac_reset.txt v(outp)-v(outn)
+let vout = v(outp) - v(outn)
+wrdata ac_reset.dat vout
+
+let witness = @r.xwitness.rbody[resistance]
+echo "witness $&witness"
 .endc
 
 .end
@@ -141,18 +183,32 @@ def fail(message):
 
 
 def levels(code, vdd):
-    return [vdd * ((code >> bit) & 1) for bit in range(3)]
+    return [f"{vdd * ((code >> bit) & 1):.6g}" for bit in range(3)]
 
 
-def write_deck(folder, header, netlist, vdd):
-    level0, level1, level2 = levels(RESET_CODE, vdd)
-    text = DECK.format(
-        header=header, netlist=netlist, root=ROOT,
+def common_part(header, netlist, with_core):
+    core_include = f'.include "{ROOT}/spice/resonator.spice"\n' if with_core else ""
+    return COMMON.format(header=header, netlist=netlist, root=ROOT, core_include=core_include)
+
+
+def write_search_deck(folder, header, netlist, vdd):
+    text = SEARCH_DECK.format(
+        common=common_part(header, netlist, False),
         clock=f"{CLOCK_S:.6g}", clock_start=f"{CLOCK_S - 0.5e-9:.6g}", clock_high=f"{CLOCK_S / 2 - 1e-9:.6g}",
         release_start=f"{RELEASE_S - 0.5e-9:.6g}", release_end=f"{RELEASE_S + 0.5e-9:.6g}",
-        stop=f"{STOP_S:.6g}", read=f"{STOP_S - 20e-9:.6g}", half=f"{vdd / 2:.6g}", vdd=f"{vdd:.6g}",
-        level0=f"{level0:.6g}", level1=f"{level1:.6g}", level2=f"{level2:.6g}")
-    deck = folder / "trim.sp"
+        stop=f"{STOP_S:.6g}", read=f"{STOP_S - 20e-9:.6g}", half=f"{vdd / 2:.6g}")
+    deck = folder / "search.sp"
+    deck.write_text(text)
+    return deck
+
+
+def write_ac_deck(folder, header, netlist, vdd, code):
+    level0, level1, level2 = levels(code, vdd)
+    reset0, reset1, reset2 = levels(RESET_CODE, vdd)
+    text = AC_DECK.format(
+        common=common_part(header, netlist, True),
+        level0=level0, level1=level1, level2=level2, reset0=reset0, reset1=reset1, reset2=reset2)
+    deck = folder / "ac.sp"
     deck.write_text(text)
     return deck
 
@@ -164,6 +220,10 @@ def compile_logic(folder):
     if done.returncode != 0 or not program.exists():
         fail(f"iverilog could not compile rtl/rctrim.sv: {done.stderr.strip()}")
 
+
+# =============================================================================
+# Readers
+# =============================================================================
 
 def read_search(log, vdd):
     found = re.search(r"^search code (\S+) ready (\S+)", log, re.M)
@@ -187,32 +247,44 @@ def read_search(log, vdd):
     return int(code)
 
 
-def read_resonance(path):
-    if not path.exists():
-        fail(f"{path.name} is missing")
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 3 or data.shape[0] < 20:
-        fail(f"{path.name} holds {data.shape[0]} rows of {data.shape[1]} columns")
+def read_witness(log, session):
+    found = re.search(r"^witness (\S+)", log, re.M)
     try:
-        return fit_resonance(data[:, 0], data[:, 1] + 1j * data[:, 2]).f0_hz
+        value = float(found[1])
+    except (TypeError, ValueError):
+        fail(f"the witness resistor is missing from the {session} log")
+    if not value > 0:
+        fail(f"the witness resistor reads {found[1]} ohm in the {session} log")
+    return value
+
+
+def read_resonance(path):
+    try:
+        data = read_wrdata(path, ["frequency", "vout"])
+        if data["vout"].dtype.kind != "c" or data["vout"].size < 20:
+            raise MeasurementError("vout is not a complex sweep of 20 points or more")
+        return fit_resonance(data["frequency"], data["vout"])
     except MeasurementError as error:
         fail(f"{path.name}: {error}")
 
 
-def run_ngspice(deck, log_path):
-    # About one session in 60 hangs in the operating point of the first AC
-    # run, after d_cosim reports that its VVP has already run. The same deck
-    # and seed then run through, so a hung session is killed and run once
-    # more. A second hang fails the run.
-    for attempt in (1, 2):
-        with open(log_path, "w") as log_file:
-            try:
-                # line-buffered, so the messages keep their order in the log
-                return subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent,
-                                      stdout=log_file, stderr=subprocess.STDOUT, timeout=ATTEMPT_S)
-            except subprocess.TimeoutExpired:
-                print(f"trim: ngspice hung for {ATTEMPT_S} s (attempt {attempt})", file=sys.stderr)
-    fail(f"ngspice hung twice, see {log_path}")
+# =============================================================================
+# Sessions
+# =============================================================================
+
+def run_ngspice(deck):
+    log_path = deck.with_suffix(".log")
+    with open(log_path, "w") as log_file:
+        # line-buffered, so the messages keep their order in the log
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=deck.parent,
+                              stdout=log_file, stderr=subprocess.STDOUT)
+    log = log_path.read_text(errors="replace")
+    if done.returncode != 0:
+        fail(f"ngspice exited with {done.returncode}, see {log_path}")
+    if fatal := FATAL.search(log):
+        line = log[log.rfind("\n", 0, fatal.start()) + 1:].split("\n", 1)[0].strip()
+        fail(f"ngspice reported '{line}', see {log_path}")
+    return log
 
 
 def main():
@@ -225,27 +297,24 @@ def main():
         fail(f"run it through signoff, which sets {error}")
 
     compile_logic(folder)
-    deck = write_deck(folder, header, netlist, vdd)
+    search_log = run_ngspice(write_search_deck(folder, header, netlist, vdd))
+    code = read_search(search_log, vdd)
 
-    log_path = folder / "trim.log"
-    done = run_ngspice(deck, log_path)
-    log = log_path.read_text(errors="replace")
-    if done.returncode != 0:
-        fail(f"ngspice exited with {done.returncode}, see {log_path}")
-    search = log.split("\nsearch code ", 1)[0]
-    if fatal := FATAL.search(log) or FATAL_IN_SEARCH.search(search):
-        text = fatal.string
-        line = text[text.rfind("\n", 0, fatal.start()) + 1:].split("\n", 1)[0].strip()
-        fail(f"ngspice reported '{line}', see {log_path}")
+    ac_log = run_ngspice(write_ac_deck(folder, header, netlist, vdd, code))
+    witness_search = read_witness(search_log, "search")
+    witness_ac = read_witness(ac_log, "AC")
+    if abs(witness_ac / witness_search - 1) > WITNESS_TOLERANCE:
+        fail(f"the two sessions drew different mismatch: witness {witness_search:.9g} ohm "
+             f"in the search, {witness_ac:.9g} ohm in the AC run")
 
-    code = read_search(log, vdd)
-    f0_trimmed = read_resonance(folder / "ac_trimmed.txt")
-    f0_reset = read_resonance(folder / "ac_reset.txt")
+    trimmed = read_resonance(folder / "ac_trimmed.dat")
+    reset = read_resonance(folder / "ac_reset.dat")
 
     print(f"trim_code = {code}")
-    print(f"tau_error_pct = {(F0_NOMINAL_HZ / f0_trimmed - 1) * 100:.4f}")
-    print(f"tau_untrimmed_pct = {(F0_NOMINAL_HZ / f0_reset - 1) * 100:.4f}")
-    print(f"f0_khz = {f0_trimmed / 1e3:.4f}")
+    print(f"tau_error_pct = {(F0_NOMINAL_HZ / trimmed.f0_hz - 1) * 100:.4f}")
+    print(f"tau_untrimmed_pct = {(F0_NOMINAL_HZ / reset.f0_hz - 1) * 100:.4f}")
+    print(f"f0_khz = {trimmed.f0_hz / 1e3:.4f}")
+    print(f"q = {trimmed.q:.4g}")
 
 
 if __name__ == "__main__":

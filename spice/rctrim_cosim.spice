@@ -21,34 +21,46 @@
 .model rctrim_out dac_bridge out_low=0 out_high={vdd} out_undef=0
 + t_rise=100p t_fall=100p
 
-ain  [clki RSTN DEC] [dclk drstn ddec] rctrim_in
+ain  [CLK RSTN DEC] [dclk drstn ddec] rctrim_in
 alog [dclk drstn ddec] [dt2 dt1 dt0 dcharge dclken drepen dready] rctrim_logic
 aout [dt2 dt1 dt0 dcharge dclken drepen dready]
 +    [t2 t1 t0 charge clken repen ready] rctrim_out
 
 * -----------------------------------------------------------------------------
-* Clock and output buffers
+* Kit buffers and clock gate
 * -----------------------------------------------------------------------------
-xbclk CLK    VSS VSS VDD VDD clki   sky130_fd_sc_hd__clkbuf_2 ; one clock load for the logic and gate
-xbt2  t2     VSS VSS VDD VDD TRIM2  sky130_fd_sc_hd__buf_4    ; drives all banks and the replica
-xbt1  t1     VSS VSS VDD VDD TRIM1  sky130_fd_sc_hd__buf_4    ; drives all banks and the replica
-xbt0  t0     VSS VSS VDD VDD TRIM0  sky130_fd_sc_hd__buf_4    ; drives all banks and the replica
-xbchg charge VSS VSS VDD VDD CHARGE sky130_fd_sc_hd__buf_2    ; one replica gate
-xbcen clken  VSS VSS VDD VDD clkenb sky130_fd_sc_hd__buf_2    ; one and2 input
-xbren repen  VSS VSS VDD VDD REPEN  sky130_fd_sc_hd__buf_2    ; replica enable
-xbrdy ready  VSS VSS VDD VDD READY  sky130_fd_sc_hd__buf_2    ; reset and DAC enable
+* CLK comes from the clock buffer of the top level, which also serves the
+* quantizer.
+xdrv VDD VSS CLK t2 t1 t0 charge clken repen ready TRIM2 TRIM1 TRIM0 CHARGE
++ CLKC REPEN READY rctrim_drivers
+
+.ends rctrim_cosim
 
 * -----------------------------------------------------------------------------
-* Comparator clock gate
+* Drivers
 * -----------------------------------------------------------------------------
+* The L ports take the bridge outputs. A bench without the logic drives them
+* from sources and keeps every kit device of the block in the same order.
+
+.subckt rctrim_drivers VDD VSS CLK LT2 LT1 LT0 LCHARGE LCLKEN LREPEN LREADY
++ TRIM2 TRIM1 TRIM0 CHARGE CLKC REPEN READY
+
+* output buffers
+xbt2  LT2     VSS VSS VDD VDD TRIM2  sky130_fd_sc_hd__buf_4 ; drives all banks and the replica
+xbt1  LT1     VSS VSS VDD VDD TRIM1  sky130_fd_sc_hd__buf_4 ; drives all banks and the replica
+xbt0  LT0     VSS VSS VDD VDD TRIM0  sky130_fd_sc_hd__buf_4 ; drives all banks and the replica
+xbchg LCHARGE VSS VSS VDD VDD CHARGE sky130_fd_sc_hd__buf_2 ; one replica gate
+xbcen LCLKEN  VSS VSS VDD VDD clkenb sky130_fd_sc_hd__buf_2 ; one and2 input
+xbren LREPEN  VSS VSS VDD VDD REPEN  sky130_fd_sc_hd__buf_2 ; replica enable
+xbrdy LREADY  VSS VSS VDD VDD READY  sky130_fd_sc_hd__buf_2 ; reset and DAC enable
+
+* comparator clock gate
 * clkc_en is registered on the falling edge, so it moves only while CLK is
 * low and the gate output cannot produce a runt pulse.
-xclkc clki clkenb VSS VSS VDD VDD CLKC sky130_fd_sc_hd__and2_1 ; drives one StrongARM clock input
+xclkc CLK clkenb VSS VSS VDD VDD CLKC sky130_fd_sc_hd__and2_1 ; drives one StrongARM clock input
 
-* -----------------------------------------------------------------------------
-* Wire loads (estimated, remove when drawn)
-* -----------------------------------------------------------------------------
-cwclki  clki   VSS 10f
+* wire loads (estimated, remove when drawn)
+cwclk   CLK    VSS 10f
 cwclken clkenb VSS 3f
 cwt2    TRIM2  VSS 50f
 cwt1    TRIM1  VSS 50f
@@ -58,4 +70,4 @@ cwren   REPEN  VSS 5f
 cwrdy   READY  VSS 20f
 cwclkc  CLKC   VSS 5f
 
-.ends rctrim_cosim
+.ends rctrim_drivers

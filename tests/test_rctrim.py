@@ -108,20 +108,52 @@ def resonator_response(f0_hz, q, freq_hz):
     return (4 * s ** 2 + 3e5 * s + 2e10) / (s * (s ** 2 + w0 / q * s + w0 ** 2))
 
 
-@pytest.mark.parametrize("f0_hz", [31.0e3, 38.73e3, 48.0e3])
-def test_resonance_is_read(tmp_path, f0_hz):
-    freq = np.logspace(np.log10(2e3), np.log10(5e5), 200)
-    response = resonator_response(f0_hz, 20.0, freq)
-    path = tmp_path / "ac.txt"
-    np.savetxt(path, np.column_stack([freq, response.real, response.imag]))
-    assert load_trim_bench().read_resonance(path) == pytest.approx(f0_hz, rel=1e-3)
+def write_ac(path, freq_hz, response):
+    """An AC file as wrdata writes it with wr_singlescale and wr_vecnames."""
+    rows = [f" {f:.8e} {v.real:.8e} {v.imag:.8e}" for f, v in zip(freq_hz, response)]
+    path.write_text(" frequency vout vout\n" + "\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("f0_hz, q", [(31.0e3, 20.0), (38.73e3, -8.0), (48.0e3, 60.0)])
+def test_resonance_is_read(tmp_path, f0_hz, q):
+    freq = np.logspace(np.log10(2e3), np.log10(5e5), 145)
+    path = write_ac(tmp_path / "ac.dat", freq, resonator_response(f0_hz, q, freq))
+    resonance = load_trim_bench().read_resonance(path)
+    assert resonance.f0_hz == pytest.approx(f0_hz, rel=1e-3)
+    assert resonance.q == pytest.approx(q, rel=1e-2)
 
 
 def test_resonance_faults_fail(tmp_path):
     bench = load_trim_bench()
     with pytest.raises(SystemExit):
-        bench.read_resonance(tmp_path / "absent.txt")
-    garbled = tmp_path / "garbled.txt"
-    np.savetxt(garbled, np.column_stack([np.logspace(3, 5, 50), np.ones(50)]))
+        bench.read_resonance(tmp_path / "absent.dat")
+
+    # a real column where the complex response belongs
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" frequency vout\n" + "".join(f" {f:.6e} 1.0\n" for f in np.logspace(3, 5, 50)))
     with pytest.raises(SystemExit):
         bench.read_resonance(garbled)
+
+    # too short a sweep
+    freq = np.logspace(4, 5, 8)
+    short = write_ac(tmp_path / "short.dat", freq, resonator_response(38.73e3, 20.0, freq))
+    with pytest.raises(SystemExit):
+        bench.read_resonance(short)
+
+    # the vector is named otherwise
+    freq = np.logspace(3, 5.7, 100)
+    other = write_ac(tmp_path / "other.dat", freq, resonator_response(38.73e3, 20.0, freq))
+    other.write_text(other.read_text().replace("vout vout", "v(outp) v(outp)", 1))
+    with pytest.raises(SystemExit):
+        bench.read_resonance(other)
+
+
+def test_witness_is_read():
+    assert load_trim_bench().read_witness("witness 9.4355374e+04\n", "search") == pytest.approx(94355.374)
+
+
+@pytest.mark.parametrize("log", ["", "witness \n", "witness nan\n", "witness -3\n"])
+def test_witness_faults_fail(log):
+    with pytest.raises(SystemExit):
+        load_trim_bench().read_witness(log, "search")
