@@ -7,16 +7,31 @@
 .subckt capbank A B T0 T1 T2 VDD VSS
 
 * -----------------------------------------------------------------------------
-* Fixed part, 0.797 of the bank value
+* Fixed part
 * -----------------------------------------------------------------------------
-XC0 A B sky130_fd_pr__cap_mim_m3_1 w=44.26 l=44.26          $ 3.945 pF, trimmed for what the open branches add
+* Every capacitor of the bank, and of the replica, is the same unit cell, so
+* the plate-edge term of the kit moves every part and both banks alike.
+XCF1   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62   $ fixed part, 10 unit cells
+XCF2   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XCF3   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XCF4   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XCF5   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XCF6   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XCF7   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XCF8   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XCF9   A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XCF10  A  B   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 
 * -----------------------------------------------------------------------------
 * Binary parts
 * -----------------------------------------------------------------------------
-XC1 A N1 sky130_fd_pr__cap_mim_m3_1 w=13.19 l=13.19         $ 0.356 pF, LSB, covers what an open branch keeps
-XC2 A N2 sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72         $ 0.712 pF, twice the LSB
-XC3 A N3 sky130_fd_pr__cap_mim_m3_1 w=26.53 l=26.53         $ 1.424 pF, MSB, four times the LSB
+XC0_1  A  N1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62   $ LSB, one cell
+XC1_1  A  N2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62   $ two cells
+XC1_2  A  N2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XC2_1  A  N3  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62   $ MSB, four cells
+XC2_2  A  N3  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XC2_3  A  N3  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+XC2_4  A  N3  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 
 * -----------------------------------------------------------------------------
 * Switches

@@ -14,15 +14,15 @@ xenb EN VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1 ; minimum size, one switch ga
 * Replica resistor, 9 units
 * -----------------------------------------------------------------------------
 xsc   rtop hold VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.1% of R_rep at slow_cold
-xrr1  rtop rr1  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit, 9 make about 850 kOhm at tt
-xrr2  rr1  rr2  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrr3  rr2  rr3  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrr4  rr3  rr4  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrr5  rr4  rr5  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrr6  rr5  rr6  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrr7  rr6  rr7  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrr8  rr7  rr8  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrr9  rr8  vc   VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrr1  rtop rr1  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit, 9 make about 850 kOhm at tt
+xrr2  rr1  rr2  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrr3  rr2  rr3  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrr4  rr3  rr4  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrr5  rr4  rr5  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrr6  rr5  rr6  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrr7  rr6  rr7  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrr8  rr7  rr8  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrr9  rr8  vc   VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
 
 * -----------------------------------------------------------------------------
 * Discharge to VREFN
@@ -30,19 +30,29 @@ xrr9  rr8  vc   VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
 xsd vc hold VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 ns against 1 us of discharge
 
 * -----------------------------------------------------------------------------
-* Replica bank, fixed part
+* Replica bank
 * -----------------------------------------------------------------------------
-xcf1 VSS vc  sky130_fd_pr__cap_mim_m3_1 w=30.42 l=30.42 ; 1.869 pF, 3 us crossing at code 3.32 at tt
-xcf2 VSS vc  sky130_fd_pr__cap_mim_m3_1 w=30.42 l=30.42 ; second half of the fixed part
-
-* -----------------------------------------------------------------------------
-* Replica bank, binary parts
-* -----------------------------------------------------------------------------
-* Built as in the filter bank, with the switches on the moving node and the
-* bottom plates facing them.
-xcb0 VSS nb0 sky130_fd_pr__cap_mim_m3_1 w=13.2  l=13.2  ; 0.356 pF, 0.070 of C_rep
-xcb1 VSS nb1 sky130_fd_pr__cap_mim_m3_1 w=18.73 l=18.73 ; 0.713 pF, 0.140 of C_rep
-xcb2 VSS nb2 sky130_fd_pr__cap_mim_m3_1 w=26.54 l=26.54 ; 1.425 pF, 0.280 of C_rep
+* The filter bank cell, ten cells fixed and 1, 2 and 4 switched, with the
+* switches on the moving node and the bottom plates facing them. The cell
+* size and the nine units put the 3 us crossing half a step above the filter
+* at code 0, which turns the truncating search into rounding where the
+* steps are largest.
+xcf1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; nine cells, one fewer than the filter bank
+xcf2   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcf3   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcf4   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcf5   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcf6   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcf7   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcf8   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcf9   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcb0_1 VSS nb0  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; LSB
+xcb1_1 VSS nb1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; two cells
+xcb1_2 VSS nb1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcb2_1 VSS nb2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; four cells
+xcb2_2 VSS nb2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcb2_3 VSS nb2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcb2_4 VSS nb2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xn0 nb0 T0  vc VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; same switches as the filter bank
 xp0 nb0 t0b vc VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; carries the current near 0.9 V
 xn1 nb1 T1  vc VSS sky130_fd_pr__nfet_01v8_lvt w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  ; twice the LSB switch
@@ -59,23 +69,34 @@ xi2 T2 VSS VSS VDD VDD t2b sky130_fd_sc_hd__inv_1 ; minimum size, static gate
 * The divider is the replica's own, because the filter VCM is loaded by the
 * filter reset. It settles within 8 time constants before the first compare.
 xtp  dtop enb  VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched in on-resistance to xtn
-xrt1 dtop rt1  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit, 2 a side give 95 kOhm
-xrt2 rt1  vth  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrb1 vth  rb1  VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
-xrb2 rb1  dbot VSS sky130_fd_pr__res_high_po w=0.35 l=94 ; filter unit
+xrt1 dtop rt1  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit, 2 a side give 95 kOhm with four times the area of 0.35 um units
+xrt2 rt1  vth  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrb1 vth  rb1  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrb2 rb1  dbot VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
 xtn  dbot EN   VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.3 V of drive from VREFN
 
 * -----------------------------------------------------------------------------
 * Threshold bank
 * -----------------------------------------------------------------------------
 * A copy of the replica bank, switched by the same code. The comparator input
-* pair pulls about 90 fC from each input when CLKC rises, so the two nodes
-* need equal capacitance to see the same kick.
-xdf1 VSS vth sky130_fd_pr__cap_mim_m3_1 w=30.42 l=30.42 ; copy of xcf1
-xdf2 VSS vth sky130_fd_pr__cap_mim_m3_1 w=30.42 l=30.42 ; copy of xcf2
-xdb0 VSS db0 sky130_fd_pr__cap_mim_m3_1 w=13.2  l=13.2  ; copy of xcb0
-xdb1 VSS db1 sky130_fd_pr__cap_mim_m3_1 w=18.73 l=18.73 ; copy of xcb1
-xdb2 VSS db2 sky130_fd_pr__cap_mim_m3_1 w=26.54 l=26.54 ; copy of xcb2
+* pair pulls charge from each input when CLKC rises, so the two nodes need
+* equal capacitance to see the same kick.
+xdf1   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; copy of the replica bank
+xdf2   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdf3   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdf4   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdf5   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdf6   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdf7   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdf8   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdf9   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdb0_1 VSS db0  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdb1_1 VSS db1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdb1_2 VSS db1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdb2_1 VSS db2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdb2_2 VSS db2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdb2_3 VSS db2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdb2_4 VSS db2  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xdn0 db0 T0  vth VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  ; copy of xn0
 xdp0 db0 t0b vth VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=0.35 ad=1.16 as=1.16 pd=8.58  ps=8.58  ; copy of xp0
 xdn1 db1 T1  vth VSS sky130_fd_pr__nfet_01v8_lvt w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58  ; copy of xn1
@@ -86,7 +107,7 @@ xdp2 db2 t2b vth VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=
 * -----------------------------------------------------------------------------
 * Comparator and latch
 * -----------------------------------------------------------------------------
-xcmp VDD VSS vc vth CLKC cmpp cmpn strongarm
+xcmp VDD VSS vc vth CLKC cmpp cmpn strongarm_replica
 xlat VDD VSS cmpn cmpp DEC decb srlatch
 
 * -----------------------------------------------------------------------------
