@@ -85,7 +85,7 @@ rrstn  rstn_s rstn   50
 xcal vdd 0 clki rstn dec trim2 trim1 trim0 charge clkc repen ready rctrim_cosim
 xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 dec replica
 cready ready 0 20f
-xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.35 l=94
+xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.69 l=199.5
 
 .control
 save v(ready) v(trim2) v(trim1) v(trim0)
@@ -124,7 +124,7 @@ xdrv vdd 0 clki 0 0 0 0 0 0 0 trim2 trim1 trim0 charge clkc repen ready
 + rctrim_drivers
 xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 dec replica
 cready ready 0 20f
-xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.35 l=94
+xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.69 l=199.5
 
 * -----------------------------------------------------------------------------
 * Core, code from its own sources
