@@ -3,6 +3,7 @@
 # =============================================================================
 
 SIGNOFF  ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
 BASE_PY  ?= python3
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
@@ -14,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/mpl)
 
-.PHONY: all venv rtl test pytest signoff spectrum clean
+.PHONY: all venv rtl layout layout-png test pytest signoff spectrum clean
 
 all: rtl
 
@@ -37,6 +38,20 @@ rtl: build/rtl/rctrim.vvp
 build/rtl/rctrim.vvp: rtl/rctrim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# -----------------------------------------------------------------------------
+# Resonator core layout
+# -----------------------------------------------------------------------------
+layout: build/layout/resonator.gds
+
+build/layout/resonator.gds: layout/resonator.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/resonator.py $@
+
+layout-png: doc/layout_resonator.png
+
+doc/layout_resonator.png: build/layout/resonator.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -85,7 +85,8 @@ class Drawing:
             self.box(cut, x - half, y - half, x + half, y + half)
             self.box(metal, x - half - lower, y - half - lower, x + half + lower, y + half + lower)
             above = METALS[METALS.index(metal) + 1]
-            self.box(above, x - half - upper, y - half - upper, x + half + upper, y + half + upper)
+            pad = max(half + upper, 0.25 if above == MET3 else 0)
+            self.box(above, x - pad, y - pad, x + pad, y + pad)
         if low == LI:
             self.box(LI, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
 
@@ -156,12 +157,13 @@ class Mos:
         # source and drain columns with their buses
         columns = self.columns()
         for k, x in enumerate(columns):
-            d.contacts(x - 0.085, 0.06, x + 0.085, w - 0.06)
+            _, first, _, rows = d.contacts(x - 0.085, 0.06, x + 0.085, w - 0.06)
+            low, high = first - 0.165, first + (rows - 1) * 0.34 + 0.165
             if k % 2 == 0:
-                d.box(LI, x - 0.085, -0.8, x + 0.085, w - 0.06 + 0.08 * (w > 0.5))
+                d.box(LI, x - 0.085, -0.8, x + 0.085, high)
                 d.box(MCON, x - 0.085, -0.735, x + 0.085, -0.565)
             else:
-                d.box(LI, x - 0.085, 0.06 - 0.08 * (w > 0.5), x + 0.085, w + 0.9)
+                d.box(LI, x - 0.085, low, x + 0.085, w + 0.9)
                 d.box(MCON, x - 0.085, w + 0.665, x + 0.085, w + 0.835)
         sources, drains = columns[0::2], columns[1::2]
         d.box(MET1, sources[0] - 0.2, -0.8, sources[-1] + 0.2, -0.5)
@@ -198,18 +200,24 @@ def resistor_implants(d, x1, y1, x2, y2):
 # -----------------------------------------------------------------------------
 # MIM cell
 # -----------------------------------------------------------------------------
+VIA3_PITCH = 2.0
+
+
 def mim(d, x, y, side):
-    """cap_mim_m3_1 with its corner at (x, y): capm, met3 bottom, met4 top."""
+    """cap_mim_m3_1 with its corner at (x, y): capm and via3 grid.
+
+    The bottom met3 is drawn by the caller, over all cells of a part. Returns
+    the x of each via3 column, for the met4 strips of the top plate.
+    """
     d.box(CAPM, x, y, x + side, y + side)
-    d.box(MET3, x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
-    pitch = 2.0
-    count = int((side - 0.28 - 0.2) / pitch) + 1
-    start = (side - (count - 1) * pitch) / 2
-    for i in range(count):
+    count = int((side - 0.28 - 0.2) / VIA3_PITCH) + 1
+    start = (side - (count - 1) * VIA3_PITCH) / 2
+    columns = [x + start + i * VIA3_PITCH for i in range(count)]
+    for vx in columns:
         for j in range(count):
-            vx, vy = x + start + i * pitch, y + start + j * pitch
+            vy = y + start + j * VIA3_PITCH
             d.box(VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
-    d.box(MET4, x + 0.1, y + 0.1, x + side - 0.1, y + side - 0.1)
+    return columns, y + start
 
 
 # -----------------------------------------------------------------------------
@@ -267,14 +275,23 @@ def mos_cell(layout, mos, cache={}):
     return cache[key]
 
 
+def placed_block(d, x_left, y_bottom, rows, outside, up=()):
+    """A Block whose spines start at x_left and whose last channel ends at y_bottom."""
+    scratch = d.layout.create_cell("scratch")
+    trial = Block(Drawing(d.layout, scratch), 0, 0, rows, outside, up)
+    d.layout.delete_cell(scratch.cell_index())
+    return Block(d, x_left - trial.left, y_bottom - trial.bottom, rows, outside, up)
+
+
 class Block:
     """Rows of transistors stacked downward from y_top, each with its tap ring
     and a channel of met3 tracks below it. Pins drop to their net's track in
     met2, and nets that leave a channel run down met2 spines on the left.
     """
 
-    def __init__(self, d, x_left, y_top, rows, outside):
-        self.d, self.terminals = d, {}
+    def __init__(self, d, x_left, y_top, rows, outside, up=()):
+        self.d, self.terminals, self.top = d, {}, y_top
+        self.up_terminals = {}
         tracks, y = {}, y_top
         x_right = x_left
         placed = []
@@ -328,8 +345,13 @@ class Block:
             ys = [track_y[net] for track_y in placed if net in track_y]
             for ty in ys:
                 d.via(MET2, MET3, x, ty)
-            d.wire(MET2, [(x, max(ys)), (x, self.bottom)], 0.3)
-            self.terminals[net] = (x, self.bottom)
+            low = self.bottom if net in outside else min(ys)
+            high = y_top if net in up else max(ys)
+            d.wire(MET2, [(x, high), (x, low)], 0.3)
+            if net in outside:
+                self.terminals[net] = (x, self.bottom)
+            if net in up:
+                self.up_terminals[net] = (x, y_top)
         self.left = x_left - SPINE_PITCH * (len(spined) + 1)
         self.right = x_right
 
@@ -388,3 +410,354 @@ def amplifier_rows():
                Unit(CM_SENSE, "SR", "VCM", "TB", True), Unit(CM_SENSE, "SO", "OUTN", "TB", True),
                Unit(CM_TAIL, "TB", "IB", "VSS", True)]),
     ]
+
+
+# -----------------------------------------------------------------------------
+# Resistor row
+# -----------------------------------------------------------------------------
+# Every resistor is a string of runs. A run is a serpentine of adjacent strips
+# entered and left at the top, where the channel is; runs of one string are
+# linked through the channel. An odd run leaves from the bottom of its last
+# strip along a met1 return over that strip.
+RES_PITCH  = 0.8
+R2_PIECES  = 2
+BLOCK      = 6         # strips in one run of the R4/R5 array
+
+STRINGS = {            # (first end, last end), P half; the N half swaps P and N
+    "R6": ("INN", "VX"),
+    "R7": ("INP", "VY"),
+    "R1": ("INP", "SUM"),
+    "R2": ("VX", "VCM"),
+    "R3": ("VY", "VCM"),
+    "R4": ("OUT", "VX"),
+    "R5": ("OUTN", "VY"),
+}
+
+
+def other_half(net, half):
+    """Net name in half 'P' or 'N' for a P-half name."""
+    if net == "VCM":
+        return net
+    if net in ("INN", "OUTN"):
+        return net[:-1] + ("N" if half == "P" else "P")
+    if net in ("INP",):
+        return net[:-1] + half
+    return net + half
+
+
+def array_pattern():
+    """R4 and R5 of both halves in one row of runs, point-symmetric about the axis."""
+    a, b, c, e = ("R4", "P", BLOCK), ("R5", "P", BLOCK), ("R4", "N", BLOCK), ("R5", "N", BLOCK)
+    left = [a, c, a, b, e, c, a, c]
+    return left + left[::-1]
+
+
+def row_order():
+    side = [("R6", 36, UNIT_L), ("R7", 12, UNIT_L), ("R1", 6, UNIT_L),
+            ("R2", R2_PIECES, R2_L / R2_PIECES), ("R3", R3_PIECES, R3_L / R3_PIECES)]
+    order = [None]
+    order += [(name, "P", count, length) for name, count, length in side]
+    order += [None]
+    order += [(name, half, count, UNIT_L) for name, half, count in array_pattern()]
+    order += [None]
+    order += [(name, "N", count, length) for name, count, length in side[::-1]]
+    order += [None]
+    return order
+
+
+class ResistorRow:
+    """One row of strips with its tap ring. Terminals are (net, x, y) points on
+    met1 above the strips, for the channel to pick up."""
+
+    def __init__(self, d, x_left, y_bottom):
+        self.d, self.terminals = d, []
+        top_body = y_bottom + 0.34 + 1.5 + HEAD + UNIT_L
+        x = x_left + 0.34 + 1.5
+        links, count = {}, 0
+        first_x = x
+        for item in row_order():
+            if item is None:
+                self.dummy(x, top_body)
+                x += RES_PITCH
+                continue
+            name, half, strips, length = item
+            start, end = (other_half(net, half) for net in STRINGS[name])
+            string = name + half
+            index = links.get(string, 0)
+            links[string] = index + 1
+            runs = sum(1 for other in row_order() if other and other[0] == name and other[1] == half)
+            entry = start if index == 0 else "%s_link%d" % (string, index)
+            leave = end if index == runs - 1 else "%s_link%d" % (string, index + 1)
+            self.run(x, top_body, strips, length, entry, leave)
+            x += strips * RES_PITCH
+        last_x = x - RES_PITCH + UNIT_W
+        resistor_implants(d, first_x, top_body - UNIT_L - HEAD, last_x, top_body + HEAD)
+        self.left, self.right = x_left, last_x + 1.5 + 0.34
+        self.top = top_body + HEAD + 1.5 + 0.34
+        ring(d, self.left, y_bottom, self.right, self.top, False)
+        self.terminals.append(("VSS", self.left + 0.17, self.top - 0.17))
+
+    def dummy(self, x, top_body):
+        bottom, top = resistor(self.d, x, top_body - UNIT_L, UNIT_L)
+        self.return_wire(bottom, top)
+        self.d.via(LI, MET1, *top)
+        self.terminals.append(("VSS", top[0], top[1]))
+
+    def return_wire(self, bottom, top):
+        self.d.via(LI, MET1, *bottom)
+        self.d.wire(MET1, [bottom, top], 0.3)
+
+    def run(self, x, top_body, strips, length, entry, leave):
+        ends = [resistor(self.d, x + k * RES_PITCH, top_body - length, length) for k in range(strips)]
+        for k in range(strips - 1):
+            side = 0 if k % 2 == 0 else 1
+            (xa, ya), (xb, _) = ends[k][side], ends[k + 1][side]
+            self.d.box(LI, xa - 0.085, ya - 1.0, xb + 0.085, ya + 1.0)
+        self.d.via(LI, MET1, *ends[0][1])
+        self.terminals.append((entry, ends[0][1][0], ends[0][1][1]))
+        if strips % 2 == 0:
+            self.d.via(LI, MET1, *ends[-1][1])
+            self.terminals.append((leave, ends[-1][1][0], ends[-1][1][1]))
+        else:
+            exit_point = (ends[-1][1][0], top_body + HEAD + 0.6)
+            self.return_wire(ends[-1][0], exit_point)
+            self.terminals.append((leave, exit_point[0], exit_point[1]))
+
+
+# -----------------------------------------------------------------------------
+# Channels
+# -----------------------------------------------------------------------------
+def channel(d, y_bottom, below, above, globals_first=()):
+    """met3 tracks stacked upward from y_bottom.
+
+    below: (net, x, y) on met1 under the channel, reached in met2.
+    above: (net, x, y, layer) over it, met2 or met4 ends, reached in that layer.
+    Nets with one end only get no track. Returns ({net: track y}, top y).
+    """
+    ends = {}
+    for net, x, _ in below:
+        ends.setdefault(net, []).append(x)
+    for net, x, _, _ in above:
+        ends.setdefault(net, []).append(x)
+    wired = [net for net in ends if len(ends[net]) > 1]
+    ordered = [net for net in globals_first if net in wired] + sorted(net for net in wired if net not in globals_first)
+
+    # links share tracks where their spans do not overlap
+    lanes, track = [], {}
+    for net in ordered:
+        low, high = min(ends[net]), max(ends[net])
+        for k, lane in enumerate(lanes):
+            if net not in globals_first and all(shared and (high + 1.5 < a or low - 1.5 > b) for a, b, shared in lane):
+                lane.append((low, high, True))
+                track[net] = k
+                break
+        else:
+            lanes.append([(low, high, net not in globals_first)])
+            track[net] = len(lanes) - 1
+    track_y = {net: y_bottom + TRACK_PITCH * (k + 1) for net, k in track.items()}
+
+    for net in wired:
+        d.wire(MET3, [(min(ends[net]), track_y[net]), (max(ends[net]), track_y[net])], TRACK_WIDTH)
+    for net, x, y in below:
+        if net in track_y:
+            d.via(MET1, MET2, x, y)
+            d.wire(MET2, [(x, y), (x, track_y[net])], 0.2)
+            d.via(MET2, MET3, x, track_y[net])
+    for net, x, y, layer in above:
+        if net in track_y:
+            if layer is None:
+                continue
+            if layer in (MET4, "lift"):
+                if layer == "lift":
+                    d.via(MET2, MET4, x, y)
+                d.wire(MET4, [(x, y), (x, track_y[net])], 0.3)
+                d.via(MET3, MET4, x, track_y[net])
+            else:
+                d.wire(MET2, [(x, y), (x, track_y[net])], 0.3)
+                d.via(MET2, MET3, x, track_y[net])
+    spans = {net: (min(ends[net]), max(ends[net])) for net in wired}
+    return track_y, y_bottom + TRACK_PITCH * (len(lanes) + 1), spans
+
+
+# -----------------------------------------------------------------------------
+# Capacitor bank
+# -----------------------------------------------------------------------------
+PART_NODE    = {"C0": "B", "C1": "N1", "C2": "N2", "C3": "N3"}
+PART_GAP     = 2.0      # between bottom plates of two parts, over capm.2b
+STRIP_WIDTH  = 0.6      # met4 strips of the top plate, over via3 columns
+
+SWITCH_N = [Mos("nfet_01v8_lvt", 1, 0.15), Mos("nfet_01v8_lvt", 2, 0.15), Mos("nfet_01v8_lvt", 2, 0.15, 2)]
+SWITCH_P = [Mos("pfet_01v8_lvt", 4, 0.35), Mos("pfet_01v8_lvt", 4, 0.35, 2), Mos("pfet_01v8_lvt", 4, 0.35, 4)]
+INVERTER_N = Mos("nfet_01v8", 0.42, 0.15)
+INVERTER_P = Mos("pfet_01v8", 0.84, 0.15)
+
+
+def switch_rows():
+    n_row = [Unit(SWITCH_N[k], "N%d" % (k + 1), "T%d" % k, "B") for k in range(3)]
+    n_row += [Unit(INVERTER_N, "T%dB" % k, "T%d" % k, "VSS") for k in range(3)]
+    p_row = [Unit(SWITCH_P[k], "N%d" % (k + 1), "T%dB" % k, "B") for k in range(3)]
+    p_row += [Unit(INVERTER_P, "T%dB" % k, "T%d" % k, "VDD") for k in range(3)]
+    return [("p", p_row), ("n", n_row)]
+
+
+class Bank:
+    """Switch block with the plates above it; the A bus runs over the plates
+    and down the right side. Ends for the row channel are (net, x, y, layer)."""
+
+    def __init__(self, d, x, y_bottom, a_net, b_net):
+        self.d = d
+        size = {}
+        height = 0
+        for part, cells, side in MIM_PARTS:
+            columns = -(-cells // MIM_ROWS)
+            size[part] = (columns * side + (columns - 1) * MIM_GAP, min(cells, MIM_ROWS) * side + (min(cells, MIM_ROWS) - 1) * MIM_GAP)
+            height = max(height, size[part][1])
+
+        # switches, spines up for the plates and down for the rest
+        block = placed_block(d, x, y_bottom, switch_rows(), ["B", "T0", "T1", "T2", "VDD", "VSS"],
+                             up=["B", "N1", "N2", "N3"])
+        self.ends = [(b_net if net == "B" else net, bx, by, MET2) for net, (bx, by) in block.terminals.items()]
+
+        # met1 tracks between the switches and the plates
+        track = {net: block.top + TRACK_PITCH * (k + 1) for k, net in enumerate(["B", "N1", "N2", "N3"])}
+        plate_y = block.top + TRACK_PITCH * 5 + 1.0
+        for net, (sx, sy) in block.up_terminals.items():
+            d.wire(MET2, [(sx, sy), (sx, track[net])], 0.3)
+            d.via(MET1, MET2, sx, track[net])
+
+        # plates
+        cursor = x
+        strips = []
+        for part, cells, side in MIM_PARTS:
+            width, part_height = size[part]
+            d.box(MET3, cursor - 0.14, plate_y - 0.14, cursor + width + 0.14, plate_y + part_height + 0.14)
+            for k in range(cells):
+                cx = cursor + (k // MIM_ROWS) * (side + MIM_GAP)
+                cy = plate_y + (k % MIM_ROWS) * (side + MIM_GAP)
+                columns, first = mim(d, cx, cy, side)
+                strips += [(vx, first) for vx in columns]
+            net = PART_NODE[part]
+            tab = cursor + width / 2
+            d.wire(MET3, [(tab, plate_y), (tab, track[net])], 0.4)
+            d.via(MET1, MET3, tab, track[net])
+            d.wire(MET1, [(min(tab, block.up_terminals[net][0]), track[net]), (max(tab, block.up_terminals[net][0]), track[net])], 0.3)
+            cursor += width + PART_GAP + 0.28
+
+        # top plate strips, bus and drop to the row channel
+        bus = plate_y + height + 1.5
+        right = cursor - PART_GAP - 0.28 + 1.5
+        for vx, first in strips:
+            d.wire(MET4, [(vx, first), (vx, bus)], STRIP_WIDTH)
+        d.wire(MET4, [(x, bus), (right, bus)], 1.0)
+        d.wire(MET4, [(right, bus), (right, y_bottom)], 1.0)
+        self.ends.append((a_net, right, y_bottom, MET4))
+        self.top = bus + 1.0
+        self.right = right + 0.5
+
+
+# -----------------------------------------------------------------------------
+# Reset switches
+# -----------------------------------------------------------------------------
+RESET_N    = Mos("nfet_01v8_lvt", 1, 0.15)
+RESET_P    = Mos("pfet_01v8_lvt", 2, 0.35)
+RESET_NETS = [("SUM", "VX"), ("VX", "VY"), ("VY", "OUT")]
+
+
+def reset_rows():
+    pairs = [(d + "P", s + "P") for d, s in RESET_NETS] + [(d + "N", s + "N") for d, s in RESET_NETS[::-1]]
+    n_row = [Unit(RESET_N, d, "RST", s) for d, s in pairs]
+    p_row = [Unit(RESET_P, d, "RSTB", s) for d, s in pairs]
+    n_row.insert(3, Unit(INVERTER_N, "RSTB", "RST", "VSS"))
+    p_row.insert(3, Unit(INVERTER_P, "RSTB", "RST", "VDD"))
+    return [("p", p_row), ("n", n_row)]
+
+
+# -----------------------------------------------------------------------------
+# Core
+# -----------------------------------------------------------------------------
+BANK_ROWS = [("C1", "A"), ("C1", "B"), ("C2", ""), ("C3", "A"), ("C3", "B")]
+BANK_NETS = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
+TRUNK     = ["SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN", "T0", "T1", "T2", "VDD", "VSS"]
+MAIN      = ["VSS", "VDD", "INP", "INN", "SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN",
+             "VCM", "RST", "T0", "T1", "T2"]
+AMP_PORTS = ["AINP", "AINN", "OUTP", "OUTN", "VCM", "IB", "VDD", "VSS"]
+RESET_PORTS = ["SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN", "RST", "VDD", "VSS"]
+
+
+def scratch_of(layout, build):
+    """Build once in a scratch cell, to learn a part's extent before placing it."""
+    cell = layout.create_cell("scratch")
+    part = build(Drawing(layout, cell))
+    layout.delete_cell(cell.cell_index())
+    return part
+
+
+def core(layout):
+    top = layout.create_cell("resonator")
+    d = Drawing(layout, top)
+
+    # resistors at the bottom, centred on the axis
+    probe = scratch_of(layout, lambda s: ResistorRow(s, 0, 0))
+    row = ResistorRow(d, -(probe.right - probe.left) / 2, 0)
+
+    # op-amp on the axis, reset switches to its right
+    base = row.top + 30.0
+    probe = scratch_of(layout, lambda s: Block(s, 0, 0, amplifier_rows(), AMP_PORTS))
+    amp = placed_block(d, -(probe.right - probe.left) / 2, base, amplifier_rows(), AMP_PORTS)
+    reset = placed_block(d, amp.right + 3.0, base, reset_rows(), RESET_PORTS)
+
+    # bank rows, the P bank left of the axis and the N bank right of it
+    probe = scratch_of(layout, lambda s: Bank(s, 0, 0, "A", "B"))
+    width = probe.right
+    trunk_x = {net: min(row.left, amp.left, -width - 1.0) - 3.0 - SPINE_PITCH * k for k, net in enumerate(TRUNK)}
+    all_tracks = []
+    y = max(amp.top, reset.top) + 3.0
+    for kind, _ in BANK_ROWS:
+        a_net, b_net = BANK_NETS[kind]
+        bank_y = y + TRACK_PITCH * 10
+        ends = []
+        for half, x in (("P", -width - 1.0), ("N", 1.0)):
+            bank = Bank(d, x, bank_y, a_net + half, b_net + half)
+            ends += bank.ends
+        ends += [(net, x, y, None) for net, x in trunk_x.items() if any(end[0] == net for end in ends)]
+        tracks, channel_top, _ = channel(d, y, [], ends, TRUNK)
+        assert channel_top <= bank_y, "bank row channel overflows"
+        all_tracks.append(tracks)
+        y = bank.top + 3.0
+    self_top = y
+
+    # main channel between the resistors and the op-amp
+    above = [(net, x, y0, "lift") for block in (amp, reset) for net, (x, y0) in block.terminals.items()]
+    above += [(net, x, base, None) for net, x in trunk_x.items()]
+    tracks, main_top, spans = channel(d, row.top, row.terminals, above, MAIN)
+    assert main_top <= base, "main channel overflows"
+    all_tracks.append(tracks)
+
+    # trunk
+    for net, x in trunk_x.items():
+        ys = [row_tracks[net] for row_tracks in all_tracks if net in row_tracks]
+        for ty in ys:
+            d.via(MET2, MET3, x, ty)
+        d.wire(MET2, [(x, min(ys)), (x, max(ys))], 0.3)
+
+    # ports
+    for net in MAIN:
+        if net in tracks:
+            d.label(MET3, net, spans[net][0], tracks[net])
+    d.label(MET2, "RST", *reset.terminals["RST"])
+    for net in ("T0", "T1", "T2"):
+        d.label(MET2, net, trunk_x[net], min(row_tracks[net] for row_tracks in all_tracks if net in row_tracks))
+    for net in ("AINP", "AINN", "IB"):
+        d.label(MET2, net, *amp.terminals[net])
+    return top
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    core(layout)
+    layout.write(sys.argv[1])
+
+
+if __name__ == "__main__":
+    main()

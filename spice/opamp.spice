@@ -51,16 +51,5 @@ XM6N   OUTN   CTL    VSS    VSS  sky130_fd_pr__nfet_01v8        w=7     l=1     
 XMFP   OUTP   AINP   TAILF  VSS  sky130_fd_pr__nfet_01v8_lvt    w=16    l=1     ad=4.64 as=4.64 pd=32.58 ps=32.58   $ weak inversion for gm, l=1 for output resistance
 XMFN   OUTN   AINN   TAILF  VSS  sky130_fd_pr__nfet_01v8_lvt    w=16    l=1     ad=4.64 as=4.64 pd=32.58 ps=32.58   $ weak inversion for gm, l=1 for output resistance
 
-* -----------------------------------------------------------------------------
-* wire loads (estimated, remove when drawn)
-* -----------------------------------------------------------------------------
-CWAINP   AINP   VSS 5f
-CWAINN   AINN   VSS 5f
-CWX1P    X1P    VSS 5f
-CWX1N    X1N    VSS 5f
-CWOUTP   OUTP   VSS 10f
-CWOUTN   OUTN   VSS 10f
-CWTAIL1  TAIL1  VSS 3f
-CWTAILF  TAILF  VSS 3f
 
 .ends opamp

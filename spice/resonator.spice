@@ -279,19 +279,5 @@ XRP3N  VYN    RSTB   OUTN   VDD  sky130_fd_pr__pfet_01v8_lvt    w=2     l=0.35  
 XIRN   RSTB   RST    VSS    VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static load
 XIRP   RSTB   RST    VDD    VDD  sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice the NMOS
 
-* -----------------------------------------------------------------------------
-* wire loads (estimated, remove when drawn)
-* -----------------------------------------------------------------------------
-CWSUMP   SUMP   VSS 10f
-CWSUMN   SUMN   VSS 10f
-CWAINP   AINP   VSS 5f
-CWAINN   AINN   VSS 5f
-CWVXP    VXP    VSS 15f
-CWVXN    VXN    VSS 15f
-CWVYP    VYP    VSS 15f
-CWVYN    VYN    VSS 15f
-CWOUTP   OUTP   VSS 20f
-CWOUTN   OUTN   VSS 20f
-CWRSTB   RSTB   VSS 10f
 
 .ends resonator
