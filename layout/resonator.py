@@ -449,7 +449,8 @@ def array_pattern():
     """R4 and R5 of both halves in one row of runs, point-symmetric about the axis."""
     a, b, c, e = ("R4", "P", BLOCK), ("R5", "P", BLOCK), ("R4", "N", BLOCK), ("R5", "N", BLOCK)
     left = [a, c, a, b, e, c, a, c]
-    return left + left[::-1]
+    pattern = left + left[::-1]
+    return pattern
 
 
 def row_order():
@@ -601,57 +602,58 @@ def switch_rows():
 
 
 class Bank:
-    """Switch block with the plates above it; the A bus runs over the plates
-    and down the right side. Ends for the row channel are (net, x, y, layer)."""
+    """Switch block beside the plates, met1 tracks under both joining each
+    plate to its switches, and the A bus over the plates coming down on the
+    right. Ends for the row channel are (net, x, y, layer)."""
 
     def __init__(self, d, x, y_bottom, a_net, b_net):
-        self.d = d
-        size = {}
-        height = 0
+        plate_nets = ["B", "N1", "N2", "N3"]
+        track = {net: y_bottom + TRACK_PITCH * (k + 1) for k, net in enumerate(plate_nets)}
+        base = y_bottom + TRACK_PITCH * (len(plate_nets) + 1) + 1.0
+
+        # switches, every spine down to the tracks and on to the row channel
+        outside = plate_nets + ["T0", "T1", "T2", "VDD", "VSS"]
+        block = placed_block(d, x, base, switch_rows(), outside)
+        self.ends = []
+        for net, (sx, sy) in block.terminals.items():
+            if net in plate_nets:
+                d.via(MET1, MET2, sx, track[net])
+            if net in plate_nets[1:]:
+                d.wire(MET2, [(sx, sy), (sx, track[net])], 0.3)
+            else:
+                d.wire(MET2, [(sx, sy), (sx, y_bottom)], 0.3)
+                self.ends.append((b_net if net == "B" else net, sx, y_bottom, MET2))
+
+        # plates, bottoms aligned, each with a met3 tab down to its track
+        cursor = block.right + 2.0
+        strips, height = [], 0
         for part, cells, side in MIM_PARTS:
-            columns = -(-cells // MIM_ROWS)
-            size[part] = (columns * side + (columns - 1) * MIM_GAP, min(cells, MIM_ROWS) * side + (min(cells, MIM_ROWS) - 1) * MIM_GAP)
-            height = max(height, size[part][1])
-
-        # switches, spines up for the plates and down for the rest
-        block = placed_block(d, x, y_bottom, switch_rows(), ["B", "T0", "T1", "T2", "VDD", "VSS"],
-                             up=["B", "N1", "N2", "N3"])
-        self.ends = [(b_net if net == "B" else net, bx, by, MET2) for net, (bx, by) in block.terminals.items()]
-
-        # met1 tracks between the switches and the plates
-        track = {net: block.top + TRACK_PITCH * (k + 1) for k, net in enumerate(["B", "N1", "N2", "N3"])}
-        plate_y = block.top + TRACK_PITCH * 5 + 1.0
-        for net, (sx, sy) in block.up_terminals.items():
-            d.wire(MET2, [(sx, sy), (sx, track[net])], 0.3)
-            d.via(MET1, MET2, sx, track[net])
-
-        # plates
-        cursor = x
-        strips = []
-        for part, cells, side in MIM_PARTS:
-            width, part_height = size[part]
-            d.box(MET3, cursor - 0.14, plate_y - 0.14, cursor + width + 0.14, plate_y + part_height + 0.14)
+            columns, rows = -(-cells // MIM_ROWS), min(cells, MIM_ROWS)
+            width = columns * side + (columns - 1) * MIM_GAP
+            part_height = rows * side + (rows - 1) * MIM_GAP
+            height = max(height, part_height)
+            d.box(MET3, cursor - 0.14, base - 0.14, cursor + width + 0.14, base + part_height + 0.14)
             for k in range(cells):
                 cx = cursor + (k // MIM_ROWS) * (side + MIM_GAP)
-                cy = plate_y + (k % MIM_ROWS) * (side + MIM_GAP)
-                columns, first = mim(d, cx, cy, side)
-                strips += [(vx, first) for vx in columns]
+                cy = base + (k % MIM_ROWS) * (side + MIM_GAP)
+                via_columns, first = mim(d, cx, cy, side)
+                strips += [(vx, first) for vx in via_columns]
             net = PART_NODE[part]
-            tab = cursor + width / 2
-            d.wire(MET3, [(tab, plate_y), (tab, track[net])], 0.4)
+            tab, spine = cursor + width / 2, block.terminals[net][0]
+            d.wire(MET3, [(tab, base), (tab, track[net])], 0.4)
             d.via(MET1, MET3, tab, track[net])
-            d.wire(MET1, [(min(tab, block.up_terminals[net][0]), track[net]), (max(tab, block.up_terminals[net][0]), track[net])], 0.3)
+            d.wire(MET1, [(spine, track[net]), (tab, track[net])], 0.3)
             cursor += width + PART_GAP + 0.28
 
         # top plate strips, bus and drop to the row channel
-        bus = plate_y + height + 1.5
+        bus = base + height + 1.5
         right = cursor - PART_GAP - 0.28 + 1.5
         for vx, first in strips:
             d.wire(MET4, [(vx, first), (vx, bus)], STRIP_WIDTH)
-        d.wire(MET4, [(x, bus), (right, bus)], 1.0)
+        d.wire(MET4, [(block.right + 2.0, bus), (right, bus)], 1.0)
         d.wire(MET4, [(right, bus), (right, y_bottom)], 1.0)
         self.ends.append((a_net, right, y_bottom, MET4))
-        self.top = bus + 1.0
+        self.top = max(bus + 0.5, block.top)
         self.right = right + 0.5
 
 
