@@ -30,5 +30,4 @@ XPR    SR     SR     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt    w=2     l=1     
 XPC    CTL    SO     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt    w=4     l=1     ad=1.16 as=1.16 pd=8.58 ps=8.58   $ twice the sensed current
 XND    CTL    CTL    VSS    VSS  sky130_fd_pr__nfet_01v8        w=2     l=1     ad=0.58 as=0.58 pd=4.58 ps=4.58   $ short, so the CTL pole stays far out
 
-
 .ends cmfb

@@ -51,5 +51,4 @@ XM6N   OUTN   CTL    VSS    VSS  sky130_fd_pr__nfet_01v8        w=7     l=1     
 XMFP   OUTP   AINP   TAILF  VSS  sky130_fd_pr__nfet_01v8_lvt    w=16    l=1     ad=4.64 as=4.64 pd=32.58 ps=32.58   $ weak inversion for gm, l=1 for output resistance
 XMFN   OUTN   AINN   TAILF  VSS  sky130_fd_pr__nfet_01v8_lvt    w=16    l=1     ad=4.64 as=4.64 pd=32.58 ps=32.58   $ weak inversion for gm, l=1 for output resistance
 
-
 .ends opamp

@@ -279,5 +279,4 @@ XRP3N  VYN    RSTB   OUTN   VDD  sky130_fd_pr__pfet_01v8_lvt    w=2     l=0.35  
 XIRN   RSTB   RST    VSS    VSS  sky130_fd_pr__nfet_01v8        w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static load
 XIRP   RSTB   RST    VDD    VDD  sky130_fd_pr__pfet_01v8        w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice the NMOS
 
-
 .ends resonator
