@@ -571,7 +571,7 @@ def channel(d, y_bottom, below, above, globals_first=()):
             if layer in (MET4, "lift"):
                 if layer == "lift":
                     d.via(MET2, MET4, x, y)
-                d.wire(MET4, [(x, y), (x, track_y[net])], 0.3)
+                d.wire(MET4, [(x, y), (x, track_y[net])], 1.0 if layer == MET4 else 0.3)
                 d.via(MET3, MET4, x, track_y[net])
             else:
                 d.wire(MET2, [(x, y), (x, track_y[net])], 0.3)
@@ -679,9 +679,11 @@ def reset_rows():
 # -----------------------------------------------------------------------------
 BANK_ROWS = [("C1", "A"), ("C1", "B"), ("C2", ""), ("C3", "A"), ("C3", "B")]
 BANK_NETS = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
-TRUNK     = ["SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN", "T0", "T1", "T2", "VDD", "VSS"]
-MAIN      = ["VSS", "VDD", "INP", "INN", "SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN",
-             "VCM", "RST", "T0", "T1", "T2"]
+# P and N nets of one node are kept apart, with the supplies and controls
+# between them, so their coupling does not load the differential loop.
+TRUNK     = ["SUMP", "VXP", "VYP", "OUTP", "VDD", "T0", "T1", "T2", "VSS", "OUTN", "VYN", "VXN", "SUMN"]
+MAIN      = ["INP", "SUMP", "VXP", "VYP", "OUTP", "VDD", "RST", "T0", "T1", "T2", "VCM", "VSS",
+             "OUTN", "VYN", "VXN", "SUMN", "INN"]
 AMP_PORTS = ["AINP", "AINN", "OUTP", "OUTN", "VCM", "IB", "VDD", "VSS"]
 RESET_PORTS = ["SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN", "RST", "VDD", "VSS"]
 
