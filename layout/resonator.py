@@ -200,24 +200,27 @@ def resistor_implants(d, x1, y1, x2, y2):
 # -----------------------------------------------------------------------------
 # MIM cell
 # -----------------------------------------------------------------------------
-VIA3_PITCH = 2.0
+VIA3_PITCH = 1.0
 
 
 def mim(d, x, y, side):
-    """cap_mim_m3_1 with its corner at (x, y): capm and via3 grid.
+    """cap_mim_m3_1 with its corner at (x, y): capm, a via3 row along its top
+    edge and the met4 bar over that row.
 
-    The bottom met3 is drawn by the caller, over all cells of a part. Returns
-    the x of each via3 column, for the met4 strips of the top plate.
+    The top plate is contacted along one edge only, because Magic counts all
+    met4 over the met3 bottom plate as extra capacitance across the cell.
+    The bottom met3 is drawn by the caller, over all cells of a part.
+    Returns the middle of the bar, where the met4 stub to the bus starts.
     """
     d.box(CAPM, x, y, x + side, y + side)
-    count = int((side - 0.28 - 0.2) / VIA3_PITCH) + 1
-    start = (side - (count - 1) * VIA3_PITCH) / 2
-    columns = [x + start + i * VIA3_PITCH for i in range(count)]
-    for vx in columns:
-        for j in range(count):
-            vy = y + start + j * VIA3_PITCH
-            d.box(VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
-    return columns, y + start
+    row = y + side - 0.34
+    count = int((side - 0.68 - 0.2) / VIA3_PITCH) + 1
+    start = x + (side - (count - 1) * VIA3_PITCH) / 2
+    for i in range(count):
+        vx = start + i * VIA3_PITCH
+        d.box(VIA3, vx - 0.1, row - 0.1, vx + 0.1, row + 0.1)
+    d.box(MET4, start - 0.2, row - 0.25, start + (count - 1) * VIA3_PITCH + 0.2, row + 0.25)
+    return x + side / 2, row
 
 
 # -----------------------------------------------------------------------------
@@ -585,7 +588,7 @@ def channel(d, y_bottom, below, above, globals_first=()):
 # -----------------------------------------------------------------------------
 PART_NODE    = {"C0": "B", "C1": "N1", "C2": "N2", "C3": "N3"}
 PART_GAP     = 2.0      # between bottom plates of two parts, over capm.2b
-STRIP_WIDTH  = 0.6      # met4 strips of the top plate, over via3 columns
+STRIP_WIDTH  = 0.6      # met4 stub from each cell to the A bus
 
 SWITCH_N = [Mos("nfet_01v8_lvt", 1, 0.15), Mos("nfet_01v8_lvt", 2, 0.15), Mos("nfet_01v8_lvt", 2, 0.15, 2)]
 SWITCH_P = [Mos("pfet_01v8_lvt", 4, 0.35), Mos("pfet_01v8_lvt", 4, 0.35, 2), Mos("pfet_01v8_lvt", 4, 0.35, 4)]
@@ -636,8 +639,7 @@ class Bank:
             for k in range(cells):
                 cx = cursor + (k // MIM_ROWS) * (side + MIM_GAP)
                 cy = base + (k % MIM_ROWS) * (side + MIM_GAP)
-                via_columns, first = mim(d, cx, cy, side)
-                strips += [(vx, first) for vx in via_columns]
+                strips.append(mim(d, cx, cy, side))
             net = PART_NODE[part]
             tab, spine = cursor + width / 2, block.terminals[net][0]
             d.wire(MET3, [(tab, base), (tab, track[net])], 0.4)
