@@ -681,9 +681,10 @@ def reset_rows():
 # -----------------------------------------------------------------------------
 BANK_ROWS = [("C1", "A"), ("C1", "B"), ("C2", ""), ("C3", "A"), ("C3", "B")]
 BANK_NETS = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
-# P and N nets of one node are kept apart, with the supplies and controls
-# between them, so their coupling does not load the differential loop.
-TRUNK     = ["SUMP", "VXP", "VYP", "OUTP", "VDD", "T0", "T1", "T2", "VSS", "OUTN", "VYN", "VXN", "SUMN"]
+# P nets rise on the left and N nets on the right, so their coupling does
+# not load the differential loop and both halves see the same wiring.
+TRUNK_P   = ["SUMP", "VXP", "VYP", "OUTP", "VDD", "T0", "T1", "T2", "VSS"]
+TRUNK_N   = ["SUMN", "VXN", "VYN", "OUTN"]
 MAIN      = ["INP", "SUMP", "VXP", "VYP", "OUTP", "VDD", "RST", "T0", "T1", "T2", "VCM", "VSS",
              "OUTN", "VYN", "VXN", "SUMN", "INN"]
 AMP_PORTS = ["AINP", "AINN", "OUTP", "OUTN", "VCM", "IB", "VDD", "VSS"]
@@ -715,7 +716,10 @@ def core(layout):
     # bank rows, the P bank left of the axis and the N bank right of it
     probe = scratch_of(layout, lambda s: Bank(s, 0, 0, "A", "B"))
     width = probe.right
-    trunk_x = {net: min(row.left, amp.left, -width - 1.0) - 3.0 - SPINE_PITCH * k for k, net in enumerate(TRUNK)}
+    left = min(row.left, amp.left, -width - 1.0) - 3.0
+    right = max(row.right, reset.right, width + 1.0) + 3.0
+    trunk_x = {net: left - SPINE_PITCH * k for k, net in enumerate(TRUNK_P)}
+    trunk_x.update({net: right + SPINE_PITCH * k for k, net in enumerate(TRUNK_N)})
     all_tracks = []
     y = max(amp.top, reset.top) + 3.0
     for kind, _ in BANK_ROWS:
@@ -726,7 +730,7 @@ def core(layout):
             bank = Bank(d, x, bank_y, a_net + half, b_net + half)
             ends += bank.ends
         ends += [(net, x, y, None) for net, x in trunk_x.items() if any(end[0] == net for end in ends)]
-        tracks, channel_top, _ = channel(d, y, [], ends, TRUNK)
+        tracks, channel_top, _ = channel(d, y, [], ends, TRUNK_P + TRUNK_N)
         assert channel_top <= bank_y, "bank row channel overflows"
         all_tracks.append(tracks)
         y = bank.top + 3.0
