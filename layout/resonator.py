@@ -9,19 +9,16 @@ import klayout.db as db
 # -----------------------------------------------------------------------------
 # Device sizes, as in spice/*.spice
 # -----------------------------------------------------------------------------
-UNIT_W      = 0.35      # res_high_po unit of every network resistor
-UNIT_L      = 94.0
-R2_L        = 73.94
-R3_L        = 134.3
-R3_PIECES   = 2         # R3 drawn as two series strips to fit the row
+UNIT_W      = 0.69      # res_high_po unit of every network resistor
+UNIT_L      = 199.5
+R2_L        = 157.13
+R3_L        = 300.0
+R2_PIECES   = 2         # R2 and R3 drawn as two series strips, so both ends
+R3_PIECES   = 2         # reach the channel above the row
 
-MIM_PARTS   = [         # (part, cells, cell side in um), bottom plate node
-    ("C0", 1, 44.26),
-    ("C3", 1, 26.53),
-    ("C2", 1, 18.72),
-    ("C1", 1, 13.19),
-]
-MIM_ROWS    = 1         # rows of cells in each part
+MIM_SIDE    = 13.62     # cap_mim_m3_1 unit cell of every bank
+BANK_CELLS  = {"B": 10, "N1": 1, "N2": 2, "N3": 4}   # fixed part, then binary parts
+MIM_ROWS    = 2         # rows of cells in each part
 MIM_GAP     = 0.84      # capm to capm inside a part
 
 # -----------------------------------------------------------------------------
@@ -203,44 +200,47 @@ def resistor_implants(d, x1, y1, x2, y2):
 VIA3_PITCH = 1.0
 
 
-def mim(d, x, y, side):
-    """cap_mim_m3_1 with its corner at (x, y): capm, a via3 row along its top
-    edge and the met4 bar over that row.
+def mim(d, x, y, side, edge="top"):
+    """cap_mim_m3_1 with its corner at (x, y): capm, a via3 row along one edge
+    and the met4 bar over that row.
 
     The top plate is contacted along one edge only, because Magic counts all
     met4 over the met3 bottom plate as extra capacitance across the cell.
     The bottom met3 is drawn by the caller, over all cells of a part.
-    Returns the middle of the bar, where the met4 stub to the bus starts.
     """
     d.box(CAPM, x, y, x + side, y + side)
-    row = y + side - 0.34
+    row = y + side - 0.34 if edge == "top" else y + 0.34
     count = int((side - 0.68 - 0.2) / VIA3_PITCH) + 1
     start = x + (side - (count - 1) * VIA3_PITCH) / 2
     for i in range(count):
         vx = start + i * VIA3_PITCH
         d.box(VIA3, vx - 0.1, row - 0.1, vx + 0.1, row + 0.1)
     d.box(MET4, start - 0.2, row - 0.25, start + (count - 1) * VIA3_PITCH + 0.2, row + 0.25)
-    return x + side / 2, row
 
 
 # -----------------------------------------------------------------------------
 # Guard ring
 # -----------------------------------------------------------------------------
-def ring(d, x1, y1, x2, y2, n_type):
-    """Tap ring of 0.34 um with li and met1 over it; an ntap ring sits in its own nwell."""
+def ring(d, x1, y1, x2, y2, n_type, strapped="bottom top left right"):
+    """Tap ring of 0.34 um with li over it, and met1 on the strapped sides.
+    An ntap ring sits in its own nwell."""
     t = 0.34
+    names = ["bottom", "top", "left", "right"]
     sides = [(x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)]
-    for sx1, sy1, sx2, sy2 in sides:
+    for name, (sx1, sy1, sx2, sy2) in zip(names, sides):
         d.box(TAP, sx1, sy1, sx2, sy2)
         d.box(LI, sx1, sy1, sx2, sy2)
-        d.box(MET1, sx1, sy1, sx2, sy2)
+        if name in strapped:
+            d.box(MET1, sx1, sy1, sx2, sy2)
         d.box(NSDM if n_type else PSDM, sx1 - 0.125, sy1 - 0.125, sx2 + 0.125, sy2 + 0.125)
 
     # cuts, kept off the corners where the sides cross
     inner = [(x1 + 0.2, y1, x2 - 0.2, y1 + t), (x1 + 0.2, y2 - t, x2 - 0.2, y2),
              (x1, y1 + t + 0.2, x1 + t, y2 - t - 0.2), (x2 - t, y1 + t + 0.2, x2, y2 - t - 0.2)]
-    for sx1, sy1, sx2, sy2 in inner:
+    for name, (sx1, sy1, sx2, sy2) in zip(names, inner):
         d.contacts(sx1, sy1, sx2, sy2)
+        if name not in strapped:
+            continue
         long_x = sx2 - sx1 > sy2 - sy1
         span = (sx2 - sx1) if long_x else (sy2 - sy1)
         count = max(1, int((span - 0.17) / 0.5) + 1)
@@ -418,12 +418,10 @@ def amplifier_rows():
 # -----------------------------------------------------------------------------
 # Resistor row
 # -----------------------------------------------------------------------------
-# Every resistor is a string of runs. A run is a serpentine of adjacent strips
-# entered and left at the top, where the channel is; runs of one string are
-# linked through the channel. An odd run leaves from the bottom of its last
-# strip along a met1 return over that strip.
-RES_PITCH  = 0.8
-R2_PIECES  = 2
+# Every resistor is a string of runs. A run is a serpentine of an even number
+# of adjacent strips, entered and left at the top where the channel is, and
+# runs of one string are linked through the channel.
+RES_PITCH  = 1.2
 BLOCK      = 6         # strips in one run of the R4/R5 array
 
 STRINGS = {            # (first end, last end), P half; the N half swaps P and N
@@ -475,9 +473,10 @@ class ResistorRow:
 
     def __init__(self, d, x_left, y_bottom):
         self.d, self.terminals = d, []
+        self.bottom_ring = y_bottom + 0.17
         top_body = y_bottom + 0.34 + 1.5 + HEAD + UNIT_L
         x = x_left + 0.34 + 1.5
-        links, count = {}, 0
+        links = {}
         first_x = x
         for item in row_order():
             if item is None:
@@ -498,34 +497,27 @@ class ResistorRow:
         resistor_implants(d, first_x, top_body - UNIT_L - HEAD, last_x, top_body + HEAD)
         self.left, self.right = x_left, last_x + 1.5 + 0.34
         self.top = top_body + HEAD + 1.5 + 0.34
-        ring(d, self.left, y_bottom, self.right, self.top, False)
+        # Only the top side of this ring carries met1, because the bank
+        # tracks over the row cross its other sides in met1.
+        ring(d, self.left, y_bottom, self.right, self.top, False, "top")
         self.terminals.append(("VSS", self.left + 0.17, self.top - 0.17))
 
     def dummy(self, x, top_body):
         bottom, top = resistor(self.d, x, top_body - UNIT_L, UNIT_L)
-        self.return_wire(bottom, top)
+        self.d.box(LI, bottom[0] - 0.085, self.bottom_ring, bottom[0] + 0.085, bottom[1])
         self.d.via(LI, MET1, *top)
         self.terminals.append(("VSS", top[0], top[1]))
 
-    def return_wire(self, bottom, top):
-        self.d.via(LI, MET1, *bottom)
-        self.d.wire(MET1, [bottom, top], 0.3)
-
     def run(self, x, top_body, strips, length, entry, leave):
+        assert strips % 2 == 0, "a run must have an even strip count to end at the top"
         ends = [resistor(self.d, x + k * RES_PITCH, top_body - length, length) for k in range(strips)]
         for k in range(strips - 1):
             side = 0 if k % 2 == 0 else 1
             (xa, ya), (xb, _) = ends[k][side], ends[k + 1][side]
             self.d.box(LI, xa - 0.085, ya - 1.0, xb + 0.085, ya + 1.0)
-        self.d.via(LI, MET1, *ends[0][1])
-        self.terminals.append((entry, ends[0][1][0], ends[0][1][1]))
-        if strips % 2 == 0:
-            self.d.via(LI, MET1, *ends[-1][1])
-            self.terminals.append((leave, ends[-1][1][0], ends[-1][1][1]))
-        else:
-            exit_point = (ends[-1][1][0], top_body + HEAD + 0.6)
-            self.return_wire(ends[-1][0], exit_point)
-            self.terminals.append((leave, exit_point[0], exit_point[1]))
+        for net, (x_end, y_end) in ((entry, ends[0][1]), (leave, ends[-1][1])):
+            self.d.via(LI, MET1, x_end, y_end)
+            self.terminals.append((net, x_end, y_end))
 
 
 # -----------------------------------------------------------------------------
@@ -586,9 +578,7 @@ def channel(d, y_bottom, below, above, globals_first=()):
 # -----------------------------------------------------------------------------
 # Capacitor bank
 # -----------------------------------------------------------------------------
-PART_NODE    = {"C0": "B", "C1": "N1", "C2": "N2", "C3": "N3"}
 PART_GAP     = 2.0      # between bottom plates of two parts, over capm.2b
-STRIP_WIDTH  = 0.6      # met4 stub from each cell to the A bus
 
 SWITCH_N = [Mos("nfet_01v8_lvt", 1, 0.15), Mos("nfet_01v8_lvt", 2, 0.15), Mos("nfet_01v8_lvt", 2, 0.15, 2)]
 SWITCH_P = [Mos("pfet_01v8_lvt", 4, 0.35), Mos("pfet_01v8_lvt", 4, 0.35, 2), Mos("pfet_01v8_lvt", 4, 0.35, 4)]
@@ -605,18 +595,22 @@ def switch_rows():
 
 
 class Bank:
-    """Switch block beside the plates, met1 tracks under both joining each
-    plate to its switches, and the A bus over the plates coming down on the
-    right. Ends for the row channel are (net, x, y, layer)."""
+    """One bank in its own cell, drawn at the origin with the switch block on
+    the left, met1 tracks under block and plates joining each plate to its
+    switches, and the A bus over the plates coming down on the right. Ends
+    for the row channel are (net, x, y, layer) on the cell's bottom edge."""
 
-    def __init__(self, d, x, y_bottom, a_net, b_net):
-        plate_nets = ["B", "N1", "N2", "N3"]
-        track = {net: y_bottom + TRACK_PITCH * (k + 1) for k, net in enumerate(plate_nets)}
-        base = y_bottom + TRACK_PITCH * (len(plate_nets) + 1) + 1.0
+    def __init__(self, layout):
+        self.cell = layout.create_cell("capbank")
+        d = Drawing(layout, self.cell)
+        plate_nets = list(BANK_CELLS)
+        track = {net: TRACK_PITCH * (k + 1) for k, net in enumerate(plate_nets)}
+        base = TRACK_PITCH * (len(plate_nets) + 1) + 1.0
 
         # switches, every spine down to the tracks and on to the row channel
         outside = plate_nets + ["T0", "T1", "T2", "VDD", "VSS"]
-        block = placed_block(d, x, base, switch_rows(), outside)
+        block = placed_block(d, 0, base, switch_rows(), outside)
+        self.block_right = block.right
         self.ends = []
         for net, (sx, sy) in block.terminals.items():
             if net in plate_nets:
@@ -624,38 +618,33 @@ class Bank:
             if net in plate_nets[1:]:
                 d.wire(MET2, [(sx, sy), (sx, track[net])], 0.3)
             else:
-                d.wire(MET2, [(sx, sy), (sx, y_bottom)], 0.3)
-                self.ends.append((b_net if net == "B" else net, sx, y_bottom, MET2))
+                d.wire(MET2, [(sx, sy), (sx, 0)], 0.3)
+                self.ends.append((net, sx, 0, MET2))
 
         # plates, bottoms aligned, each with a met3 tab down to its track
         cursor = block.right + 2.0
-        strips, height = [], 0
-        for part, cells, side in MIM_PARTS:
+        pitch = MIM_SIDE + MIM_GAP
+        for net, cells in BANK_CELLS.items():
             columns, rows = -(-cells // MIM_ROWS), min(cells, MIM_ROWS)
-            width = columns * side + (columns - 1) * MIM_GAP
-            part_height = rows * side + (rows - 1) * MIM_GAP
-            height = max(height, part_height)
-            d.box(MET3, cursor - 0.14, base - 0.14, cursor + width + 0.14, base + part_height + 0.14)
+            width = columns * pitch - MIM_GAP
+            d.box(MET3, cursor - 0.14, base - 0.14, cursor + width + 0.14, base + rows * pitch - MIM_GAP + 0.14)
             for k in range(cells):
-                cx = cursor + (k // MIM_ROWS) * (side + MIM_GAP)
-                cy = base + (k % MIM_ROWS) * (side + MIM_GAP)
-                strips.append(mim(d, cx, cy, side))
-            net = PART_NODE[part]
+                row = k % MIM_ROWS
+                mim(d, cursor + (k // MIM_ROWS) * pitch, base + row * pitch, MIM_SIDE, "top" if row == 0 else "bottom")
             tab, spine = cursor + width / 2, block.terminals[net][0]
             d.wire(MET3, [(tab, base), (tab, track[net])], 0.4)
             d.via(MET1, MET3, tab, track[net])
             d.wire(MET1, [(spine, track[net]), (tab, track[net])], 0.3)
             cursor += width + PART_GAP + 0.28
 
-        # top plate strips, bus and drop to the row channel
-        bus = base + height + 1.5
+        # The A bus runs in the gap between the two rows of cells and covers
+        # the facing via bars, so no met4 crosses a cell.
+        bus = base + MIM_SIDE + MIM_GAP / 2
         right = cursor - PART_GAP - 0.28 + 1.5
-        for vx, first in strips:
-            d.wire(MET4, [(vx, first), (vx, bus)], STRIP_WIDTH)
-        d.wire(MET4, [(block.right + 2.0, bus), (right, bus)], 1.0)
-        d.wire(MET4, [(right, bus), (right, y_bottom)], 1.0)
-        self.ends.append((a_net, right, y_bottom, MET4))
-        self.top = max(bus + 0.5, block.top)
+        d.wire(MET4, [(block.right + 2.0, bus), (right, bus)], MIM_GAP + 2 * 0.59)
+        d.wire(MET4, [(right, bus), (right, 0)], 1.0)
+        self.ends.append(("A", right, 0, MET4))
+        self.top = max(base + MIM_ROWS * pitch - MIM_GAP, block.top)
         self.right = right + 0.5
 
 
@@ -679,8 +668,11 @@ def reset_rows():
 # -----------------------------------------------------------------------------
 # Core
 # -----------------------------------------------------------------------------
-BANK_ROWS = [("C1", "A"), ("C1", "B"), ("C2", ""), ("C3", "A"), ("C3", "B")]
-BANK_NETS = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
+# Bank rows from the bottom up. C1 is placed nearest the main channel, so the
+# summing node, the input of the op-amp, has the shortest trunk.
+BANK_ROWS  = [("C3", "A"), ("C3", "B"), ("C2", ""), ("C1", "A"), ("C1", "B")]
+BANK_NETS  = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
+BANK_SPACE = 2.0        # between the P and N plates on the axis
 # P nets rise on the left and N nets on the right, so their coupling does
 # not load the differential loop and both halves see the same wiring.
 TRUNK_P   = ["SUMP", "VXP", "VYP", "OUTP", "VDD", "T0", "T1", "T2", "VSS"]
@@ -713,28 +705,31 @@ def core(layout):
     amp = placed_block(d, -(probe.right - probe.left) / 2, base, amplifier_rows(), AMP_PORTS)
     reset = placed_block(d, amp.right + 3.0, base, reset_rows(), RESET_PORTS)
 
-    # bank rows, the P bank left of the axis and the N bank right of it
-    probe = scratch_of(layout, lambda s: Bank(s, 0, 0, "A", "B"))
-    width = probe.right
-    left = min(row.left, amp.left, -width - 1.0) - 3.0
-    right = max(row.right, reset.right, width + 1.0) + 3.0
+    # Bank rows lie over the resistor row and end below its top contacts.
+    # The P bank is left of the axis and the N bank is its mirror image, so
+    # both switch blocks sit outside the row's ring.
+    bank = Bank(layout)
+    x_bank = min(-BANK_SPACE / 2 - bank.right, row.left - 1.5 - bank.block_right)
+    left = min(row.left, amp.left, x_bank) - 3.0
+    right = max(row.right, reset.right, -x_bank) + 3.0
     trunk_x = {net: left - SPINE_PITCH * k for k, net in enumerate(TRUNK_P)}
     trunk_x.update({net: right + SPINE_PITCH * k for k, net in enumerate(TRUNK_N)})
+    row_height = TRACK_PITCH * 10 + bank.top + 3.0
+    y = row.top - 1.0 - row_height * len(BANK_ROWS) + 3.0
     all_tracks = []
-    y = max(amp.top, reset.top) + 3.0
     for kind, _ in BANK_ROWS:
         a_net, b_net = BANK_NETS[kind]
         bank_y = y + TRACK_PITCH * 10
         ends = []
-        for half, x in (("P", -width - 1.0), ("N", 1.0)):
-            bank = Bank(d, x, bank_y, a_net + half, b_net + half)
-            ends += bank.ends
+        for half, mirror, sign in (("P", db.Trans.R0, 1), ("N", db.Trans.M90, -1)):
+            top.insert(db.CellInstArray(bank.cell.cell_index(), db.Trans(mirror, um(sign * x_bank), um(bank_y))))
+            names = {"A": a_net + half, "B": b_net + half}
+            ends += [(names.get(net, net), sign * (x + x_bank), bank_y, layer) for net, x, _, layer in bank.ends]
         ends += [(net, x, y, None) for net, x in trunk_x.items() if any(end[0] == net for end in ends)]
         tracks, channel_top, _ = channel(d, y, [], ends, TRUNK_P + TRUNK_N)
         assert channel_top <= bank_y, "bank row channel overflows"
         all_tracks.append(tracks)
-        y = bank.top + 3.0
-    self_top = y
+        y += row_height
 
     # main channel between the resistors and the op-amp
     above = [(net, x, y0, "lift") for block in (amp, reset) for net, (x, y0) in block.terminals.items()]
