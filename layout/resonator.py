@@ -673,13 +673,14 @@ def reset_rows():
 BANK_ROWS  = [("C3", "A"), ("C3", "B"), ("C2", ""), ("C1", "A"), ("C1", "B")]
 BANK_NETS  = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
 BANK_SPACE = 2.0        # between the P and N plates on the axis
+MAIN_CHANNEL = 18.0     # from the resistor row to the op-amp
 # P nets rise on the left and N nets on the right, so their coupling does
 # not load the differential loop and both halves see the same wiring.
 TRUNK_P   = ["SUMP", "VXP", "VYP", "OUTP", "VDD", "T0", "T1", "T2", "VSS"]
 TRUNK_N   = ["SUMN", "VXN", "VYN", "OUTN"]
 MAIN      = ["INP", "SUMP", "VXP", "VYP", "OUTP", "VDD", "RST", "T0", "T1", "T2", "VCM", "VSS",
              "OUTN", "VYN", "VXN", "SUMN", "INN"]
-AMP_PORTS = ["AINP", "AINN", "OUTP", "OUTN", "VCM", "IB", "VDD", "VSS"]
+AMP_NETS  = ["AINP", "AINN", "OUTP", "OUTN", "VCM", "IB", "VDD", "VSS", "X1P", "X1N", "SO", "SR", "CTL"]
 RESET_PORTS = ["SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN", "RST", "VDD", "VSS"]
 
 
@@ -699,10 +700,15 @@ def core(layout):
     probe = scratch_of(layout, lambda s: ResistorRow(s, 0, 0))
     row = ResistorRow(d, -(probe.right - probe.left) / 2, 0)
 
-    # op-amp on the axis, reset switches to its right
-    base = row.top + 30.0
-    probe = scratch_of(layout, lambda s: Block(s, 0, 0, amplifier_rows(), AMP_PORTS))
-    amp = placed_block(d, -(probe.right - probe.left) / 2, base, amplifier_rows(), AMP_PORTS)
+    # Op-amp in two blocks side by side, the input pair and CMFB block on
+    # the axis, the loads and compensation to its left, reset switches to
+    # its right. Nets shared by the two blocks meet in the main channel.
+    base = row.top + MAIN_CHANNEL
+    rows = amplifier_rows()
+    probe = scratch_of(layout, lambda s: Block(s, 0, 0, rows[2:], AMP_NETS))
+    amp = placed_block(d, -(probe.right - probe.left) / 2, base, rows[2:], AMP_NETS)
+    probe = scratch_of(layout, lambda s: Block(s, 0, 0, rows[:2], AMP_NETS))
+    loads = placed_block(d, amp.left - 3.0 - (probe.right - probe.left), base, rows[:2], AMP_NETS)
     reset = placed_block(d, amp.right + 3.0, base, reset_rows(), RESET_PORTS)
 
     # Bank rows lie over the resistor row and end below its top contacts.
@@ -710,12 +716,12 @@ def core(layout):
     # both switch blocks sit outside the row's ring.
     bank = Bank(layout)
     x_bank = min(-BANK_SPACE / 2 - bank.right, row.left - 1.5 - bank.block_right)
-    left = min(row.left, amp.left, x_bank) - 3.0
+    left = min(row.left, loads.left, x_bank) - 3.0
     right = max(row.right, reset.right, -x_bank) + 3.0
     trunk_x = {net: left - SPINE_PITCH * k for k, net in enumerate(TRUNK_P)}
     trunk_x.update({net: right + SPINE_PITCH * k for k, net in enumerate(TRUNK_N)})
-    row_height = TRACK_PITCH * 10 + bank.top + 3.0
-    y = row.top - 1.0 - row_height * len(BANK_ROWS) + 3.0
+    row_height = TRACK_PITCH * 10 + bank.top + 1.0
+    y = row.top - row_height * len(BANK_ROWS)
     all_tracks = []
     for kind, _ in BANK_ROWS:
         a_net, b_net = BANK_NETS[kind]
@@ -732,7 +738,7 @@ def core(layout):
         y += row_height
 
     # main channel between the resistors and the op-amp
-    above = [(net, x, y0, "lift") for block in (amp, reset) for net, (x, y0) in block.terminals.items()]
+    above = [(net, x, y0, "lift") for block in (loads, amp, reset) for net, (x, y0) in block.terminals.items()]
     above += [(net, x, base, None) for net, x in trunk_x.items()]
     tracks, main_top, spans = channel(d, row.top, row.terminals, above, MAIN)
     assert main_top <= base, "main channel overflows"
