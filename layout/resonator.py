@@ -578,7 +578,7 @@ def channel(d, y_bottom, below, above, globals_first=()):
 # -----------------------------------------------------------------------------
 # Capacitor bank
 # -----------------------------------------------------------------------------
-PART_GAP     = 2.0      # between bottom plates of two parts, over capm.2b
+PART_GAP     = 1.3      # between bottom plates of two parts, capm.2b with a margin
 
 SWITCH_N = [Mos("nfet_01v8_lvt", 1, 0.15), Mos("nfet_01v8_lvt", 2, 0.15), Mos("nfet_01v8_lvt", 2, 0.15, 2)]
 SWITCH_P = [Mos("pfet_01v8_lvt", 4, 0.35), Mos("pfet_01v8_lvt", 4, 0.35, 2), Mos("pfet_01v8_lvt", 4, 0.35, 4)]
@@ -668,19 +668,22 @@ def reset_rows():
 # -----------------------------------------------------------------------------
 # Core
 # -----------------------------------------------------------------------------
-# Bank rows from the bottom up. C1 is placed nearest the main channel, so the
-# summing node, the input of the op-amp, has the shortest trunk.
-BANK_ROWS  = [("C3", "A"), ("C3", "B"), ("C2", ""), ("C1", "A"), ("C1", "B")]
-BANK_NETS  = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
-BANK_SPACE = 2.0        # between the P and N plates on the axis
-MAIN_CHANNEL = 18.0     # from the resistor row to the op-amp
+# Bank rows from the bottom up, in groups that share one channel, the lower
+# bank of a pair flipped to face it. C1 is placed nearest the main channel,
+# so the summing node, the input of the op-amp, has the shortest trunk.
+BANK_GROUPS = [("C3", "C3"), ("C2",), ("C1", "C1")]
+BANK_NETS   = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
+BANK_SPACE  = 2.0       # between the P and N plates on the axis
+MAIN_CHANNEL = 20.0     # from the resistor row to the op-amp
+BLOCK_GAP    = 3.0      # between the op-amp blocks
 # P nets rise on the left and N nets on the right, so their coupling does
 # not load the differential loop and both halves see the same wiring.
 TRUNK_P   = ["SUMP", "VXP", "VYP", "OUTP", "VDD", "T0", "T1", "T2", "VSS"]
 TRUNK_N   = ["SUMN", "VXN", "VYN", "OUTN"]
 MAIN      = ["INP", "SUMP", "VXP", "VYP", "OUTP", "VDD", "RST", "T0", "T1", "T2", "VCM", "VSS",
              "OUTN", "VYN", "VXN", "SUMN", "INN"]
-AMP_NETS  = ["AINP", "AINN", "OUTP", "OUTN", "VCM", "IB", "VDD", "VSS", "X1P", "X1N", "SO", "SR", "CTL"]
+AMP_NETS  = ["AINP", "AINN", "OUTP", "OUTN", "VCM", "IB", "VDD", "VSS",
+             "X1P", "X1N", "SO", "SR", "CTL", "TAIL1", "TAILF"]
 RESET_PORTS = ["SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN", "RST", "VDD", "VSS"]
 
 
@@ -700,45 +703,61 @@ def core(layout):
     probe = scratch_of(layout, lambda s: ResistorRow(s, 0, 0))
     row = ResistorRow(d, -(probe.right - probe.left) / 2, 0)
 
-    # Op-amp in two blocks side by side, the input pair and CMFB block on
-    # the axis, the loads and compensation to its left, reset switches to
-    # its right. Nets shared by the two blocks meet in the main channel.
+    # Op-amp rows side by side: the input pair on the axis, the output and
+    # load row and the reset switches to its left, the bias and CMFB row and
+    # the compensation row to its right. Nets shared between blocks meet in
+    # the main channel.
     base = row.top + MAIN_CHANNEL
     rows = amplifier_rows()
-    probe = scratch_of(layout, lambda s: Block(s, 0, 0, rows[2:], AMP_NETS))
-    amp = placed_block(d, -(probe.right - probe.left) / 2, base, rows[2:], AMP_NETS)
-    probe = scratch_of(layout, lambda s: Block(s, 0, 0, rows[:2], AMP_NETS))
-    loads = placed_block(d, amp.left - 3.0 - (probe.right - probe.left), base, rows[:2], AMP_NETS)
-    reset = placed_block(d, amp.right + 3.0, base, reset_rows(), RESET_PORTS)
+
+    def width(block_rows, outside):
+        probe = scratch_of(layout, lambda s: Block(s, 0, 0, block_rows, outside))
+        return probe.right - probe.left
+
+    amp = placed_block(d, -width(rows[2:4], AMP_NETS) / 2, base, rows[2:4], AMP_NETS)
+    x = amp.left
+    x -= BLOCK_GAP + width(rows[:1], AMP_NETS)
+    loads = placed_block(d, x, base, rows[:1], AMP_NETS)
+    x -= BLOCK_GAP + width(reset_rows(), RESET_PORTS)
+    reset = placed_block(d, x, base, reset_rows(), RESET_PORTS)
+    bias = placed_block(d, amp.right + BLOCK_GAP, base, rows[4:], AMP_NETS)
+    compensation = placed_block(d, bias.right + BLOCK_GAP, base, rows[1:2], AMP_NETS)
+    blocks = [reset, loads, amp, bias, compensation]
 
     # Bank rows lie over the resistor row and end below its top contacts.
     # The P bank is left of the axis and the N bank is its mirror image, so
     # both switch blocks sit outside the row's ring.
     bank = Bank(layout)
     x_bank = min(-BANK_SPACE / 2 - bank.right, row.left - 1.5 - bank.block_right)
-    left = min(row.left, loads.left, x_bank) - 3.0
-    right = max(row.right, reset.right, -x_bank) + 3.0
+    left = min(row.left, reset.left, x_bank) - 3.0
+    right = max(row.right, compensation.right, -x_bank) + 3.0
     trunk_x = {net: left - SPINE_PITCH * k for k, net in enumerate(TRUNK_P)}
     trunk_x.update({net: right + SPINE_PITCH * k for k, net in enumerate(TRUNK_N)})
-    row_height = TRACK_PITCH * 10 + bank.top + 1.0
-    y = row.top - row_height * len(BANK_ROWS)
+    channel_height = TRACK_PITCH * 10
+    heights = [channel_height + len(group) * bank.top + 2.0 for group in BANK_GROUPS]
+    y = row.top - sum(heights) + 1.0
     all_tracks = []
-    for kind, _ in BANK_ROWS:
-        a_net, b_net = BANK_NETS[kind]
-        bank_y = y + TRACK_PITCH * 10
+    for group, height in zip(BANK_GROUPS, heights):
+        a_net, b_net = BANK_NETS[group[0]]
         ends = []
-        for half, mirror, sign in (("P", db.Trans.R0, 1), ("N", db.Trans.M90, -1)):
-            top.insert(db.CellInstArray(bank.cell.cell_index(), db.Trans(mirror, um(sign * x_bank), um(bank_y))))
-            names = {"A": a_net + half, "B": b_net + half}
-            ends += [(names.get(net, net), sign * (x + x_bank), bank_y, layer) for net, x, _, layer in bank.ends]
-        ends += [(net, x, y, None) for net, x in trunk_x.items() if any(end[0] == net for end in ends)]
-        tracks, channel_top, _ = channel(d, y, [], ends, TRUNK_P + TRUNK_N)
-        assert channel_top <= bank_y, "bank row channel overflows"
+        channel_y = y + bank.top if len(group) == 2 else y
+        placements = [(y + bank.top, -1)] if len(group) == 2 else []
+        placements.append((channel_y + channel_height, 1))
+        for bank_y, flip in placements:
+            for half, sign in (("P", 1), ("N", -1)):
+                turn = {(1, 1): db.Trans.R0, (-1, 1): db.Trans.M90, (1, -1): db.Trans.M0, (-1, -1): db.Trans.R180}
+                trans = db.Trans(turn[sign, flip], um(sign * x_bank), um(bank_y))
+                top.insert(db.CellInstArray(bank.cell.cell_index(), trans))
+                names = {"A": a_net + half, "B": b_net + half}
+                ends += [(names.get(net, net), sign * (x + x_bank), bank_y, layer) for net, x, _, layer in bank.ends]
+        ends += [(net, x, channel_y, None) for net, x in trunk_x.items() if any(end[0] == net for end in ends)]
+        tracks, channel_top, _ = channel(d, channel_y, [], ends, TRUNK_P + TRUNK_N)
+        assert channel_top <= channel_y + channel_height, "bank row channel overflows"
         all_tracks.append(tracks)
-        y += row_height
+        y += height
 
     # main channel between the resistors and the op-amp
-    above = [(net, x, y0, "lift") for block in (loads, amp, reset) for net, (x, y0) in block.terminals.items()]
+    above = [(net, x, y0, "lift") for block in blocks for net, (x, y0) in block.terminals.items()]
     above += [(net, x, base, None) for net, x in trunk_x.items()]
     tracks, main_top, spans = channel(d, row.top, row.terminals, above, MAIN)
     assert main_top <= base, "main channel overflows"
@@ -758,8 +777,9 @@ def core(layout):
     d.label(MET2, "RST", *reset.terminals["RST"])
     for net in ("T0", "T1", "T2"):
         d.label(MET2, net, trunk_x[net], min(row_tracks[net] for row_tracks in all_tracks if net in row_tracks))
-    for net in ("AINP", "AINN", "IB"):
+    for net in ("AINP", "AINN"):
         d.label(MET2, net, *amp.terminals[net])
+    d.label(MET2, "IB", *bias.terminals["IB"])
     return top
 
 
