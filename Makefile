@@ -61,7 +61,7 @@ test: rtl pytest signoff
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

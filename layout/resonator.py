@@ -724,9 +724,11 @@ def core(layout):
     compensation = placed_block(d, bias.right + BLOCK_GAP, base, rows[1:2], AMP_NETS)
     blocks = [reset, loads, amp, bias, compensation]
 
-    # Bank rows lie over the resistor row and end below its top contacts.
-    # The P bank is left of the axis and the N bank is its mirror image, so
-    # both switch blocks sit outside the row's ring.
+    # Bank rows lie over the resistor row and end below its top contacts,
+    # because the two footprints are alike and side by side the core would
+    # need about 0.14 mm2. The strip bodies hold only poly, so the switch
+    # blocks, whose diffusion must stay off it, sit outside the row's ring.
+    # The P bank is left of the axis and the N bank is its mirror image.
     bank = Bank(layout)
     x_bank = min(-BANK_SPACE / 2 - bank.right, row.left - 1.5 - bank.block_right)
     left = min(row.left, reset.left, x_bank) - 3.0
