@@ -278,12 +278,12 @@ def mos_cell(layout, mos, cache={}):
     return cache[key]
 
 
-def placed_block(d, x_left, y_bottom, rows, outside, up=()):
+def placed_block(d, x_left, y_bottom, rows, outside):
     """A Block whose spines start at x_left and whose last channel ends at y_bottom."""
     scratch = d.layout.create_cell("scratch")
-    trial = Block(Drawing(d.layout, scratch), 0, 0, rows, outside, up)
+    trial = Block(Drawing(d.layout, scratch), 0, 0, rows, outside)
     d.layout.delete_cell(scratch.cell_index())
-    return Block(d, x_left - trial.left, y_bottom - trial.bottom, rows, outside, up)
+    return Block(d, x_left - trial.left, y_bottom - trial.bottom, rows, outside)
 
 
 class Block:
@@ -292,9 +292,8 @@ class Block:
     met2, and nets that leave a channel run down met2 spines on the left.
     """
 
-    def __init__(self, d, x_left, y_top, rows, outside, up=()):
+    def __init__(self, d, x_left, y_top, rows, outside):
         self.d, self.terminals, self.top = d, {}, y_top
-        self.up_terminals = {}
         tracks, y = {}, y_top
         x_right = x_left
         placed = []
@@ -349,12 +348,10 @@ class Block:
             for ty in ys:
                 d.via(MET2, MET3, x, ty)
             low = self.bottom if net in outside else min(ys)
-            high = y_top if net in up else max(ys)
+            high = max(ys)
             d.wire(MET2, [(x, high), (x, low)], 0.3)
             if net in outside:
                 self.terminals[net] = (x, self.bottom)
-            if net in up:
-                self.up_terminals[net] = (x, y_top)
         self.left = x_left - SPINE_PITCH * (len(spined) + 1)
         self.right = x_right
 
