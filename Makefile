@@ -3,6 +3,7 @@
 # =============================================================================
 
 SIGNOFF  ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
 BASE_PY  ?= python3
 VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
@@ -14,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/mpl)
 
-.PHONY: all venv rtl test pytest signoff spectrum clean
+.PHONY: all venv rtl layout layout-png test pytest signoff spectrum clean
 
 all: rtl
 
@@ -39,6 +40,20 @@ build/rtl/rctrim.vvp: rtl/rctrim.sv
 	iverilog -g2012 -o $@ $<
 
 # -----------------------------------------------------------------------------
+# Resonator core layout
+# -----------------------------------------------------------------------------
+layout: build/layout/resonator.gds
+
+build/layout/resonator.gds: layout/resonator.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/resonator.py $@
+
+layout-png: doc/layout_resonator.png
+
+doc/layout_resonator.png: build/layout/resonator.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 test: rtl pytest signoff
@@ -46,7 +61,7 @@ test: rtl pytest signoff
 pytest: venv rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
