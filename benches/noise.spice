@@ -83,51 +83,26 @@ let gain2 = (onoise_spectrum / inoise_spectrum) ^ 2
 let weight = df / gain2
 let p_total = mean(inoise_spectrum ^ 2 * df) * n
 
-let s_r1 = f * 0
-foreach side p n
-  foreach unit 1 2 3 4 5 6
-    let s_r1 = s_r1 + onoise_r.xdut.xr1{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr1{$side}_{$unit}.rhead ^ 2
-  end
-end
-
 let s_dac = f * 0
 foreach side p n
   foreach unit 1 2 3 4 5 6
     let s_dac = s_dac + onoise_r.xdac.xr{$side}{$unit}.rbody ^ 2 + onoise_r.xdac.xr{$side}{$unit}.rhead ^ 2
   end
 end
-
-let s_net = f * 0
-foreach side p n
-  let s_net = s_net + onoise_r.xdut.xr2{$side}.rbody ^ 2 + onoise_r.xdut.xr2{$side}.rhead ^ 2
-  let s_net = s_net + onoise_r.xdut.xr3{$side}.rbody ^ 2 + onoise_r.xdut.xr3{$side}.rhead ^ 2
-  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12
-    let s_net = s_net + onoise_r.xdut.xr5{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr5{$side}_{$unit}.rhead ^ 2
-    let s_net = s_net + onoise_r.xdut.xr7{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr7{$side}_{$unit}.rhead ^ 2
-  end
-  foreach unit 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
-    let s_net = s_net + onoise_r.xdut.xr4{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr4{$side}_{$unit}.rhead ^ 2
-    let s_net = s_net + onoise_r.xdut.xr6{$side}_{$unit}.rbody ^ 2 + onoise_r.xdut.xr6{$side}_{$unit}.rhead ^ 2
-  end
-end
-
-let share_r1_pct = 100 * mean(s_r1 * weight) * n / p_total
 let share_rdac_pct = 100 * mean(s_dac * weight) * n / p_total
-let share_network_pct = 100 * mean(s_net * weight) * n / p_total
-* ngspice lists no per-device noise for the kit's MOSFETs, so the op-amp share
-* is what the resistors leave. It includes the few switch channels, which are
-* tiny next to the op-amp and CMFB.
-let share_opamp_pct = 100 - share_r1_pct - share_rdac_pct - share_network_pct
-
+* The extracted core has renumbered devices, so its resistors and op-amp are
+* counted together as what the DAC leaves.
+let share_core_pct = 100 - share_rdac_pct
 * A model that dropped the poly noise would read low, so the total is
-* withheld unless R1 shows about its thermal share.
-print share_r1_pct share_rdac_pct share_network_pct share_opamp_pct
-let r1_share = share_r1_pct
+* withheld unless the DAC resistors, of the same poly as the core's, show
+* about their thermal share.
+print share_rdac_pct share_core_pct
+let rdac_share = share_rdac_pct
 setplot noise2
-if noise1.r1_share > 5
+if noise1.rdac_share > 5
   print vn_in_uv
 else
-  echo "R1 makes almost no noise, total not judged"
+  echo "the DAC resistors make almost no noise, total not judged"
 end
 .endc
 
