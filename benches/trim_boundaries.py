@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# =============================================================================
+# trim_boundaries.py  trimmed time constant at every code boundary
+# =============================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+COARSE_SCALES = [0.66 + 0.04 * step for step in range(20)]
+BISECTIONS = 6
+CODES = 8
+MIM_SIZE = re.compile(r"(sky130_fd_pr__cap_mim_m3_1\s+w=)([0-9.]+)(\s+l=)([0-9.]+)")
+
+# =============================================================================
+# Scaled copies
+# =============================================================================
+# The kit draws its sheet resistance and MIM area capacitance with a random
+# term, and ngspice keeps the first definition of such a parameter, so the RC
+# cannot be moved from the header. Every MIM plate of the filter and replica
+# banks is scaled instead, by the square root of the scale on each side, and
+# the unchanged trim bench runs on a copy of the project that holds them.
+
+
+def fail(message):
+    print(f"trim boundary bench failed: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def scale_plates(text, scale):
+    side = math.sqrt(scale)
+
+    def scaled(match):
+        return (f"{match[1]}{float(match[2]) * side:.4f}"
+                f"{match[3]}{float(match[4]) * side:.4f}")
+
+    return MIM_SIZE.sub(scaled, text)
+
+
+def scaled_copy(folder, netlist, scale):
+    copy = folder / "project"
+    (copy / "benches").mkdir(parents=True, exist_ok=True)
+    shutil.copy(ROOT / "benches" / "trim.py", copy / "benches" / "trim.py")
+    for name in ("divreso", "rtl"):
+        if not (copy / name).exists():
+            (copy / name).symlink_to(ROOT / name)
+
+    (copy / "spice").mkdir(exist_ok=True)
+    for source in (ROOT / "spice").glob("*.spice"):
+        text = source.read_text()
+        if source.name == "replica.spice":
+            text = scale_plates(text, scale)
+        (copy / "spice" / source.name).write_text(text)
+
+    cells = folder / "cells.spice"
+    cells.write_text(scale_plates(netlist.read_text(), scale))
+    return copy, cells
+
+
+# =============================================================================
+# One search and AC at a scale
+# =============================================================================
+
+def trim_at(scale, base, netlist, results):
+    key = round(scale, 6)
+    if key in results:
+        return results[key]
+
+    folder = base / f"scale_{key:.6f}"
+    folder.mkdir(parents=True, exist_ok=True)
+    copy, cells = scaled_copy(folder, netlist, scale)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_NETLIST=str(cells))
+    done = subprocess.run([sys.executable, str(copy / "benches" / "trim.py")], cwd=copy,
+                          env=environment, capture_output=True, text=True)
+    (folder / "trim.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail(f"the trim bench failed at plate scale {key:.6f}: {done.stderr.strip()}")
+
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.M))
+    try:
+        result = (int(figures["trim_code"]), float(figures["tau_error_pct"]),
+                  float(figures["tau_untrimmed_pct"]))
+    except (KeyError, ValueError):
+        fail(f"the trim bench printed no code or error at plate scale {key:.6f}")
+    results[key] = result
+    return result
+
+
+# =============================================================================
+# Boundary search
+# =============================================================================
+# A larger plate makes the RC longer, so the code can only fall
+# as the scale rises. Each step between two coarse scales is bisected until
+# the two sides lie 1/64 of a coarse step apart, and the last run on each side
+# gives the residual of its code at the boundary.
+
+def main():
+    try:
+        base = Path(os.environ["SIGNOFF_DIR"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD"):
+            os.environ[name]
+    except KeyError as error:
+        fail(f"run it through signoff, which sets {error}")
+
+    results = {}
+    coarse = [(scale, trim_at(scale, base, netlist, results)[0]) for scale in COARSE_SCALES]
+    codes = [code for _, code in coarse]
+    if codes[0] != CODES - 1 or codes[-1] != 0:
+        fail(f"the coarse sweep does not reach both ends of the bank: codes {codes}")
+    if any(later > earlier for earlier, later in zip(codes, codes[1:])):
+        fail(f"the code rises with the RC in the coarse sweep: codes {codes}")
+
+    boundaries = []
+    for (low, low_code), (high, high_code) in zip(coarse, coarse[1:]):
+        while low_code != high_code:
+            left, right = low, high
+            for _ in range(BISECTIONS):
+                middle = (left + right) / 2
+                if trim_at(middle, base, netlist, results)[0] == low_code:
+                    left = middle
+                else:
+                    right = middle
+            right_code = trim_at(right, base, netlist, results)[0]
+            if right_code > low_code:
+                fail(f"the code rises with the RC near plate scale {right:.4f}")
+            boundaries.append((left, right))
+            low, low_code = right, right_code
+
+    if len(boundaries) != CODES - 1:
+        fail(f"found {len(boundaries)} code boundaries, not {CODES - 1}")
+
+    # report
+    errors = [error for _, error, _ in results.values()]
+    for left, right in boundaries:
+        code_left, error_left, untrimmed_left = trim_at(left, base, netlist, results)
+        code_right, error_right, _ = trim_at(right, base, netlist, results)
+        print(f"boundary {code_left}|{code_right}: plate scale {left:.4f}..{right:.4f}, "
+              f"untrimmed {untrimmed_left:+.2f} %, code {code_left} {error_left:+.3f} %, "
+              f"code {code_right} {error_right:+.3f} %")
+    print(f"runs = {len(results)}")
+    print(f"tau_error_max_pct = {max(errors):.4f}")
+    print(f"tau_error_min_pct = {min(errors):.4f}")
+
+
+if __name__ == "__main__":
+    main()
