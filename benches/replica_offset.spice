@@ -58,7 +58,16 @@ meas tran tdec when decision=0 rise=1 from=3u
 meas tran vside find v(rcs) at=tdec
 meas tran vref find v(ths) at=tdec
 let offset = (vside - vref - 0.025m) * 1000
-echo "offset_mv = $&offset"
+
+* A decision that does not follow a rising clock edge is no decision, so the
+* figure is left out and the run fails.
+let lag = tdec - 1.1u
+let phase = lag - 250n * floor(lag / 250n)
+if phase < 60n
+  echo "offset_mv = $&offset"
+else
+  echo "replica offset bench: DEC rose $&phase s after a clock edge"
+end
 .endc
 
 .end

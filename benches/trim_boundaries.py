@@ -137,16 +137,19 @@ def main():
         fail(f"found {len(boundaries)} code boundaries, not {CODES - 1}")
 
     # report
-    errors = [error for _, error, _ in results.values()]
+    highest, lowest = [], []
     for left, right in boundaries:
         code_left, error_left, untrimmed_left = trim_at(left, base, netlist, results)
         code_right, error_right, _ = trim_at(right, base, netlist, results)
         print(f"boundary {code_left}|{code_right}: plate scale {left:.4f}..{right:.4f}, "
               f"untrimmed {untrimmed_left:+.2f} %, code {code_left} {error_left:+.3f} %, "
               f"code {code_right} {error_right:+.3f} %")
+        highest.append(error_left)
+        lowest.append(error_right)
     print(f"runs = {len(results)}")
-    print(f"tau_error_max_pct = {max(errors):.4f}")
-    print(f"tau_error_min_pct = {min(errors):.4f}")
+    print(f"boundary_max_pct = {max(highest):.4f}")
+    print(f"boundary_min_pct = {min(lowest):.4f}")
+    print(f"boundary_worst_pct = {max(max(highest), -min(lowest)):.4f}")
 
 
 if __name__ == "__main__":

@@ -33,11 +33,11 @@ xsd vc hold VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * Replica bank
 * -----------------------------------------------------------------------------
 * The filter bank cell, ten cells fixed and 1, 2 and 4 switched, with the
-* switches on the moving node and the bottom plates facing them. The cell
-* size and the nine units put the 3 us crossing half a step above the filter
-* at code 0, which turns the truncating search into rounding where the
-* steps are largest.
-xcf1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; nine cells, one fewer than the filter bank
+* switches on the moving node and the bottom plates facing them. With the
+* same fixed part as the filter, every code boundary sits at the same
+* fraction of its step, and the threshold below the midpoint moves all of
+* them to half a step, which turns the truncating search into rounding.
+xcf1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; ten cells, as the filter bank
 xcf2   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xcf3   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xcf4   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
@@ -46,6 +46,7 @@ xcf6   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xcf7   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xcf8   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xcf9   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xcf10  VSS vc   sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xcb0_1 VSS nb0  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; LSB
 xcb1_1 VSS nb1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62 ; two cells
 xcb1_2 VSS nb1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
@@ -64,15 +65,49 @@ xi1 T1 VSS VSS VDD VDD t1b sky130_fd_sc_hd__inv_1 ; minimum size, static gate
 xi2 T2 VSS VSS VDD VDD t2b sky130_fd_sc_hd__inv_1 ; minimum size, static gate
 
 * -----------------------------------------------------------------------------
-* Threshold divider, midpoint of VREFP and VREFN
+* Threshold divider, 17/36 of the way from VREFN to VREFP
 * -----------------------------------------------------------------------------
 * The divider is the replica's own, because the filter VCM is loaded by the
 * filter reset. It settles within 8 time constants before the first compare.
+* The ratio sets the boundaries of the search, so both halves are strings of
+* one short unit, and their head resistance cancels in the ratio.
 xtp  dtop enb  VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched in on-resistance to xtn
-xrt1 dtop rt1  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit, 2 a side give 95 kOhm with four times the area of 0.35 um units
-xrt2 rt1  vth  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
-xrb1 vth  rb1  VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
-xrb2 rb1  dbot VSS sky130_fd_pr__res_high_po w=0.69 l=199.5 ; filter unit
+xrt1  dtop rt1  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10 ; 10.5 kOhm, 19 over 17 give 94 kOhm out on 524 um2
+xrt2  rt1  rt2  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt3  rt2  rt3  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt4  rt3  rt4  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt5  rt4  rt5  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt6  rt5  rt6  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt7  rt6  rt7  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt8  rt7  rt8  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt9  rt8  rt9  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt10 rt9  rt10 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt11 rt10 rt11 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt12 rt11 rt12 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt13 rt12 rt13 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt14 rt13 rt14 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt15 rt14 rt15 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt16 rt15 rt16 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt17 rt16 rt17 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt18 rt17 rt18 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt19 rt18 vth  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb1  vth  rb1  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb2  rb1  rb2  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb3  rb2  rb3  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb4  rb3  rb4  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb5  rb4  rb5  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb6  rb5  rb6  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb7  rb6  rb7  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb8  rb7  rb8  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb9  rb8  rb9  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb10 rb9  rb10 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb11 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb12 rb11 rb12 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb13 rb12 rb13 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb14 rb13 rb14 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb15 rb14 rb15 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb16 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrb17 rb16 dbot VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
 xtn  dbot EN   VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.3 V of drive from VREFN
 
 * -----------------------------------------------------------------------------
@@ -90,6 +125,7 @@ xdf6   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xdf7   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xdf8   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xdf9   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
+xdf10  VSS vth  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xdb0_1 VSS db0  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xdb1_1 VSS db1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
 xdb1_2 VSS db1  sky130_fd_pr__cap_mim_m3_1 w=13.62 l=13.62
