@@ -6,7 +6,7 @@ DIVRESO replica comparator offset
 .include spice/strongarm_replica.spice
 .include spice/srlatch.spice
 
-.param vdd=1.8 vmid=0.9 ramp_start=-2.5m ramp_end=2.5m
+.param vdd=1.8 vmid=0.9 ramp_start=-5m ramp_end=5m
 
 * -----------------------------------------------------------------------------
 * Supply
@@ -19,7 +19,7 @@ CDEC  VDD    0    100n
 * Inputs
 * -----------------------------------------------------------------------------
 * The threshold side sits at the midpoint and the replica side ramps through
-* it by 0.2 mV a microsecond, 0.05 mV a clock. Both inputs carry the 4.4 pF of
+* it by 0.4 mV a microsecond, 0.1 mV a clock. Both inputs carry the 4.4 pF of
 * a replica bank, so the kickback is common mode as in the replica.
 VTH   THS    0    {vmid}
 RTH   THS    VTH  1k
@@ -57,7 +57,7 @@ let decision = v(dec) - v(vdd) / 2
 meas tran tdec when decision=0 rise=1 from=3u
 meas tran vside find v(rcs) at=tdec
 meas tran vref find v(ths) at=tdec
-let offset = (vside - vref - 0.025m) * 1000
+let offset = (vside - vref - 0.05m) * 1000
 
 * A decision that does not follow a rising clock edge is no decision, so the
 * figure is left out and the run fails.
