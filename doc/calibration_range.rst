@@ -1,0 +1,319 @@
+.. ============================================================================
+.. calibration_range.rst  RC calibration range, bank fit and code boundaries
+.. ============================================================================
+
+==========================
+DIVRESO calibration range
+==========================
+
+1. Design
+=========
+
+The filter time constant is trimmed by a 3-bit code that switches binary
+parts of 1, 2 and 4 unit cells beside a fixed part of ten cells in each of
+the ten filter banks. Every cell is one cap_mim_m3_1 plate of
+13.62 x 13.62 um, and every resistor of the filter and the replica is the
+res_high_po unit of w = 0.69 um and l = 199.5 um (about 94 kOhm). The replica
+charges a bank of the same cells, ten fixed and 1, 2 and 4 switched, through
+nine units from VREFP, and its comparator reads it against a threshold after
+12 clocks (3 us). The search keeps a trial bit while the replica is still
+short, so it ends on the largest code whose replica crosses in time.
+
+With the same fixed part in both banks, every code boundary falls at the
+same share of its filter step. The threshold sits 17/36 of the way from
+VREFN to VREFP, which moves that share to one half, so the truncating
+search rounds to the nearest code. The replica design values are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Part
+     - Value
+     - Reason
+   * - Replica resistor
+     - 9 filter units in series
+     - same unit, width and CD as the filter network
+   * - Replica bank
+     - 10 fixed cells, 1, 2 and 4 switched, filter cell and switches
+     - the plate edge and the switch parasitics track the filter banks
+   * - Threshold divider
+     - 19 over 17 units of w = 0.69 um, l = 21.10 um (10.5 kOhm), 94 kOhm
+       out, 524 um2
+     - ratio 17/36 places each boundary at half a step; four times the
+       resistor area of the landed 2 + 2 units of w = 0.35 um at the same
+       output resistance
+   * - Threshold bank
+     - copy of the replica bank on the divider output
+     - equal kickback on both comparator inputs
+   * - Replica comparator
+     - StrongARM, 64/2 um input pair (128 um2)
+     - 0.83 mV sigma measured, section 6
+
+2. Spread of the time constant
+==============================
+
+The spread is bounded by the crossings of passives against transistors.
+The table below decomposes it into the kit's corner terms, each computed
+from the parameters of the combined SKY130 models that signoff includes,
+against the untrimmed error that the trim bench measured at code 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Term
+     - ss, 1.62 V, 0 C, res and cap low
+     - ff, 1.98 V, 70 C, res and cap high
+     - Kit parameter
+   * - Sheet resistance (277, 370 against 325 ohm/sq)
+     - -14.8 %
+     - +13.8 %
+     - sw_sky130_fd_pr__res_high_po_rs
+   * - MIM area capacitance (1.78, 2.23 against 2.00 fF/um2)
+     - -11.0 %
+     - +11.5 %
+     - sw_cap_mim_ca
+   * - Resistor CD with the MOS corner (0.011 um on 0.689 um)
+     - -1.6 %
+     - +1.6 %
+     - sw_polycd
+   * - MIM plate edge (0.095 um a side on 13.77 um)
+     - -1.4 %
+     - +1.4 %
+     - sw_cap_mim_dw
+   * - Resistor temperature coefficient, against 27 C
+     - -1.3 %
+     - +2.4 %
+     - tc1, tc2 of the poly body
+   * - Product of the terms above
+     - -27.3 %
+     - +33.9 %
+     -
+   * - Measured before trim, code 3
+     - -26.8 %
+     - +35.1 %
+     - trim bench
+   * - Rest: op-amp gain in the network, switches, resistor substrate
+       capacitance
+     - +0.7 %
+     - +0.9 %
+     - difference of the two rows above
+
+The measured ratio is 1.846. After the trim, the terms below remain. The
+replica comparator and the divider do not move the trimmed error unless a
+part lies near a code boundary, so they are taken from the offset bench
+and from the kit's mismatch coefficients, and the last line is the spread
+of 20 samples at a fixed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - Term
+     - Size
+     - Source
+   * - Rounding error of the 3-bit bank
+     - half a step, 4.8 % at the 1|0 boundary to 3.0 % at 7|6, centred
+       within 0.6 %
+     - boundary bench, section 3
+   * - Replica comparator offset
+     - 0.83 mV sigma at ss, 1.62 V, 0 C and 1.01 mV at ff, 1.62 V, 70 C,
+       0.31 % and 0.37 % at 2.69 mV a percent
+     - offset bench, 20 samples
+   * - Threshold divider mismatch
+     - 0.35 mV sigma, 0.13 %
+     - kit coefficient 2.06 % um for res_high_po, 19 and 17 units of
+       14.6 um2
+   * - Replica resistor and bank cells against the filter
+     - 0.06 % and 0.01 % sigma
+     - kit coefficients, 9 units and 17 cells
+   * - Filter at a fixed code
+     - 0.07 to 0.12 % sigma
+     - trim bench, 20 samples at each corner
+
+3. Code boundaries
+==================
+
+The boundaries are found by benches/trim_boundaries.py, which runs the
+unchanged trim bench on a copy of the project whose filter and replica
+plates are scaled together, bisects each step of a 4 % sweep to 1/64, and
+prints the filter error on both sides of each boundary. The plates stand
+in for the RC factor because the kit gives its sheet resistance and MIM
+area capacitance a random term, and ngspice keeps the first definition of
+such a parameter. The table below gives the seven boundaries at the two
+transistor crossings, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Boundary
+     - ss, 1.62 V, 0 C: untrimmed
+     - ss, 1.62 V, 0 C: upper code, lower code
+     - ff, 1.62 V, 70 C: untrimmed
+     - ff, 1.62 V, 70 C: upper code, lower code
+   * - 7|6
+     - -21.1 %
+     - +3.66 %, -2.45 %
+     - -22.2 %
+     - +2.15 %, -3.87 %
+   * - 6|5
+     - -15.9 %
+     - +3.91 %, -2.61 %
+     - -17.0 %
+     - +2.53 %, -3.90 %
+   * - 5|4
+     - -10.0 %
+     - +4.07 %, -2.91 %
+     - -11.0 %
+     - +2.93 %, -3.96 %
+   * - 4|3
+     - -3.0 %
+     - +4.58 %, -2.94 %
+     - -4.0 %
+     - +3.54 %, -3.90 %
+   * - 3|2
+     - +4.4 %
+     - +4.44 %, -3.66 %
+     - +3.6 %
+     - +3.59 %, -4.43 %
+   * - 2|1
+     - +13.5 %
+     - +4.68 %, -4.12 %
+     - +12.8 %
+     - +3.99 %, -4.75 %
+   * - 1|0
+     - +24.2 %
+     - +4.87 %, -4.75 %
+     - +23.6 %
+     - +4.36 %, -5.21 %
+
+The worst residual is -5.21 % on code 0 just above the 1|0 boundary, at
+ff, 1.62 V and 70 C. The boundaries move by about 0.5 % of time constant
+between the two transistor corners. Runs:
+``signoff sim signoff/crossings.toml boundaries --corner ss_cold`` and
+``--corner ff_hot_low_supply``, 2026-12-22.
+
+4. Trimmed time constant at the corners
+=======================================
+
+The table below gives the trim bench at the three corners of the
+specification and at the two passive crossings, each over the 20 mismatch
+samples of the tau_trimmed row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 28 28
+
+   * - Corner
+     - Code
+     - Trimmed error, 20 samples
+     - Untrimmed error, code 3
+   * - tt, 1.8 V, 27 C
+     - 3
+     - +0.60 to +0.98 %
+     - +0.60 to +0.98 %
+   * - slow_cold: ss, 1.62 V, 0 C, res and cap high
+     - 0
+     - -3.60 to -3.23 %
+     - +25.9 to +26.4 %
+   * - fast_hot: ff, 1.98 V, 70 C, res and cap low
+     - 7
+     - +2.64 to +3.01 %
+     - -21.8 to -21.5 %
+   * - ss, 1.62 V, 0 C, res and cap low
+     - 7
+     - -4.19 to -3.79 %
+     - -26.8 % without mismatch
+   * - ff, 1.98 V, 70 C, res and cap high
+     - 0
+     - +3.26 to +3.60 %
+     - +35.1 % without mismatch
+
+The first three lines come from ``signoff sim signoff/divreso.toml trim
+--corner C`` and the last two from ``signoff run signoff/crossings.toml``,
+all on 2026-12-22 with the replica of attempt 2 below. Both passive
+crossings keep about 2 % of margin at the ends of the bank.
+
+5. Attempts
+===========
+
+Two cases were worked: the position of the code boundaries and the replica
+comparator offset. The landed design is listed first in each table and is
+not counted as an attempt.
+
+The table below lists the boundary attempts, each measured by
+``signoff sim signoff/crossings.toml boundaries --corner ss_cold`` on
+2026-12-22, and the last one also at ``--corner ff_hot_low_supply``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Attempt
+     - Change
+     - Worst residual
+   * - landed
+     - replica bank with 9 fixed cells, threshold at the midpoint (2 + 2
+       units)
+     - +5.96 % at 1|0, -5.03 % at 7|6
+   * - 1
+     - replica bank with the filter's 10 fixed cells, threshold 8/17 (9 over
+       8 units of 22.2 kOhm)
+     - +5.39 % at 1|0, boundary centres +0.6 to +1.3 %
+   * - 2
+     - threshold 17/36 (19 over 17 units of 10.5 kOhm)
+     - +4.87 % and -4.75 % at 1|0, and -5.21 % at ff, 1.62 V, 70 C
+
+The table below lists the comparator attempts, each measured over 20
+samples by ``signoff sim signoff/crossings.toml offset --corner ss_cold``
+on 2026-12-22. Attempt 3 ran on a copy of the project that held the changed
+comparator, and also at ``--corner ff_hot_low_supply`` and through the trim
+bench at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Attempt
+     - Change
+     - Offset sigma
+   * - landed
+     - 64/2 um pair, tail 8 um
+     - 0.84 mV
+   * - 1
+     - 128/2 um pair, same tail and latch
+     - 0.62 mV
+   * - 2
+     - 256/2 um pair, and 128/4 um, on the same tail and latch
+     - 0.93 mV, with a search that stopped on code 0 at ss_cold; the
+       128/4 um pair read every input as positive
+   * - 3
+     - 192/2 um pair, tail 24 um, latch 8/0.3 um, precharge 3 um
+     - 0.497 mV, and 0.60 mV at ff, 1.62 V, 70 C; the search at ss_cold
+       moved from code 3 to code 2 (-9.7 %)
+
+These figures come from the first ramp of +/-2.5 mV. The final bench
+ramps +/-5 mV and reads the landed pair at 0.83 mV at ss_cold and
+1.01 mV at ff_hot_low_supply.
+
+Attempt 3 on the comparator was not kept, because its input capacitance
+moves the replica by a full code and would need the bank refitted and every
+boundary run again. The landed pair stays.
+
+6. Open case
+============
+
+The comparator stays at 0.83 mV sigma (1.01 mV at ff, 1.62 V and 70 C)
+against the 0.5 mV it is sized for, and the row replica_offset_sigma of
+the crossings configuration is unmet. Added at 2.5 sigma to the worst
+boundary, the random terms of section 2 (0.42 % sigma together at that
+corner) give -6.25 % at the 1|0 boundary at ff, 1.62 V and 70 C, against
+the +/-6 % of the specification. No mismatch sample in the runs of section
+4 lies that close to a boundary, so this figure is an estimate from the two
+tables and has not been simulated. With the comparator at 0.5 mV the same
+sum is -5.85 %. A further 0.2 % can be had by centring the boundaries
+between the two transistor crossings (a threshold of 25/53 in place of
+17/36), which was not tried.
