@@ -43,7 +43,7 @@ COMMON = """\
 .include "{netlist}"
 .include "{root}/spice/replica.spice"
 .include "{root}/spice/rctrim_cosim.spice"
-{core_include}
+
 * -----------------------------------------------------------------------------
 * Supplies and references
 * -----------------------------------------------------------------------------
@@ -186,14 +186,13 @@ def levels(code, vdd):
     return [f"{vdd * ((code >> bit) & 1):.6g}" for bit in range(3)]
 
 
-def common_part(header, netlist, with_core):
-    core_include = f'.include "{ROOT}/spice/resonator.spice"\n' if with_core else ""
-    return COMMON.format(header=header, netlist=netlist, root=ROOT, core_include=core_include)
+def common_part(header, netlist):
+    return COMMON.format(header=header, netlist=netlist, root=ROOT)
 
 
 def write_search_deck(folder, header, netlist, vdd):
     text = SEARCH_DECK.format(
-        common=common_part(header, netlist, False),
+        common=common_part(header, netlist),
         clock=f"{CLOCK_S:.6g}", clock_start=f"{CLOCK_S - 0.5e-9:.6g}", clock_high=f"{CLOCK_S / 2 - 1e-9:.6g}",
         release_start=f"{RELEASE_S - 0.5e-9:.6g}", release_end=f"{RELEASE_S + 0.5e-9:.6g}",
         stop=f"{STOP_S:.6g}", read=f"{STOP_S - 20e-9:.6g}", half=f"{vdd / 2:.6g}")
@@ -206,7 +205,7 @@ def write_ac_deck(folder, header, netlist, vdd, code):
     level0, level1, level2 = levels(code, vdd)
     reset0, reset1, reset2 = levels(RESET_CODE, vdd)
     text = AC_DECK.format(
-        common=common_part(header, netlist, True),
+        common=common_part(header, netlist),
         level0=level0, level1=level1, level2=level2, reset0=reset0, reset1=reset1, reset2=reset2)
     deck = folder / "ac.sp"
     deck.write_text(text)
