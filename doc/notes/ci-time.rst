@@ -1,0 +1,306 @@
+.. ============================================================================
+.. ci-time.rst  whole-circuit run too slow for CI
+.. ============================================================================
+
+CI time of the whole-circuit run
+================================
+
+1. Failure
+----------
+
+On a host of the same kind that runs ngspice about 3 times slower, the three
+whole-circuit runs had not finished after their 60 minutes, so CI failed. On
+the development machine the deck took about 22 minutes a corner (0.61 s a
+clock) when the machine was quiet. With the other sessions of this machine
+running beside it, the same deck took 35.5 minutes at tt (1.00 s a clock).
+Two runs of one deck at fast_hot, started 10 minutes apart, took 942 s and
+1,081 s, so a run time read here carries about 15 % of load noise.
+
+2. Where the steps go
+---------------------
+
+The deck was profiled over its first 60 us at tt (240 clocks, of which 180
+convert) with ngspice's ``rusage all``. Per clock in conversion it took 124
+accepted and about 20 rejected time points, with 4.0 Newton iterations a
+point, so about 565 iterations a clock. Device evaluation took 70 % of the
+CPU time, the matrix factor 16 % and the solve 5 %.
+
+The table below splits the accepted time points of one clock in
+conversion, counting from 1 ns before to 10 ns after each edge, for the
+deck as landed and as changed (section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 42
+
+   * - Part of the clock
+     - Landed
+     - Changed
+     - Source of the points
+   * - CLK rising, StrongARM decision
+     - 27
+     - 19
+     - PULSE breakpoints, regeneration
+   * - CLK75 rising, DAC on
+     - 15
+     - 13
+     - PULSE breakpoints, DAC switches
+   * - CLK falling, StrongARM reset
+     - 24
+     - 18
+     - PULSE breakpoints, precharge
+   * - CLK75 falling, DAC off
+     - 16
+     - 13
+     - PULSE breakpoints, DAC switches
+   * - Between the edges
+     - 41
+     - 14
+     - step ceiling and truncation error
+   * - Whole clock
+     - 124
+     - 77
+     -
+
+A breakpoint at the start and at the end of each 1 ns edge restarts the step
+near 0.1 of the gap, and the step then at most doubles, so each edge costs
+about ten points before the circuit itself needs them. The rejected points
+were rejected on their truncation error, not on the Newton limit, because
+raising ``itl4`` from 10 to 40 left every count unchanged.
+
+3. Options tried
+----------------
+
+The table below gives the counts of 40 us runs at tt (160 clocks, of which
+100 convert). The CPU time is ngspice's own and carries the load noise of
+section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 12 12 10 14
+
+   * - Deck
+     - Iterations
+     - Accepted
+     - Rejected
+     - CPU (s)
+     - Full run
+   * - As landed (5 ns ceiling, trtol 7)
+     - 89,730
+     - 19,604
+     - 3,140
+     - 151
+     - landed
+   * - 25 ns ceiling
+     - 78,507
+     - 14,848
+     - 3,189
+     - 122
+     - started
+   * - 25 ns ceiling, gear integration
+     - 111,405
+     - 20,936
+     - 5,835
+     - 153
+     - no
+   * - 25 ns ceiling, trtol 14
+     - 55,897
+     - 12,322
+     - 443
+     - 78
+     - section 4
+   * - 25 ns ceiling, reltol 2e-3
+     - 54,826
+     - 12,322
+     - 443
+     - 76
+     - no
+   * - 60 ns ceiling, trtol 14
+     - 55,177
+     - 12,082
+     - 448
+     - 83
+     - no
+   * - 25 ns ceiling, trtol 14, abstol 1e-10
+     - 55,659
+     - 12,332
+     - 445
+     - 85
+     - no
+   * - 25 ns ceiling, trtol 14, KLU
+     - 55,990
+     - 12,332
+     - 445
+     - 88
+     - no
+
+Doubling trtol gives the same time points as doubling reltol, and keeps
+the Newton tolerance of the other benches, so trtol was the one run in
+full. KLU cut the
+factor and solve time from 17.5 s to 13.0 s, which the load noise hides,
+and the sign-off benches keep one solver. ``option bypass=1`` on the landed
+deck left the iteration count unchanged. Smooth tanh clock edges from a
+behavioural source again gave too few points at the StrongARM decision
+(27 a clock, filter output swing 0.78 V), as in the note on the XSPICE
+time-step rule, so the clocks stay PULSE sources.
+
+Two parts were measured and left as they are. The calibration takes 54 of
+the 2,125 clocks, so a lighter logic part there saves at most 2.5 %. The
+loop is valid 15.9 to 16.4 us after RSTN at the three corners, and the
+record starts at 30 us. Starting it at 20 us would save 40 clocks (1.9 %)
+and leaves little room for the extracted core.
+
+4. Changed deck and its figures
+-------------------------------
+
+The changed deck ran ``tran 5n 531.25u 0 25n`` with ``set xtrtol=14``, and
+kept the record, the settle time and every saved vector of the landed one.
+The table below compares the figures of the deck as landed
+(before) and as changed (after).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 10 10 10 10 10 10 10 8
+
+   * - Corner
+     - Deck
+     - sndr_db
+     - hd3_dbc
+     - power_uw
+     - ready_us
+     - t_valid_us
+     - vout_pk
+     - Run (s)
+     - s a clock
+   * - tt
+     - before
+     - 73.01
+     - -63.96
+     - 130.208
+     - 13.2515
+     - 16.15
+     - 0.2396
+     - 2,127
+     - 1.001
+   * - tt
+     - after
+     - 70.24
+     - -61.72
+     - 130.209
+     - 13.2516
+     - 16.15
+     - 0.2431
+     - 1,119
+     - 0.526
+   * - slow_cold
+     - before
+     - 69.46
+     - -62.36
+     - 120.281
+     - 13.2517
+     - 15.90
+     - 0.2689
+     - 1,940
+     - 0.913
+   * - slow_cold
+     - after
+     - 68.61
+     - -60.85
+     - 120.275
+     - 13.2516
+     - 15.90
+     - 0.2442
+     - 1,301
+     - 0.612
+   * - fast_hot
+     - before
+     - 70.40
+     - -63.73
+     - 141.005
+     - 13.2515
+     - 16.15
+     - 0.2445
+     - 1,550
+     - 0.729
+   * - fast_hot
+     - after
+     - 68.65
+     - -63.28
+     - 140.935
+     - 13.2516
+     - 16.40
+     - 0.2595
+     - 942
+     - 0.443
+
+Every run was made on 2026-12-22 by ``signoff sim -j 1 signoff/divreso.toml
+modulator --corner CORNER --out build/runs/DECK_CORNER``, except the
+fast_hot run of the landed deck, which was the deck that signoff wrote for
+the changed one with the two lines put back, run by ngspice with the
+start-up file of signoff, and read by ``python3 -m divreso.modulator_post``.
+
+Power, READY and the valid time agree to four digits or better. The SNDR,
+the 60 kHz bin and the peak output follow the chaotic path of a single-bit
+loop. Two decks of equal accuracy diverge within about 40 clocks of READY,
+and the landed deck with only the linear solver changed diverges within
+about 100. To size the noise of these figures, the changed deck was run
+once more at tt with a 24 ns ceiling in place of 25 ns, a change of the
+time grid alone. It read 68.89 dB and -64.25 dBc against 70.24 dB and
+-61.72 dBc, with power, READY and the valid time as before. At tt the two
+runs of the changed deck lie 2.8 and 4.1 dB below the landed deck, and at
+slow_cold one run lies 0.9 dB below it. Three differences of one sign with
+a spread of 1.4 dB between two equal decks do not show that the SNDR is
+unchanged. At fast_hot the changed deck also reads 1.75 dB lower. Four
+differences of one sign are taken as a loss of accuracy, so the whole-circuit
+deck stays as landed. A run of the landed deck with a 4.9 ns ceiling, which
+would give the spread of the landed figures, and a run with the 25 ns
+ceiling alone at trtol 7 were started at tt and had not finished when this
+note was written.
+
+5. Trim bench
+-------------
+
+The search session of one sample (tt, sample 1) took 7.9 s as landed, with
+22,424 iterations, because the bridges of the logic cut trtol to 1 there.
+Restoring trtol 7 took it to 5.8 s (17,218 iterations), and a 25 ns ceiling
+as well to 4.5 s (13,225 iterations), with the same code and READY within
+0.1 ns. The AC session took 4.8 s, of which about 3.9 s went to its two
+operating points, each reached only by true gmin stepping. Neither change
+is in the bench, because the 60 samples were not run again to show that
+every code holds.
+
+6. Time of CI
+-------------
+
+The CI log now prints, from each configuration's report and run folders,
+the time of every bench at every corner with its samples added, the
+seconds a clock of each whole-circuit run and the total of the bench runs
+in core-minutes. A run folder without an end time, or a configuration
+without its report, fails CI.
+
+The table below lists the bench times measured here, each one ngspice
+thread, with the load of section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Bench
+     - Time
+     - Run
+   * - modulator, tt, slow_cold, fast_hot
+     - 2,127 s, 1,940 s, 1,550 s
+     - section 4, landed deck
+   * - trim, tt, 20 samples
+     - 319 s of CPU
+     - ``signoff sim signoff/divreso.toml trim --corner tt``, five at a time
+   * - trim, one sample alone
+     - 12.7 s
+     - search 7.9 s and AC 4.8 s, tt sample 1
+
+The loop-gain, common-mode step and noise benches and the configuration of
+the crossings were not timed. With the landed deck the three whole-circuit
+runs alone take about 66 core-minutes on a quiet machine, and the 64 trim
+runs about 14, so CI stays above its 60 core-minutes. The whole-circuit
+bench is the part that misses, and a faster deck whose figures hold is not
+found yet.
