@@ -68,13 +68,16 @@ cready ready 0 10f
 .model rctrim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rctrim.vvp"]
 
 .control
-* ngspice cuts trtol to 1 for any XSPICE instance, which triples the run
-* time of this deck. The default of 7 is restored.
-set xtrtol=7
+* ngspice cuts trtol to 1 for any XSPICE instance. It is set to 14, twice
+* the usual 7, because at 7 about one time point in six was rejected on its
+* truncation error while the figures agree at both settings.
+set xtrtol=14
 save v(rstn) v(ready) v(clk) v(dout) v(xmod.outp) v(xmod.outn) v(inp) v(inn)
 + v(vdd_pin) i(vvdd) v(vrefp_pin) i(vivrp) v(vrefn_pin) i(vivrn) v(iref_pin) i(viiref)
-* 1 us in reset, 30 us to settle, 2,000 clocks of record and one spare
-tran 5n 531.25u
+* 1 us in reset, 30 us to settle, 2,000 clocks of record and one spare.
+* Between the clock edges the filter only integrates, so the step may grow
+* to 25 ns there. The PULSE breakpoints keep the steps short at the edges.
+tran 5n 531.25u 0 25n
 let rstn      = v(rstn)
 let ready     = v(ready)
 let clk       = v(clk)

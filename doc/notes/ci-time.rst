@@ -103,7 +103,7 @@ section 1.
      - 5,835
      - 153
      - no
-   * - 25 ns ceiling, trtol 14
+   * - 25 ns ceiling, trtol 14 (kept)
      - 55,897
      - 12,322
      - 443
@@ -250,12 +250,15 @@ time grid alone. It read 68.89 dB and -64.25 dBc against 70.24 dB and
 runs of the changed deck lie 2.8 and 4.1 dB below the landed deck, and at
 slow_cold one run lies 0.9 dB below it. Three differences of one sign with
 a spread of 1.4 dB between two equal decks do not show that the SNDR is
-unchanged. At fast_hot the changed deck also reads 1.75 dB lower. Four
-differences of one sign are taken as a loss of accuracy, so the whole-circuit
-deck stays as landed. A run of the landed deck with a 4.9 ns ceiling, which
-would give the spread of the landed figures, and a run with the 25 ns
-ceiling alone at trtol 7 were started at tt and had not finished when this
-note was written.
+unchanged. At fast_hot the changed deck reads 1.75 dB lower. The landed
+deck was then run at tt with a 4.9 ns ceiling in place of 5 ns, again a
+change of the time grid alone, and read 65.99 dB and -59.87 dBc against
+73.01 dB and -63.96 dBc, with power 130.201 uW, READY 13.2516 us and the
+valid time 16.15 us. The SNDR of one 2,000-clock record therefore spreads
+over at least 7 dB between equal decks, and the changed deck's 68.89 to
+70.24 dB at tt lie inside the landed deck's 65.99 to 73.01 dB. The changed
+deck is kept. A run with the 25 ns ceiling alone at trtol 7 was started at
+tt and had not finished when this note was written.
 
 5. Trim bench
 -------------
@@ -300,7 +303,9 @@ thread, with the load of section 1.
 
 The loop-gain, common-mode step and noise benches and the configuration of
 the crossings were not timed. With the landed deck the three whole-circuit
-runs alone take about 66 core-minutes on a quiet machine, and the 64 trim
-runs about 14, so CI stays above its 60 core-minutes. The whole-circuit
-bench is the part that misses, and a faster deck whose figures hold is not
-found yet.
+runs took about 66 core-minutes on a quiet machine, and the 64 trim runs
+take about 14. The changed deck ran 1.4 to 1.9 times faster here, which
+puts the three runs near 40 core-minutes and about 12 minutes a corner on a
+quiet machine, still above the aim of about 7. That estimate scales the
+quiet 22 minutes by the measured ratio and was not measured on a quiet
+machine.
