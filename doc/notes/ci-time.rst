@@ -309,3 +309,15 @@ puts the three runs near 40 core-minutes and about 12 minutes a corner on a
 quiet machine, still above the aim of about 7. That estimate scales the
 quiet 22 minutes by the measured ratio and was not measured on a quiet
 machine.
+
+5. Trim search left as it is
+----------------------------
+
+The search session of the trim bench was run with trtol restored to 7 and
+a 25 ns step ceiling, which took one sample from 7.9 s to 4.5 s. Over the
+20 mismatch samples at tt on the extracted core
+(``signoff sim -j 2 signoff/divreso.toml trim --corner tt``, 2026-12-22) the
+search then ended on codes 2 to 4 and the trimmed error spread from -5.5 %
+to +10.5 %, against code 3 and +2.0 to +2.5 % with the landed settings. The
+replica comparator needs the short steps to decide near its threshold, so
+the search keeps trtol 1 and the 5 ns ceiling.
