@@ -67,6 +67,11 @@ cready ready 0 10f
 
 .model rctrim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rctrim.vvp"]
 
+* The extracted core has about 3,000 equations, where KLU factors faster
+* than the default solver, and most devices sit still between the edges,
+* so their evaluation is bypassed while their voltages hold.
+.options klu bypass=1
+
 .control
 * ngspice cuts trtol to 1 for any XSPICE instance. It is set to 14, twice
 * the usual 7, because at 7 about one time point in six was rejected on its

@@ -44,7 +44,8 @@ The table below lists the findings of the first review.
        misses the crossings of the supply, temperature and passive ranges.
      - Margin loss, misses at the crossings
      - The bank was refitted over a continuous range (section 3, case 2).
-     - Trim bench at the three corners. The crossings are still open.
+     - Trim bench at the three corners, and at the passive crossings of
+       signoff/crossings.toml with 20 mismatch samples.
    * - 3
      - C1 to C3 give no DC feedback, so an AC or noise run of the core
        rails the op-amp on any mismatch offset.
@@ -124,10 +125,11 @@ handled.
        range was taken with typical transistors. The kit's poly width
        shift moves with the transistor corner too, and the RC factor of the
        0.35 um unit then spans 0.720 (ss, 0 C, low) to 1.353 (ff, 70 C,
-       high), outside the 0.777 to 1.255 that the bank covers. The case
-       still holds at the crossings and is listed as pending.
-     - Trim bench at the three corners (tau_trimmed met); search test at
-       every code centre; crossing runs pending.
+       high), outside the 0.777 to 1.255 that the bank covers. The unit
+       and the bank were chosen again (third review, finding 10).
+     - Trim bench at the three corners and the passive crossings; search
+       test at every code centre; boundary sweep of the calibration range
+       document.
    * - 3
      - The filter held in reset ties VCM to the op-amp outputs, so the CMFB
        offset moves the calibration threshold (18 mV for 5 mV).

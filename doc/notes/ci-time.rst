@@ -321,3 +321,73 @@ search then ended on codes 2 to 4 and the trimmed error spread from -5.5 %
 to +10.5 %, against code 3 and +2.0 to +2.5 % with the landed settings. The
 replica comparator needs the short steps to decide near its threshold, so
 the search keeps trtol 1 and the 5 ns ceiling.
+
+6. Extracted core
+-----------------
+
+With the drawn core in the loop the deck has 2,994 equations, and the
+first 60 us at tt (``rusage all``) spent 69 % of the time in device
+evaluation and 15 % in the matrix factor. Runs of those 60 us on the
+extracted core, made side by side on the loaded machine on 2026-12-22:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 16
+
+   * - Deck
+     - CPU (s)
+     - Accepted points
+   * - As landed (5 ns ceiling, trtol 7)
+     - 351
+     - 29,451
+   * - As landed with KLU
+     - 237
+     - 29,445
+   * - 25 ns ceiling, trtol 14
+     - 193
+     - 18,409
+   * - 25 ns ceiling, trtol 14, KLU
+     - 134
+     - 18,414
+   * - 25 ns ceiling, trtol 14, KLU, bypass
+     - 115
+     - 18,428
+
+The deck now runs KLU with device bypass. Whole runs at tt on the extracted
+core (``signoff sim -j 1 signoff/divreso.toml modulator --corner tt``, with
+two to four other ngspice jobs on the machine, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 12 12 12 14
+
+   * - Deck
+     - sndr_db
+     - hd3_dbc
+     - power_uw
+     - t_valid_us
+     - Run (s)
+   * - As landed (layout helper run)
+     - 67.85
+     - -60.4
+     - 117.4
+     - 16.15
+     - 3,173
+   * - 25 ns ceiling, trtol 7, KLU, bypass
+     - 64.54
+     - -56.96
+     - 117.39
+     - 16.15
+     - 1,320
+   * - 25 ns ceiling, trtol 14, KLU, bypass
+     - 66.49
+     - -62.64
+     - 117.42
+     - 16.15
+     - 1,009
+
+The deck as it stands takes about 0.47 s a clock on the extracted core, 17
+minutes a corner on this machine with its load, so the three corners cost
+about 50 core-minutes. That is still above the 10 minutes a corner that
+CI on a host three times slower and with two cores needs, so the CI time
+stays open (design review, section 4, case 1).
