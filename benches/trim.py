@@ -314,6 +314,7 @@ def main():
     print(f"tau_untrimmed_pct = {(F0_NOMINAL_HZ / reset.f0_hz - 1) * 100:.4f}")
     print(f"f0_khz = {trimmed.f0_hz / 1e3:.4f}")
     print(f"q = {trimmed.q:.4g}")
+    print(f"inv_q = {1 / trimmed.q:.5f}")
 
 
 if __name__ == "__main__":
