@@ -145,3 +145,141 @@ handled.
        and capacitor and the op-amp response. The AC run serves only the
        comparison.
      - Model (pending).
+4. Review of the first landing
+==============================
+
+A run of the landed main on a second host of the same kind, and a reading
+of the landed benches, gave the six cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - On a host 2.5 to 3 times slower in ngspice, the three whole-circuit
+       runs had not finished after their 60 minutes, and CI failed after
+       73 minutes.
+     - CI fails
+     - The whole-circuit deck lets the step grow to 25 ns between the
+       clock edges, runs trtol 14 in place of the 1 that XSPICE sets, and
+       uses KLU with device bypass. On the extracted core it took 1,009 s
+       at tt against 3,173 s as landed, both on a loaded machine. That is
+       still about 17 minutes a corner, above the 10 that a host three
+       times slower with two cores needs, so the case stays open
+       (design note "CI time of the whole-circuit run").
+     - CI log: time of every bench, whole-circuit seconds per clock and
+       total core-minutes .
+   * - 2
+     - At ff, 1.98 V, 70 C with res and cap high the trim ended on code 0
+       at +7.47 %, and at ss, 1.62 V, 0 C with res and cap low on code 7
+       at -6.37 %.
+     - Misses tau_trimmed at a crossing
+     - Resistor unit of w = 0.69 um. Filter and replica banks are
+       built from one 13.62 um MIM cell, ten fixed and 1, 2 and 4
+       switched, and the replica's threshold divider sets the half-LSB
+       offset of the search. The bank was refitted on the drawn range.
+     - Trim rows of signoff/crossings.toml; DIVRESO calibration range, sections 3 and 4.
+   * - 3
+     - The trim bench killed ngspice after 240 s and ran it again, a
+       wall-clock limit that a slower host or the extracted core can trip.
+     - CI can fail at random
+     - The search and the AC run are two ngspice sessions with the same
+       mismatch draw, checked by a witness resistor, and the AC session
+       holds no d_cosim instance. No time-out or retry is left
+       (design note "Trim session hung after the calibration").
+     - Trim bench at every corner with 20 samples; witness tests in
+       tests/test_rctrim.py.
+   * - 4
+     - On a fresh machine ``make test`` needed pytest and ``make spectrum``
+       matplotlib, which only the CI script installed.
+     - A new user's commands fail
+     - The Makefile builds build/venv from requirements.txt with pinned
+       versions, and every target runs in it.
+     - .ci/run, which calls ``make test`` alone with an empty HOME.
+   * - 5
+     - sndr() on a constant bit stream returned a tone of -328 dBFS and an
+       SNDR of -3.4 dB.
+     - Wrong figure from a dead record
+     - sndr() raises an error when the tone lobe is not 10 dB above the
+       noise of as many bins.
+     - tests/test_spectrum.py (constant, alternating and noise-only
+       records, margins of 20 and 3 dB).
+   * - 6
+     - The trim bench read its AC files with its own parser, and CLK was
+       buffered twice on its way into the calibration logic.
+     - Minor
+     - The bench reads wrdata output through divreso.wrdata, and the
+       logic takes the top level's clock buffer.
+     - tests/test_rctrim.py (resonance read from wrdata files, faults).
+
+5. Third review
+===============
+
+The table below lists the three findings of the third review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Drawn as unit cells, the bank must cover an RC ratio of about 1.92,
+       and with ten cells to the fixed part the ff crossing with res and
+       cap high lands on code 0 at +6.1 % without mismatch.
+     - Misses tau_trimmed at a crossing
+     - Resistor unit of w = 0.69 um, which halves the width term. Filter
+       and replica banks are built from one 13.62 um MIM cell, and the
+       bank was refitted on the range of the drawn bank.
+     - Trim rows of signoff/crossings.toml and signoff/divreso.toml.
+   * - 11
+     - Rounding left 1.2 % for the other errors, and the divider,
+       replica resistor, comparator and plate tracking could take more at
+       2.5 sigma, so a seed in about eight could miss.
+     - Misses tau_trimmed on some seeds
+     - Threshold divider with four times the resistor area, replica
+       StrongARM pair for 0.5 mV sigma, replica bank of the filter cell.
+     - Trim rows with 20 mismatch samples at every corner.
+   * - 12
+     - The MIM line of the area budget left out the cell spacing.
+     - Area budget only
+     - Budget of 0.1 mm2 with 38,000 um2 of MIM. The resistor row is
+       drawn under the banks, and the core measures 99,096 um2.
+     - resonator.area_um2 of signoff/resonator.toml.
+
+6. Mismatch rows
+================
+
+Three rows guard the matching of the op-amp, each over 20 mismatch samples
+at every corner on the extracted core. The first stage's cross-coupled load
+is 0.95 of its diode, so a draw that tipped the ratio past one would latch
+the stage. The loop-gain bench prints the first stage's gain at 1 kHz,
+which is positive unless it latches, next to the UGBW and phase margin.
+
+R4 = 3 R5 cancels the s^2 term of the filter only as far as the two match,
+so the resonator's pole pair leaves the imaginary axis with mismatch and
+with the substrate capacitance of the drawn resistors. The pole pair of the
+filter is the zero pair of the noise transfer function, so a finite Q
+raises the in-band quantization noise. With the zero pair at
+w0^2 = 0.6 wB^2, the noise rises by the factor below over the band from DC
+to wB.
+
+.. math::
+
+   1 + \frac{w_0^2}{Q^2}
+       \frac{\int_0^{w_B} x^4 \, dx}{\int_0^{w_B} x^2 (x^2 - w_0^2)^2 \, dx}
+   = 1 + \frac{5.25}{Q^2}
+
+The SNDR budget of the plan (DIVRESO Architecture, section 5.2) gives 1 dB to the resistor
+parasitics and the DAC edges. Half of it, 0.5 dB, is given to finite Q,
+which needs |Q| >= 6.56, so the row resonator_q_mismatch holds the trim
+bench's fitted 1/Q within +/-0.15. Its sign covers poles in the right half
+plane, which the extracted core shows (Q of -26 to -30 at slow_cold).
