@@ -82,16 +82,28 @@ The circuit is written as one hand-written SPICE subcircuit per block.
 |---|---|---|
 | opamp | spice/opamp.spice | two-stage op-amp, feedforward compensation, NMOS input |
 | cmfb | spice/cmfb.spice | continuous-time common-mode feedback |
-| capbank | spice/capbank.spice | 0.797 C/2 fixed and 3-bit binary bank, transmission gates |
-| resonator | spice/resonator.spice | core: op-amp, CMFB, R1 to R7, six banks, reset switches |
+| capbank | spice/capbank.spice | ten fixed MIM unit cells and 1, 2 and 4 switched cells, transmission gates |
+| resonator | spice/resonator.spice, layout/resonator.py | core: op-amp, CMFB, R1 to R7, ten banks, reset switches; drawn and extracted |
 | bias | spice/bias.spice | mirrors from IREF, VCM divider |
 | strongarm | spice/strongarm.spice | StrongARM latch |
 | srlatch | spice/srlatch.spice | NAND SR latch |
 | dac | spice/dac.spice | return-to-zero switched-resistor DAC |
-| replica | spice/replica.spice | replica RC, own threshold divider, second StrongARM |
+| replica | spice/replica.spice | replica RC from the filter's unit cells, own threshold divider |
+| strongarm_replica | spice/strongarm_replica.spice | StrongARM of the replica, larger input pair |
 | rctrim | rtl/rctrim.sv | calibration state machine |
 | rctrim_cosim | spice/rctrim_cosim.spice | d_cosim bridges and kit buffers around rctrim |
 | modulator | spice/modulator.spice | top level |
+
+The resonator core is drawn by `layout/resonator.py`. The R4 and R5 units
+of both halves form one common-centroid row with dummies at its ends, the
+op-amp input pair is common-centroid and its loads interdigitated, the P and
+N halves mirror each other, and the resistor row lies under the capacitor
+banks. The core measures 99,096 um2 (resonator.area_um2 of
+`signoff run signoff/resonator.toml`, 2026-12-22), against the 0.1 mm2 of
+the plan. It is clean in KLayout's and Magic's DRC and matches its
+schematic in LVS.
+
+![Resonator core layout](doc/layout_resonator.png)
 
 The top level has the ports below.
 
@@ -115,23 +127,35 @@ The typical whole-circuit conversion, with its spectrum written to
 
     make spectrum
 
-The tests (pytest on the measurement code and the Icarus search test) and
-`signoff run` on each configuration in `signoff/` are run by
+The tests (pytest on the measurement code and the Icarus search test), the
+layout of the core and `signoff run` on each configuration in `signoff/`
+are run by
 
     make test
 
-`.ci/run` installs the Python packages in a virtual environment and calls
-`make test`. It prints the run time of each bench at each corner.
+The Makefile builds its own Python environment in `build/venv` from the
+pinned versions in `requirements.txt`, and every target runs in it.
+`make layout` writes the drawn core to `build/layout/resonator.gds` with
+KLayout's Python module (`$PYTHON_EXE`), and `make layout-png` draws
+`doc/layout_resonator.png` from it. `.ci/run` checks that the tools are
+present and calls `make test`. Its log ends with the time of each bench at
+each corner, the whole-circuit seconds per clock and the total
+core-minutes.
 
 ## 4. Sign-off
 
-The project needs `signoff`, the sign-off tool of the machine. It runs the
-benches at the typical, slow-cold and fast-hot corners, with 20 mismatch
-samples where the specification asks for them, and holds each figure to the
-limits in `signoff/divreso.limits.toml`. Its last line is the verdict, and
-only SIGNOFF PASS is signed off. Every row that is not met or not built yet
-stands in `signoff/pending` with its reason, and `signoff run` reports
-SIGNOFF OPEN while any does.
+The project needs `signoff`, the sign-off tool of the machine. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. Three
+configurations are run.
+
+| Configuration | Content |
+|---|---|
+| signoff/divreso.toml | every row of the specification at the typical, slow-cold and fast-hot corners, with 20 mismatch samples where asked, on the extracted core |
+| signoff/resonator.toml | DRC (KLayout and Magic), LVS and the op-amp rows of the drawn core, and its two planted faults |
+| signoff/crossings.toml | the short benches at the crossings of the ranges, on the extracted core |
+
+Every row that is not met or not built yet stands in `signoff/pending`
+with its reason, and `signoff run` reports SIGNOFF OPEN while any does.
 
 ## 5. Tools and packages
 
@@ -142,7 +166,10 @@ the specification was replaced.
 
 ## 6. Documents
 
-- `doc/design_review.rst`: the review findings of the plan with their fixes
-  and the runs that cover them.
+- `doc/design_review.rst`: the review findings of the plan and of the first
+  landing, with their fixes and the runs that cover them.
+- `doc/calibration_range.rst`: the spread of the time constant, the bank
+  fit, the code boundaries and the attempts on the replica.
+- `doc/crossings.rst`: the short benches at the crossings of the ranges.
 - `doc/notes/`: one short note for each design failure met, with its cause
   and fix.
