@@ -16,7 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 COARSE_SCALES = [0.66 + 0.04 * step for step in range(20)]
 BISECTIONS = 6
 CODES = 8
-MIM_SIZE = re.compile(r"(sky130_fd_pr__cap_mim_m3_1\s+w=)([0-9.]+)(\s+l=)([0-9.]+)")
+MIM_LINE = re.compile(r"^(.*\bsky130_fd_pr__cap_mim_m3_1\b)([^$;\n]*)", re.M | re.I)
+MIM_SIDE = re.compile(r"\b([wl]=)([0-9.]+)", re.I)
 
 # =============================================================================
 # Scaled copies
@@ -26,6 +27,7 @@ MIM_SIZE = re.compile(r"(sky130_fd_pr__cap_mim_m3_1\s+w=)([0-9.]+)(\s+l=)([0-9.]
 # cannot be moved from the header. Every MIM plate of the filter and replica
 # banks is scaled instead, by the square root of the scale on each side, and
 # the unchanged trim bench runs on a copy of the project that holds them.
+# The extracted netlist gives l before w, so each side is found by its name.
 
 
 def fail(message):
@@ -36,11 +38,16 @@ def fail(message):
 def scale_plates(text, scale):
     side = math.sqrt(scale)
 
-    def scaled(match):
-        return (f"{match[1]}{float(match[2]) * side:.4f}"
-                f"{match[3]}{float(match[4]) * side:.4f}")
+    def scaled_side(match):
+        return f"{match[1]}{float(match[2]) * side:.4f}"
 
-    return MIM_SIZE.sub(scaled, text)
+    def scaled_line(match):
+        sizes, count = MIM_SIDE.subn(scaled_side, match[2])
+        if count != 2:
+            fail(f"a MIM plate without both sides: {match[0].strip()}")
+        return match[1] + sizes
+
+    return MIM_LINE.sub(scaled_line, text)
 
 
 def scaled_copy(folder, netlist, scale):
@@ -59,7 +66,10 @@ def scaled_copy(folder, netlist, scale):
         (copy / "spice" / source.name).write_text(text)
 
     cells = folder / "cells.spice"
-    cells.write_text(scale_plates(netlist.read_text(), scale))
+    text = netlist.read_text()
+    if not MIM_LINE.search(text):
+        fail(f"{netlist} holds no MIM plate to scale")
+    cells.write_text(scale_plates(text, scale))
     return copy, cells
 
 

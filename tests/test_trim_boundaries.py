@@ -42,6 +42,17 @@ def test_other_devices_untouched():
     assert lines[3] == BANK.splitlines()[3]
 
 
+def test_extracted_order_scales_both_sides():
+    line = "X5 SUMN vxn sky130_fd_pr__cap_mim_m3_1 l=13.62 w=10"
+    assert trim_boundaries.scale_plates(line, 4.0) == \
+        "X5 SUMN vxn sky130_fd_pr__cap_mim_m3_1 l=27.2400 w=20.0000"
+
+
+def test_comment_sizes_untouched():
+    line = "xc1 VSS vc sky130_fd_pr__cap_mim_m3_1 w=4 l=9 ; not w=5 l=5"
+    assert trim_boundaries.scale_plates(line, 4.0).endswith("w=8.0000 l=18.0000 ; not w=5 l=5")
+
+
 def test_unit_scale_keeps_values():
     assert "w=13.6200 l=13.6200" in trim_boundaries.scale_plates(BANK, 1.0)
 
@@ -49,6 +60,11 @@ def test_unit_scale_keeps_values():
 # -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
+
+def test_plate_without_length_fails():
+    with pytest.raises(SystemExit):
+        trim_boundaries.scale_plates("xc1 a b sky130_fd_pr__cap_mim_m3_1 w=4", 2.0)
+
 
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD"):
