@@ -65,49 +65,57 @@ xi1 T1 VSS VSS VDD VDD t1b sky130_fd_sc_hd__inv_1 ; minimum size, static gate
 xi2 T2 VSS VSS VDD VDD t2b sky130_fd_sc_hd__inv_1 ; minimum size, static gate
 
 * -----------------------------------------------------------------------------
-* Threshold divider, 17/36 of the way from VREFN to VREFP
+* Threshold divider, 10/21 of the way from VREFN to VREFP
 * -----------------------------------------------------------------------------
 * The divider is the replica's own, because the filter VCM is loaded by the
 * filter reset. It settles within 8 time constants before the first compare.
 * The ratio sets the boundaries of the search, so both halves are strings of
 * one short unit, and their head resistance cancels in the ratio.
+* The ratio sits above the half-step value of 17/36, because the extracted
+* filter runs 1.5 % longer than the schematic at the same code.
 xtp  dtop enb  VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched in on-resistance to xtn
-xrt1  dtop rt1  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10 ; 10.5 kOhm, 19 over 17 give 94 kOhm out on 524 um2
-xrt2  rt1  rt2  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt3  rt2  rt3  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt4  rt3  rt4  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt5  rt4  rt5  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt6  rt5  rt6  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt7  rt6  rt7  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt8  rt7  rt8  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt9  rt8  rt9  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt10 rt9  rt10 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt11 rt10 rt11 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt12 rt11 rt12 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt13 rt12 rt13 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt14 rt13 rt14 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt15 rt14 rt15 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt16 rt15 rt16 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt17 rt16 rt17 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt18 rt17 rt18 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrt19 rt18 vth  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb1  vth  rb1  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb2  rb1  rb2  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb3  rb2  rb3  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb4  rb3  rb4  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb5  rb4  rb5  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb6  rb5  rb6  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb7  rb6  rb7  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb8  rb7  rb8  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb9  rb8  rb9  VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb10 rb9  rb10 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb11 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb12 rb11 rb12 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb13 rb12 rb13 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb14 rb13 rb14 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb15 rb14 rb15 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb16 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
-xrb17 rb16 dbot VSS sky130_fd_pr__res_high_po w=0.69 l=21.10
+xrt1  dtop rt1  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07 ; 9.0 kOhm, 22 over 20 give 94 kOhm out on 524 um2
+xrt2  rt1  rt2  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt3  rt2  rt3  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt4  rt3  rt4  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt5  rt4  rt5  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt6  rt5  rt6  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt7  rt6  rt7  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt8  rt7  rt8  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt9  rt8  rt9  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt10 rt9  rt10 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt11 rt10 rt11 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt12 rt11 rt12 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt13 rt12 rt13 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt14 rt13 rt14 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt15 rt14 rt15 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt16 rt15 rt16 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt17 rt16 rt17 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt18 rt17 rt18 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt19 rt18 rt19 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt20 rt19 rt20 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt21 rt20 rt21 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrt22 rt21 vth  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb1  vth  rb1  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb2  rb1  rb2  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb3  rb2  rb3  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb4  rb3  rb4  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb5  rb4  rb5  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb6  rb5  rb6  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb7  rb6  rb7  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb8  rb7  rb8  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb9  rb8  rb9  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb10 rb9  rb10 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb11 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb12 rb11 rb12 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb13 rb12 rb13 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb14 rb13 rb14 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb15 rb14 rb15 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb16 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb17 rb16 rb17 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb18 rb17 rb18 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb19 rb18 rb19 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+xrb20 rb19 dbot VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 xtn  dbot EN   VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1.3 V of drive from VREFN
 
 * -----------------------------------------------------------------------------
