@@ -20,10 +20,14 @@ nine units from VREFP, and its comparator reads it against a threshold after
 short, so it ends on the largest code whose replica crosses in time.
 
 With the same fixed part in both banks, every code boundary falls at the
-same share of its filter step. The threshold sits 17/36 of the way from
-VREFN to VREFP, which moves that share to one half, so the truncating
-search rounds to the nearest code. The replica design values are listed
-below.
+same share of its filter step. On the schematic filter a threshold 17/36 of
+the way from VREFN to VREFP moves that share to one half, so the truncating
+search rounds to the nearest code. The extracted filter runs about 1.5 %
+longer than the schematic at the same code, because the replica is not
+drawn and the filter carries the wiring of the drawn core. The threshold
+therefore sits at 10/21, which lengthens the replica crossing by about
+1.2 % and centres the boundaries of the extracted filter about zero. The
+replica design values are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -39,11 +43,11 @@ below.
      - 10 fixed cells, 1, 2 and 4 switched, filter cell and switches
      - the plate edge and the switch parasitics track the filter banks
    * - Threshold divider
-     - 19 over 17 units of w = 0.69 um, l = 21.10 um (10.5 kOhm), 94 kOhm
+     - 22 over 20 units of w = 0.69 um, l = 18.07 um (9.0 kOhm), 94 kOhm
        out, 524 um2
-     - ratio 17/36 places each boundary at half a step; four times the
-       resistor area of the landed 2 + 2 units of w = 0.35 um at the same
-       output resistance
+     - ratio 10/21 centres the boundaries of the extracted filter, and the
+       area is four times that of the landed 2 + 2 units of w = 0.35 um at
+       the same output resistance
    * - Threshold bank
      - copy of the replica bank on the divider output
      - equal kickback on both comparator inputs
@@ -101,11 +105,15 @@ against the untrimmed error that the trim bench measured at code 3.
      - +0.9 %
      - difference of the two rows above
 
-The measured ratio is 1.846. After the trim, the terms below remain. The
-replica comparator and the divider do not move the trimmed error unless a
-part lies near a code boundary, so they are taken from the offset bench
-and from the kit's mismatch coefficients, and the last line is the spread
-of 20 samples at a fixed code.
+The decomposition and the measured line above come from the schematic
+core, where the measured ratio is 1.846. On the extracted core the trim
+bench reads -25.6 % and +36.8 % at code 3 (ratio 1.839), from ``signoff run
+signoff/crossings.toml -j 2`` on 2026-12-22. After the trim, the terms
+below remain. The replica comparator and the divider do not move the
+trimmed error unless a part lies near a code boundary, so they are taken
+from the offset bench and from the kit's mismatch coefficients, and the
+last line is the spread of 20 samples at a fixed code. The replica and its
+comparator are not drawn, so their terms are schematic figures.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +123,8 @@ of 20 samples at a fixed code.
      - Size
      - Source
    * - Rounding error of the 3-bit bank
-     - half a step, 4.8 % at the 1|0 boundary to 3.0 % at 7|6, centred
-       within 0.6 %
+     - half a step, 4.8 % at the 1|0 boundary to 2.9 % at 7|6, centres
+       from -0.5 % to +1.1 %
      - boundary bench, section 3
    * - Replica comparator offset
      - 0.83 mV sigma at ss, 1.62 V, 0 C and 1.01 mV at ff, 1.62 V, 70 C,
@@ -124,14 +132,15 @@ of 20 samples at a fixed code.
      - offset bench, 20 samples
    * - Threshold divider mismatch
      - 0.35 mV sigma, 0.13 %
-     - kit coefficient 2.06 % um for res_high_po, 19 and 17 units of
-       14.6 um2
+     - kit coefficient 2.06 % um for res_high_po, 22 and 20 units of
+       12.5 um2
    * - Replica resistor and bank cells against the filter
      - 0.06 % and 0.01 % sigma
      - kit coefficients, 9 units and 17 cells
    * - Filter at a fixed code
-     - 0.07 to 0.12 % sigma
-     - trim bench, 20 samples at each corner
+     - 0.09 to 0.12 % sigma
+     - trim bench on the extracted core, 20 samples at each passive
+       crossing
 
 3. Code boundaries
 ==================
@@ -142,8 +151,10 @@ plates are scaled together, bisects each step of a 4 % sweep to 1/64, and
 prints the filter error on both sides of each boundary. The plates stand
 in for the RC factor because the kit gives its sheet resistance and MIM
 area capacitance a random term, and ngspice keeps the first definition of
-such a parameter. The table below gives the seven boundaries at the two
-transistor crossings, without mismatch.
+such a parameter. The sweep takes about 62 trim runs, 11 to 13 minutes on
+one core, so it runs from its own configuration, benches/boundaries.toml,
+and not in CI. The table below gives the seven boundaries on the extracted
+core at the two transistor crossings, without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -155,46 +166,48 @@ transistor crossings, without mismatch.
      - ff, 1.62 V, 70 C: untrimmed
      - ff, 1.62 V, 70 C: upper code, lower code
    * - 7|6
-     - -21.1 %
-     - +3.66 %, -2.45 %
-     - -22.2 %
-     - +2.15 %, -3.87 %
+     - -20.7 %
+     - +3.70 %, -2.10 %
+     - -21.7 %
+     - +2.30 %, -3.38 %
    * - 6|5
-     - -15.9 %
-     - +3.91 %, -2.61 %
-     - -17.0 %
-     - +2.53 %, -3.90 %
+     - -15.5 %
+     - +4.20 %, -2.21 %
+     - -16.5 %
+     - +2.94 %, -3.37 %
    * - 5|4
-     - -10.0 %
-     - +4.07 %, -2.91 %
-     - -11.0 %
-     - +2.93 %, -3.96 %
+     - -9.7 %
+     - +4.41 %, -2.54 %
+     - -10.7 %
+     - +3.32 %, -3.54 %
    * - 4|3
-     - -3.0 %
-     - +4.58 %, -2.94 %
-     - -4.0 %
-     - +3.54 %, -3.90 %
+     - -2.8 %
+     - +4.89 %, -2.71 %
+     - -3.6 %
+     - +3.97 %, -3.56 %
    * - 3|2
-     - +4.4 %
-     - +4.44 %, -3.66 %
-     - +3.6 %
-     - +3.59 %, -4.43 %
+     - +4.6 %
+     - +4.55 %, -3.21 %
+     - +3.8 %
+     - +3.80 %, -3.87 %
    * - 2|1
      - +13.5 %
-     - +4.68 %, -4.12 %
-     - +12.8 %
-     - +3.99 %, -4.75 %
+     - +5.02 %, -4.00 %
+     - +12.9 %
+     - +4.50 %, -4.48 %
    * - 1|0
-     - +24.2 %
-     - +4.87 %, -4.75 %
+     - +24.1 %
+     - +4.90 %, -4.69 %
      - +23.6 %
-     - +4.36 %, -5.21 %
+     - +4.47 %, -5.07 %
 
-The worst residual is -5.21 % on code 0 just above the 1|0 boundary, at
-ff, 1.62 V and 70 C. The boundaries move by about 0.5 % of time constant
-between the two transistor corners. Runs:
-``signoff sim signoff/crossings.toml boundaries --corner ss_cold`` and
-``--corner ff_hot_low_supply``, 2026-12-22.
+The worst residuals are +5.02 % on code 2 at the 2|1 boundary at ss,
+1.62 V and 0 C, and -5.07 % on code 0 at the 1|0 boundary at ff, 1.62 V
+and 70 C. The boundary centres lie between -0.5 % and +1.1 %, and they
+move by about 0.9 % of time constant between the two transistor corners.
+Runs: ``signoff sim benches/boundaries.toml boundaries --corner ss_cold``
+and ``--corner ff_hot_low_supply``, 2026-12-22, extracted core, threshold
+10/21.
 
 4. Trimmed time constant at the corners
 =======================================
@@ -241,12 +254,21 @@ crossings keep about 2 % of margin at the ends of the bank.
 ===========
 
 Two cases were worked: the position of the code boundaries and the replica
-comparator offset. The landed design is listed first in each table and is
+comparator offset. Attempts 3 and 4 on the boundaries recentre them on the
+extracted core. Attempt 3 took the 1.5 % shift at code 3 as it stood and
+left the two corners 0.7 % apart at their worst, so attempt 4 moved the
+ratio back by 0.3 % to balance the worst residuals. The landed design is listed first in each table and is
 not counted as an attempt.
 
-The table below lists the boundary attempts, each measured by
-``signoff sim signoff/crossings.toml boundaries --corner ss_cold`` on
-2026-12-22, and the last one also at ``--corner ff_hot_low_supply``.
+The table below lists the boundary attempts. The landed design and
+attempts 1 and 2 ran on the schematic core, when the sweep was a bench of
+the crossings configuration (``signoff sim signoff/crossings.toml
+boundaries --corner ss_cold``, and attempt 2 also at ``--corner
+ff_hot_low_supply``). Attempts 3 and 4 ran on the extracted core by
+``signoff sim benches/boundaries.toml boundaries --corner C`` at ss_cold
+and ff_hot_low_supply. All ran on 2026-12-22. The 17/36 divider was not
+swept on the extracted core. With the filter 1.5 % longer, its worst
+residual is expected near +6.3 % on code 1 at ss, 1.62 V and 0 C.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +288,14 @@ The table below lists the boundary attempts, each measured by
    * - 2
      - threshold 17/36 (19 over 17 units of 10.5 kOhm)
      - +4.87 % and -4.75 % at 1|0, and -5.21 % at ff, 1.62 V, 70 C
+   * - 3
+     - threshold 21/44 (23 over 21 units of 8.6 kOhm), extracted core
+     - +4.68 % at 2|1 at ss, 1.62 V, 0 C, and -5.37 % at 1|0 at ff,
+       1.62 V, 70 C
+   * - 4 (kept)
+     - threshold 10/21 (22 over 20 units of 9.0 kOhm), extracted core
+     - +5.02 % at 2|1 at ss, 1.62 V, 0 C, and -5.07 % at 1|0 at ff,
+       1.62 V, 70 C
 
 The table below lists the comparator attempts, each measured over 20
 samples by ``signoff sim signoff/crossings.toml offset --corner ss_cold``
@@ -309,11 +339,10 @@ boundary run again. The landed pair stays.
 The comparator stays at 0.83 mV sigma (1.01 mV at ff, 1.62 V and 70 C)
 against the 0.5 mV it is sized for, and the row replica_offset_sigma of
 the crossings configuration is unmet. Added at 2.5 sigma to the worst
-boundary, the random terms of section 2 (0.42 % sigma together at that
-corner) give -6.25 % at the 1|0 boundary at ff, 1.62 V and 70 C, against
-the +/-6 % of the specification. No mismatch sample in the runs of section
-4 lies that close to a boundary, so this figure is an estimate from the two
-tables and has not been simulated. With the comparator at 0.5 mV the same
-sum is -5.85 %. A further 0.2 % can be had by centring the boundaries
-between the two transistor crossings (a threshold of 25/53 in place of
-17/36), which was not tried.
+boundary of section 3, the random terms of section 2 (0.36 % sigma
+together at ss, 1.62 V, 0 C and 0.41 % at ff, 1.62 V, 70 C) give +5.93 %
+at the 2|1 boundary and -6.11 % at the 1|0 boundary, against the +/-6 % of
+the specification. No mismatch sample in the runs of section 4 lies that
+close to a boundary, so these figures are estimates from the two tables
+and have not been simulated. With the comparator at 0.5 mV the same sums
+are +5.68 % and -5.73 %.
