@@ -212,9 +212,9 @@ and ``--corner ff_hot_low_supply``, 2026-12-22, extracted core, threshold
 4. Trimmed time constant at the corners
 =======================================
 
-The table below gives the trim bench at the three corners of the
-specification and at the two passive crossings, each over the 20 mismatch
-samples of the tau_trimmed row.
+The table below gives the trim bench on the extracted core at the three
+corners of the specification and at the two passive crossings, each over
+the 20 mismatch samples of the tau_trimmed row, with the 10/21 threshold.
 
 .. list-table::
    :header-rows: 1
@@ -226,29 +226,33 @@ samples of the tau_trimmed row.
      - Untrimmed error, code 3
    * - tt, 1.8 V, 27 C
      - 3
-     - +0.60 to +0.98 %
-     - +0.60 to +0.98 %
+     - +2.06 to +2.46 %
+     - +2.06 to +2.46 %
    * - slow_cold: ss, 1.62 V, 0 C, res and cap high
      - 0
-     - -3.60 to -3.23 %
-     - +25.9 to +26.4 %
+     - -2.20 to -1.77 %
+     - +27.5 to +28.0 %
    * - fast_hot: ff, 1.98 V, 70 C, res and cap low
-     - 7
-     - +2.64 to +3.01 %
-     - -21.8 to -21.5 %
+     - 7 (18), 6 (2)
+     - +3.90 to +4.24 % on 7, -1.73 to -1.64 % on 6
+     - -20.5 to -20.2 %
    * - ss, 1.62 V, 0 C, res and cap low
      - 7
-     - -4.19 to -3.79 %
-     - -26.8 % without mismatch
+     - -3.03 to -2.59 %
+     - -25.8 to -25.5 %
    * - ff, 1.98 V, 70 C, res and cap high
      - 0
-     - +3.26 to +3.60 %
-     - +35.1 % without mismatch
+     - +4.78 to +5.13 %
+     - +36.6 to +37.0 %
 
-The first three lines come from ``signoff sim signoff/divreso.toml trim
---corner C`` and the last two from ``signoff run signoff/crossings.toml``,
-all on 2026-12-22 with the replica of attempt 2 below. Both passive
-crossings keep about 2 % of margin at the ends of the bank.
+The first three lines come from ``signoff sim -j 2 signoff/divreso.toml
+trim --corner C`` and the last two from ``signoff run
+signoff/crossings.toml -j 2``, all on 2026-12-22. The fast_hot corner lies
+0.5 % above the 7|6 boundary, so its samples split between the two codes.
+The passive crossings sit at the ends of the bank, where the replica cannot
+move the code, so their errors follow the extracted filter alone. The ff
+crossing with res and cap high keeps 0.9 % of margin and the ss crossing
+with res and cap low about 3 %.
 
 5. Attempts
 ===========

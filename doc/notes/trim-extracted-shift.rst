@@ -18,12 +18,14 @@ schematic, while the filter gains the wiring capacitance of the drawn
 banks and resistor rows. Every code boundary is then expected to move
 by the same 1.5 % of filter error.
 
-**Fix.** The threshold divider moves from 17/36 to 21/44 (23 over 21 units
-of l = 17.25 um, same output resistance and area), which lengthens the
-replica crossing by about 1.5 %. The runs are in the calibration range
-document, sections 3 to 5. The code 0 and code 7 ends of the bank are not
-moved by the replica, so the passive crossings keep their extracted
-figures.
+**Fix.** The threshold divider moves from 17/36 to 10/21 (22 over 20 units
+of l = 18.07 um, same output resistance and area), which lengthens the
+replica crossing by about 1.2 %. A first try at 21/44 (1.5 %) left the
+worst boundary residual at -5.37 % at ff, 1.62 V and 70 C, and 10/21 gives
++5.02 % and -5.07 % at the two transistor crossings. The runs are in the
+calibration range document, sections 3 to 5. The code 0 and code 7 ends
+of the bank are not moved by the replica, so the passive crossings keep
+their extracted figures (+4.78 to +5.13 % and -3.03 to -2.59 %).
 
 Runs: ``signoff sim -j 2 signoff/divreso.toml trim --corner tt`` and
 ``signoff sim -j 2 signoff/crossings.toml trim --corner ff_hot_rc_high``,
