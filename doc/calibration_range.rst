@@ -247,8 +247,10 @@ the 20 mismatch samples of the tau_trimmed row, with the 10/21 threshold.
 
 The first three lines come from ``signoff sim -j 2 signoff/divreso.toml
 trim --corner C`` and the last two from ``signoff run
-signoff/crossings.toml -j 2``, all on 2026-12-22. The fast_hot corner lies
-0.5 % above the 7|6 boundary, so its samples split between the two codes.
+signoff/crossings.toml -j 2``, all on 2026-12-22. The untrimmed fast_hot
+error of -20.3 % lies close to the 7|6 boundary (-20.7 % at ss_cold and
+-21.7 % at ff_hot_low_supply in section 3), so its samples split between
+the two codes.
 The passive crossings sit at the ends of the bank, where the replica cannot
 move the code, so their errors follow the extracted filter alone. The ff
 crossing with res and cap high keeps 0.9 % of margin and the ss crossing
@@ -259,9 +261,9 @@ with res and cap low about 3 %.
 
 Two cases were worked: the position of the code boundaries and the replica
 comparator offset. Attempts 3 and 4 on the boundaries recentre them on the
-extracted core. Attempt 3 took the 1.5 % shift at code 3 as it stood and
-left the two corners 0.7 % apart at their worst, so attempt 4 moved the
-ratio back by 0.3 % to balance the worst residuals. The landed design is listed first in each table and is
+extracted core. Attempt 3 corrected the whole 1.5 % shift seen at code 3
+and left the worst residuals at +4.68 % and -5.37 %, so attempt 4 took the
+ratio back by 0.3 % of time constant to balance them. The landed design is listed first in each table and is
 not counted as an attempt.
 
 The table below lists the boundary attempts. The landed design and

@@ -24,4 +24,5 @@ listed in the calibration range document, section 5, which covers the
 three attempts.
 
 Run: ``signoff sim signoff/crossings.toml boundaries --corner ss_cold``,
-2026-12-22.
+2026-12-22, on the schematic core, when the sweep was still a bench of the
+crossings configuration.
