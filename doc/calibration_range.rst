@@ -263,8 +263,8 @@ Two cases were worked: the position of the code boundaries and the replica
 comparator offset. Attempts 3 and 4 on the boundaries recentre them on the
 extracted core. Attempt 3 corrected the whole 1.5 % shift seen at code 3
 and left the worst residuals at +4.68 % and -5.37 %, so attempt 4 took the
-ratio back by 0.3 % of time constant to balance them. The landed design is listed first in each table and is
-not counted as an attempt.
+ratio back by 0.3 % of time constant to balance them. The landed design
+is listed first in each table and is not counted as an attempt.
 
 The table below lists the boundary attempts. The landed design and
 attempts 1 and 2 ran on the schematic core, when the sweep was a bench of
