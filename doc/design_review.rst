@@ -181,8 +181,10 @@ of the landed benches, gave the six cases below.
      - Misses tau_trimmed at a crossing
      - Resistor unit of w = 0.69 um. Filter and replica banks are
        built from one 13.62 um MIM cell, ten fixed and 1, 2 and 4
-       switched, and the replica's threshold divider sets the half-LSB
-       offset of the search. The bank was refitted on the drawn range.
+       switched, and the replica's threshold at 10/21 of the reference
+       span sets the half-LSB offset of the search, centred on the
+       extracted core. At the passive crossings the trim now ends at
+       -3.03 to -2.59 % and +4.78 to +5.13 % over 20 samples.
      - Trim rows of signoff/crossings.toml; DIVRESO calibration range, sections 3 and 4.
    * - 3
      - The trim bench killed ngspice after 240 s and ran it again, a
