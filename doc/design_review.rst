@@ -167,10 +167,10 @@ of the landed benches, gave the six cases below.
      - CI fails
      - The whole-circuit deck lets the step grow to 25 ns between the
        clock edges, runs trtol 14 in place of the 1 that XSPICE sets, and
-       uses KLU with device bypass. On the extracted core it took 1,009 s
-       at tt against 3,173 s as landed, both on a loaded machine. That is
-       still about 17 minutes a corner, above the 10 that a host three
-       times slower with two cores needs, so the case stays open
+       uses KLU with device bypass. On the extracted core it took 943 s
+       at tt in the clean-clone CI run against 3,173 s as landed. The CI
+       run took 78.1 core-minutes, about 117 minutes of bench runs on a
+       host three times slower with two cores, so the case stays open
        (design note "CI time of the whole-circuit run").
      - CI log: time of every bench, whole-circuit seconds per clock and
        total core-minutes .

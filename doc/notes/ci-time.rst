@@ -386,8 +386,11 @@ two to four other ngspice jobs on the machine, 2026-12-22):
      - 16.15
      - 1,009
 
-The deck as it stands takes about 0.47 s a clock on the extracted core, 17
-minutes a corner on this machine with its load, so the three corners cost
-about 50 core-minutes. That is still above the 10 minutes a corner that
-CI on a host three times slower and with two cores needs, so the CI time
-stays open (design review, section 4, case 1).
+The clean-clone run of ``.ci/run`` on 2026-12-22 (commit 4b81a2f, eight
+cores) took 21.6 minutes, with 78.1 core-minutes of bench runs in 234 runs.
+The whole-circuit bench on the extracted core took 943 s at tt, 1,062 s at
+slow_cold and 902 s at fast_hot (0.42 to 0.50 s a clock), 50 core-minutes
+for its three corners. On a host three times slower with two cores the
+bench runs alone would take about 117 minutes, and the slow_cold
+whole-circuit run about 53 of its 60 minutes, so the CI time stays open
+(design review, section 4, case 1).
