@@ -30,34 +30,44 @@ writes it to every bank and releases the modulator.
 
 ## 1. Results
 
-The figures below come from one whole sign-off run, `.ci/run` (which calls
-`signoff run signoff/divreso.toml`) on a fresh clone of commit 443f6ea on
-2026-12-21, whose table is `build/signoff/divreso/spec/values.csv`. Every
-figure is from transistor-level schematics with estimated wire loads, marked
-"schematic". No block is drawn and the model is not built yet, so no figure
-is "extracted" or "model". The noise figure is an estimate from .noise,
-because ngspice has no periodic noise analysis.
+The figures below come from one clean-clone run of `.ci/run` (which calls
+`make test`, and so `signoff run` on every configuration) at commit
+4b81a2f on 2026-12-22, whose tables are
+`build/signoff/divreso/spec/values.csv` and
+`build/signoff/crossings/spec/values.csv`. In every row marked "extracted"
+the resonator core (op-amp, CMFB, R1 to R7, banks and switches) is the
+netlist that Magic extracts from the drawn core, and the other blocks (bias,
+comparators, latch, DAC, replica, kit logic cells) are transistor-level
+schematics with estimated wire loads. The tables of signoff call these
+rows "met on the schematic", because those other blocks are schematics.
+No figure comes from the model, which is not built yet. The noise figure
+is an estimate from .noise, because ngspice has no periodic noise
+analysis.
 
 The table below gives each row of the specification that is measured on
 transistors, at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, 0 C,
 resistors and capacitors high) and fast-hot (ff, 1.98 V, 70 C, resistors and
-capacitors low) corners. The trim rows give the range of 20 mismatch samples
-a corner.
+capacitors low) corners. Rows with mismatch give the range of 20 samples a
+corner.
 
 | Row | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| In-band input-referred noise (uV rms, .noise estimate) | <= 70 | 48.5 | 51.3 | 45.0 | schematic |
-| Op-amp loop in the network, UGBW (MHz) | >= 4.6 | 11.87 | 13.41 | 10.21 | schematic |
-| Op-amp loop in the network, phase margin (deg) | >= 55 | 71.8 | 67.8 | 77.0 | schematic |
-| CMFB step overshoot (%) | <= 20 | 0 | 0 | 0 | schematic |
-| Time constant error after calibration (%) | -6 to 6 | 0.91 to 1.42 | -3.49 to -2.97 | -2.18 to -1.70 | schematic |
-| Time constant error before calibration, code 3 (%) | reported | 0.91 to 1.42 | 23.1 to 23.8 | -19.5 to -19.1 | schematic |
-| Code chosen by the calibration | | 3 | 0 | 6 | schematic |
-| Third harmonic at 60 kHz, own stretch row (dBc) | <= -55 | -62.1 | -60.7 | -62.5 | schematic |
-| Reset release to a valid bitstream (us) | <= 30 | 16.15 | 16.90 | 15.90 | schematic |
-| Peak differential filter output (V) | <= 0.6 | 0.238 | 0.230 | 0.228 | schematic |
-| Power in conversion (uW) | <= 220 | 130.3 | | | schematic |
-| Whole-circuit SNDR, 2,000 clocks, -3 dBFS 20 kHz (dB) | >= 60 at tt, >= 56 | 71.9 | 67.1 | 69.3 | schematic |
+| In-band input-referred noise (uV rms, .noise estimate) | <= 70 | 47.4 | 50.8 | 44.4 | extracted |
+| Op-amp loop in the network, UGBW (MHz) | >= 4.6 | 8.58 | 9.60 | 7.44 | extracted |
+| Op-amp loop UGBW, 20 mismatch samples (MHz) | >= 4.6 | 8.04 to 8.89 | 8.98 to 9.93 | 6.97 to 7.70 | extracted |
+| Op-amp loop in the network, phase margin (deg) | >= 55 | 69.7 | 66.0 | 74.6 | extracted |
+| Op-amp loop phase margin, 20 mismatch samples (deg) | >= 55 | 69.1 to 70.5 | 65.4 to 66.8 | 74.1 to 75.3 | extracted |
+| First-stage gain at 1 kHz, 20 mismatch samples, own row | >= 1 | 52.1 to 59.0 | 49.0 to 56.2 | 53.0 to 58.8 | extracted |
+| CMFB step overshoot (%) | <= 20 | 0 | 0 | 0 | extracted |
+| Time constant error after calibration, 20 samples (%) | -6 to 6 | 2.06 to 2.46 | -2.20 to -1.77 | -1.73 to 4.24 | extracted |
+| Time constant error before calibration, code 3 (%) | reported | 2.06 to 2.46 | 27.5 to 28.0 | -20.5 to -20.2 | extracted |
+| Code chosen by the calibration | | 3 | 0 | 7 (6 in 2 samples) | extracted |
+| Resonator 1/Q, 20 samples, own row | -0.15 to 0.15 | -0.004 to 0.001 | -0.038 to -0.034 | 0.028 to 0.034 | extracted |
+| Third harmonic at 60 kHz, own stretch row (dBc) | <= -55 | -62.6 | -63.9 | -61.1 | extracted |
+| Reset release to a valid bitstream (us) | <= 30 | 16.15 | 15.90 | 16.90 | extracted |
+| Peak differential filter output (V) | <= 0.6 | 0.244 | 0.246 | 0.233 | extracted |
+| Power in conversion (uW) | <= 220 | 117.4 | | | extracted |
+| Whole-circuit SNDR, 2,000 clocks, -3 dBFS 20 kHz (dB) | >= 60 at tt, >= 56 | 68.4 | 67.7 | 66.5 | extracted |
 | Peak SNDR after calibration (dB) | >= 64 | | | | model, not built |
 | Model resonance against the AC run (%) | -3 to 3 | | | | model, not built |
 
@@ -65,12 +75,23 @@ The valid time is counted from RSTN rising to the centre of the first
 40-clock window from which the bit density stays within 0.1 of the input
 (scaled to the DAC level), or to the last exit of the filter output from
 +/-0.6 V, whichever is later. READY rises 54 clocks (13.25 us) after RSTN.
-The model, the self-checking bench of the calibration logic, its flow and
-the drawn core are not built yet, and their rows stand in `signoff/pending`.
+The SNDR of one 2,000-clock record moves by several dB with the time grid
+of the simulation alone (design note "CI time of the whole-circuit run").
+
+The short benches were also run at the crossings of the ranges by
+`signoff/crossings.toml` in the same CI run, on the extracted core. Every
+row held there, and the trimmed time constant at the passive crossings
+spans -3.03 to -2.59 % (ss, 0 C, res and cap low) and +4.78 to +5.13 %
+(ff, 1.98 V, 70 C, res and cap high) over 20 samples. The replica
+comparator's own offset row (0.5 mV sigma) reads 0.83 and 1.01 mV and is
+unmet after three recorded attempts. Figures not met and parts not built
+yet (the model, the self-checking bench of the calibration logic and its
+flow, the datasheet, and the CI time on a host three times slower) stand
+in `signoff/pending`, which CI prints.
 
 The spectrum below was written by `python3 -m divreso.spectrum_plot` from
-the record of `signoff sim signoff/divreso.toml modulator --corner tt`, the
-two steps of `make spectrum`, and reads the same 71.9 dB.
+the tt record of that CI run, and reads the same 68.4 dB. `make spectrum`
+makes it anew from a run of its own.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -161,8 +182,10 @@ with its reason, and `signoff run` reports SIGNOFF OPEN while any does.
 
 The benches run on ngspice 45 with the sky130A PDK, the calibration logic on
 Icarus Verilog 13 through d_cosim, and the measurement code on Python 3 with
-numpy (matplotlib for the spectrum, pytest for the tests). No package named by
-the specification was replaced.
+numpy (matplotlib for the spectrum, pytest for the tests). The core is drawn
+with KLayout's Python module, and signoff checks it with KLayout's and
+Magic's DRC decks and with Magic and Netgen for extraction and LVS. No
+package named by the specification was replaced.
 
 ## 6. Documents
 
