@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/mpl)
 
-.PHONY: all venv rtl layout layout-png test pytest signoff spectrum clean
+.PHONY: all venv rtl logic logic-verilator layout layout-png test pytest signoff spectrum clean
 
 all: rtl
 
@@ -38,6 +38,18 @@ rtl: build/rtl/rctrim.vvp
 build/rtl/rctrim.vvp: rtl/rctrim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+LOGIC_BENCH := rtl/rctrim.sv model/replica_model.sv tests/rtl/tb_rctrim.sv
+
+logic: venv
+	$(PYTHON) benches/logic.py
+
+logic-verilator: build/logic-verilator/Vtb_rctrim
+	build/logic-verilator/Vtb_rctrim
+
+build/logic-verilator/Vtb_rctrim: $(LOGIC_BENCH)
+	verilator --binary --timing --no-sched-zero-delay --top-module tb_rctrim \
+	  -Mdir build/logic-verilator $(LOGIC_BENCH)
 
 # -----------------------------------------------------------------------------
 # Resonator core layout

@@ -36,9 +36,8 @@ The table below lists the findings of the first review.
      - Blocks tau_trimmed
      - The replica bank is half an LSB below the filter bank, so the
        successive-approximation search rounds to the nearest code.
-     - Icarus search test (tests/test_rctrim.py) at RC factors 1.00, 1.03,
-       0.746, 1.305 and at the centre of every code; trim bench at every
-       corner with 20 mismatch samples.
+     - Boundary sweep on the extracted core (DIVRESO calibration range,
+       section 3); trim bench at every corner with 20 mismatch samples.
    * - 2
      - A bank fitted to the three locked corners leaves no margin there and
        misses the crossings of the supply, temperature and passive ranges.

@@ -1,9 +1,11 @@
 # =============================================================================
-# test_rctrim.py  calibration search in Icarus, trim bench readers
+# test_rctrim.py  calibration logic bench, trim bench readers
 # =============================================================================
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,60 +13,147 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "rctrim.sv"
-BENCH = ROOT / "tests" / "rtl" / "tb_rctrim.sv"
-
-FILTER_FIXED = 0.797
-BANK_STEP = 0.070
-
-# RC factors: nominal, a near tie, both ends of the range, then the centre of
-# every filter code so that each reachable code is seen once
-FACTORS = [1.00, 1.03, 0.746, 1.305] + [round(1.0 / (FILTER_FIXED + BANK_STEP * code), 4) for code in range(8)]
+FAULT = ROOT / "tests" / "faults" / "fault_inverted_search.patch"
 
 
-def nearest_code(factor):
-    return min(range(8), key=lambda code: abs(FILTER_FIXED + BANK_STEP * code - 1.0 / factor))
+def load_bench(name):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-def compile_bench(design, folder):
-    program = folder / "tb_rctrim.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(design), str(BENCH)],
-                   check=True, capture_output=True, text=True)
-    return program
+logic = load_bench("logic")
 
 
-def run_bench(program, factor):
-    return subprocess.run(["vvp", "-n", str(program), f"+rcfactor={factor}"],
-                          capture_output=True, text=True, timeout=120)
+def read_searches(log):
+    return [tuple(map(float, found)) for found in
+            re.findall(r"^search factor (\S+) code (\d) reference (\d) clocks (\d+)$", log, re.M)]
 
 
 @pytest.fixture(scope="module")
 def program(tmp_path_factory):
-    return compile_bench(DESIGN, tmp_path_factory.mktemp("rctrim"))
+    return logic.compile_bench(tmp_path_factory.mktemp("logic"))
 
 
-@pytest.mark.parametrize("factor", FACTORS)
-def test_search_ends_on_nearest_filter_code(program, factor):
-    done = run_bench(program, factor)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "FAIL" not in done.stdout
-    assert "PASS" in done.stdout
-    found = re.search(r"code (\d+) expected (\d+) clocks (\d+) failures (\d+)", done.stdout)
-    assert found, done.stdout
-    code, expected, clocks, failures = map(int, found.groups())
-    assert expected == nearest_code(factor)
-    assert code == expected
-    assert clocks == 54
-    assert failures == 0
+# -----------------------------------------------------------------------------
+# Calibration search in Icarus
+# -----------------------------------------------------------------------------
+# Codes worked out by hand from the replica constants: the search keeps code c
+# while factor * (10 + c) < 3 us / (9 * 35.83 ns * ln(21/11)) = 14.387.
+KNOWN_CODES = [(1.40, 0), (1.35, 0), (1.305, 1), (1.25, 1), (1.15, 2), (1.110, 2), (1.103, 3),
+               (1.06, 3), (1.03, 3), (1.00, 4), (0.93, 5), (0.87, 6), (0.80, 7), (0.746, 7)]
 
 
-def test_bench_catches_inverted_comparison(tmp_path):
-    inverted = tmp_path / "rctrim_inverted.sv"
+@pytest.mark.parametrize("factor, code", KNOWN_CODES)
+def test_search_ends_on_known_code(program, factor, code):
+    log = logic.run_bench(program, f"+rcfactor={factor}")
+    figures, _ = logic.read_figures(log)
+    assert figures == {"failures": 0, "unknown_outputs": 0}, log
+    assert read_searches(log) == [(factor, code, code, 54)]
+
+
+def test_whole_bench_passes(program):
+    log = logic.run_bench(program)
+    figures, _ = logic.read_figures(log)
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+
+    # every code at least at its centre and on both sides of its boundaries
+    searches = read_searches(log)
+    assert len(searches) == 25
+    codes = [int(code) for _, code, _, _ in searches]
+    assert all(codes.count(code) >= 3 for code in range(8))
+
+    found = re.search(r"^resets (\d+) in a search (\d+) after ready (\d+) before the search (\d+) "
+                      r"searches done (\d+)$", log, re.M)
+    resets, in_search, after_ready, before_search, done = map(int, found.groups())
+    assert resets == in_search + after_ready + before_search == 400
+    assert in_search > 100 and after_ready > 50 and before_search > 0
+    assert done > 50
+
+
+def test_inverted_search_is_caught(tmp_path):
+    assert FAULT.read_text().lower().startswith("deliberate test bug")
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "rctrim.sv").write_text(DESIGN.read_text())
+    subprocess.run(["git", "apply", str(FAULT)], cwd=tmp_path, check=True)
+    sources = [tmp_path / "rtl" / "rctrim.sv", *logic.SOURCES[1:]]
+    log = logic.run_bench(logic.compile_bench(tmp_path, sources), "+rcfactor=1.0")
+    figures, reports = logic.read_figures(log)
+    assert figures["failures"] > 0
+    assert any("trial code" in line for line in reports["failures"])
+
+
+def test_reset_without_ready_gives_unknown_outputs(tmp_path):
+    # deliberate test bug: READY is left out of the reset
     text = DESIGN.read_text()
-    assert "if (!dec) trim" in text
-    inverted.write_text("// deliberate test bug: the comparison is inverted\n" + text.replace("if (!dec) trim", "if (dec) trim"))
-    done = run_bench(compile_bench(inverted, tmp_path), 1.0)
-    assert done.returncode != 0
-    assert "FAIL" in done.stdout
+    line = "            ready      <= 1'b0;\n        end else begin"
+    assert line in text
+    design = tmp_path / "rctrim.sv"
+    design.write_text(text.replace(line, "        end else begin"))
+    log = logic.run_bench(logic.compile_bench(tmp_path, [design, *logic.SOURCES[1:]]), "+rcfactor=1.0")
+    assert logic.read_figures(log)[0]["unknown_outputs"] > 0
+
+
+# -----------------------------------------------------------------------------
+# Logic bench reader
+# -----------------------------------------------------------------------------
+
+LOGIC_LOG = """search factor 1.00000 code 4 reference 4 clocks 54
+FAIL code 101, reference 100, at 14126.000 ns, factor 1.00000
+resets 400 in a search 249 after ready 140 before the search 11 searches done 140
+failures = 1
+unknown_outputs = 0
+tests/rtl/tb_rctrim.sv:349: $finish called at 4793375000 (1ps)
+"""
+
+
+def test_logic_figures_are_read():
+    figures, reports = logic.read_figures(LOGIC_LOG)
+    assert figures == {"failures": 1, "unknown_outputs": 0}
+    assert reports["failures"] == ["FAIL code 101, reference 100, at 14126.000 ns, factor 1.00000"]
+
+
+@pytest.mark.parametrize("log", [
+    LOGIC_LOG.replace("failures = 1\n", ""),
+    LOGIC_LOG.replace("unknown_outputs = 0\n", ""),
+    LOGIC_LOG.replace("failures = 1", "failures = x"),
+    LOGIC_LOG.replace("failures = 1", "failures = "),
+    LOGIC_LOG.replace("failures = 1", "failures = -1"),
+    LOGIC_LOG.replace("failures = 1", "failures = 0"),
+    LOGIC_LOG.replace("unknown_outputs = 0", "unknown_outputs = 2"),
+    LOGIC_LOG + "failures = 1\n",
+    LOGIC_LOG.replace("resets 400", "resets 4OO"),
+    LOGIC_LOG + "Segmentation fault\n",
+    LOGIC_LOG.replace("reference 100,", "reference = 100,"),
+    "",
+])
+def test_logic_log_faults_fail(log):
+    with pytest.raises(SystemExit):
+        logic.read_figures(log)
+
+
+def test_logic_compile_error_fails(tmp_path):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken;\n  initial $display(\"failures = 0\")\nendmodule\n")
+    with pytest.raises(SystemExit):
+        logic.compile_bench(tmp_path, [broken])
+
+
+def test_logic_run_error_fails(tmp_path):
+    stopped = tmp_path / "stopped.sv"
+    stopped.write_text("module stopped;\n  initial $fatal(1, \"stopped\");\nendmodule\n")
+    with pytest.raises(SystemExit):
+        logic.run_bench(logic.compile_bench(tmp_path, [stopped]))
+
+
+def test_logic_bench_prints_its_figures(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "failures = 0\nunknown_outputs = 0\n"
+    assert (tmp_path / "logic.log").exists()
 
 
 # -----------------------------------------------------------------------------
@@ -72,11 +161,7 @@ def test_bench_catches_inverted_comparison(tmp_path):
 # -----------------------------------------------------------------------------
 
 def load_trim_bench():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_bench("trim")
 
 
 SEARCH_LOG = """bit2                =  1.800000e+00

@@ -18,3 +18,8 @@ an ngspice control block is read as output redirection. The trim bench uses
 concatenation always returns 1, and an initialiser on ``rst_n`` gives no
 reset event. The search testbench uses an XOR reduction for the unknown
 check and drives ``rst_n`` from X to 0.
+
+**Automatic task crash in Icarus.** The logic bench stopped with a
+segmentation fault in vvp 13 when an automatic task passed ``index++`` as
+an argument to another automatic task. The bench now lists its RC factors
+in a queue first and loops over it.

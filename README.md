@@ -85,8 +85,8 @@ spans -3.03 to -2.59 % (ss, 0 C, res and cap low) and +4.78 to +5.13 %
 (ff, 1.98 V, 70 C, res and cap high) over 20 samples. The replica
 comparator's own offset row (0.5 mV sigma) reads 0.83 and 1.01 mV and is
 unmet after three recorded attempts. Figures not met and parts not built
-yet (the model, the self-checking bench of the calibration logic and its
-flow, the datasheet, and the CI time on a host three times slower) stand
+yet (the model of the modulator, the flow of the calibration logic, the
+datasheet, and the CI time on a host three times slower) stand
 in `signoff/pending`, which CI prints.
 
 The spectrum below was written by `python3 -m divreso.spectrum_plot` from
@@ -112,6 +112,7 @@ The circuit is written as one hand-written SPICE subcircuit per block.
 | replica | spice/replica.spice | replica RC from the filter's unit cells, own threshold divider |
 | strongarm_replica | spice/strongarm_replica.spice | StrongARM of the replica, larger input pair |
 | rctrim | rtl/rctrim.sv | calibration state machine |
+| replica_model | model/replica_model.sv | real-number model of the replica RC and its comparator |
 | rctrim_cosim | spice/rctrim_cosim.spice | d_cosim bridges and kit buffers around rctrim |
 | modulator | spice/modulator.spice | top level |
 
@@ -148,11 +149,22 @@ The typical whole-circuit conversion, with its spectrum written to
 
     make spectrum
 
-The tests (pytest on the measurement code and the Icarus search test), the
+The tests (pytest on the measurement code and the logic bench), the
 layout of the core and `signoff run` on each configuration in `signoff/`
 are run by
 
     make test
+
+The logic bench (`benches/logic.py`) runs `rtl/rctrim.sv` against the
+replica model in Icarus. It searches at the centre of every code and on
+both sides of every code boundary, then releases and asserts reset 400
+times at moments drawn from a fixed seed. It prints `failures` and
+`unknown_outputs`, the figures of the rows logic_bench and logic_reset,
+and is run alone by
+
+    make logic
+
+`make logic-verilator` builds and runs the same testbench in Verilator.
 
 The Makefile builds its own Python environment in `build/venv` from the
 pinned versions in `requirements.txt`, and every target runs in it.
@@ -171,7 +183,7 @@ configurations are run.
 
 | Configuration | Content |
 |---|---|
-| signoff/divreso.toml | every row of the specification at the typical, slow-cold and fast-hot corners, with 20 mismatch samples where asked, on the extracted core |
+| signoff/divreso.toml | every row of the specification at the typical, slow-cold and fast-hot corners, with 20 mismatch samples where asked, on the extracted core, and the planted fault of the search |
 | signoff/resonator.toml | DRC (KLayout and Magic), LVS and the op-amp rows of the drawn core, and its two planted faults |
 | signoff/crossings.toml | the short benches at the crossings of the ranges, on the extracted core |
 
