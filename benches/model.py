@@ -22,6 +22,9 @@ from divreso.wrdata import read_wrdata  # noqa: E402
 CLOCK_S = 250e-9
 BAND_HZ = 50e3
 SWING_V = 0.6
+# the cubic is fitted over the swing of conversion with room, short of the
+# output stage's own limit near 0.6 V at fast_hot
+CUBIC_SWING_V = 0.4
 COMPARATOR_DELAY_CLOCKS = 5
 COMPARATOR_RAMP_CLOCKS = 40
 COMPARATOR_RAMP_V = 2e-3
@@ -348,7 +351,7 @@ def amp_runs(folder, common, code, vdd, load):
     run(write(folder, "amp_dc.sp", AMP_DC_DECK.format(common=common, code=code_text, load=load,
                                                       sweep=f"{sweep:.5g}", step=f"{sweep / 30:.5g}")))
     dc = read_wrdata(folder / "amp_dc.dat", ["vin", "vout"])
-    transfer = blockfit.fit_cubic(dc["vin"], dc["vout"], swing=SWING_V)
+    transfer = blockfit.fit_cubic(dc["vin"], dc["vout"], swing=CUBIC_SWING_V)
     return amplifier, admittance, transfer
 
 
