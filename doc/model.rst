@@ -1,0 +1,341 @@
+.. ============================================================================
+.. model.rst  real-number model of the modulator and its figures
+.. ============================================================================
+
+=======================
+DIVRESO modulator model
+=======================
+
+1. Design
+=========
+
+The model in ``model/divreso_model.sv`` is one SystemVerilog module in real
+numbers. It describes the loop filter, quantizer, DAC and input-referred
+noise of one half circuit, and the N half is taken as its negative. Every
+voltage is the deviation of the P half from VCM unless its name says
+differential, so the input is u = (v_INP - v_INN)/2 and the comparator sees
+2y. Verilator compiles it once, and every corner and record is a run of the
+same binary with its own parameter file and run settings. Icarus Verilog
+runs the same file and gives the same bits, but takes minutes for a record
+of 2^15 clocks.
+
+The states are the summing node s, the nodes x (VX) and v (VY), and one
+state for each op-amp pole. The node equations are those of the resonator
+network with the node capacitances csum, cx and cy to ground:
+
+.. code-block:: text
+
+   csum ds/dt + C1 d(s-x)/dt                = (u - s)/R1 - s/Rdac + i_dac
+   cx dx/dt + C1 d(x-s)/dt + C2 d(x-v)/dt   = (-u - x)/R6 + (y - x)/R4 - x/R2
+   cy dv/dt + C2 d(v-x)/dt + C3 d(v-y)/dt   = (u - v)/R7 + (-y - v)/R5 - v/R3
+
+The op-amp output is y_lin = -A(p) s with
+A(p) = a0 (1 + p/wz) / ((1 + p/wp1)(1 + p/wp2)(1 + p/wp3)), followed by the
+memoryless compression y = y_lin - k3 y_lin^3. The network sees y as a
+voltage source, so dy/dt follows from the op-amp states and s, and one
+constant 3 x 3 capacitance matrix, inverted once, gives the node rates. A
+pole or zero of 0 Hz is absent. The op-amp needs one pole more than it has
+zeros.
+
+The comparator samples 2y on every rising clock edge and decides b = +1
+when 2y lies below cmp_offset_v. The DAC current of clock n is
+-b dac_current_a pulse(t - nT), where the pulse rises with dac_tau_on_s
+from dac_on_s and falls with dac_tau_off_s from dac_off_s. The pulse never
+starts before the comparator delay, and its tail runs on into the next
+clocks until it falls below 10^-12. The filter noise is a Gaussian
+sequence added to u and held for one clock, with a standard deviation of
+noise_vrms/2 x sqrt(fs/(2 band)), so that its in-band rms is noise_vrms
+differential. It comes from a xorshift64 generator with Box-Muller, seeded
+by splitmix64 from the seed setting.
+
+The integration is RK4 with steps_per_clock steps in every clock. The
+clock is cut at the two DAC edges, so that every kink of the pulse falls on
+a step boundary. Before a run the model linearises the loop, finds the
+eigenvalues of h J for the longest step h, and stops with the least step
+count that holds every mode when one lies outside the stability region of
+RK4. A mode of h J below 0.5 in size is integrated accurately either way.
+A closed-loop record whose differential output passes 1.8 V, or whose
+compression turns over, is stopped and reported as overloaded.
+
+2. Parameter file
+=================
+
+A parameter file holds one ``name = value`` line for each name below, in
+SI units, and may hold blank lines and comment lines that start with
+``#``. A missing, unknown, repeated or non-numeric entry stops the run with
+an error. The file ``tests/cases/model_nominal.txt`` holds typical-corner
+estimates, not measured values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 56
+
+   * - Name
+     - Nominal
+     - Meaning
+   * - fs_hz, band_hz
+     - 4e6, 50e3
+     - clock and signal band
+   * - r1_ohm to r7_ohm
+     - see file
+     - network resistors, per half
+   * - rdac_ohm
+     - 567e3
+     - DAC resistor, loading s at all times
+   * - c1_f, c2_f, c3_f
+     - 10, 5, 10 pF
+     - network capacitors
+   * - csum_f, cx_f, cy_f
+     - 1.5, 0.6, 0.6 pF
+     - node capacitance to ground of s, x and v
+   * - amp_gain
+     - 1500
+     - op-amp gain from s to y in its network load
+   * - amp_pole1_hz to amp_pole3_hz, amp_zero_hz
+     - 3e3, 40e6, 0, 15e6
+     - op-amp poles and zero, 0 for absent
+   * - amp_cubic_per_v2
+     - 0.05
+     - output compression k3, per V^2 of the half-circuit voltage
+   * - cmp_delay_s, cmp_offset_v
+     - 1.5 ns, 0
+     - comparator decision delay and differential offset
+   * - dac_current_a
+     - 0.70e-6
+     - DAC pulse current
+   * - dac_on_s, dac_off_s
+     - 31.5, 219 ns
+     - start of the rising and falling DAC edges after the clock edge
+   * - dac_tau_on_s, dac_tau_off_s
+     - 3, 3 ns
+     - time constants of the DAC edges
+   * - noise_vrms
+     - 47e-6
+     - input-referred in-band filter noise, differential rms
+   * - steps_per_clock
+     - 64
+     - RK4 steps in each clock
+
+3. Runs
+=======
+
+A run is started as ``divreso_model +params=FILE +mode=MODE`` with the
+settings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Setting
+     - Default
+     - Meaning
+   * - +mode
+     - tone
+     - tone (closed loop), impulse, open or check
+   * - +out
+     - required
+     - output file, one value a line
+   * - +clocks
+     - required
+     - clocks written to the output
+   * - +settle
+     - 0
+     - clocks run before the output starts
+   * - +amplitude, +fin
+     - 0, 0
+     - differential peak (V) and frequency (Hz) of the input tone
+   * - +offset
+     - 0
+     - differential DC input (V)
+   * - +seed
+     - 1
+     - noise seed
+
+The modes are listed below. Open-loop runs leave out the output
+compression and the overload stop, because their responses are fitted as
+linear ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Mode
+     - Output
+   * - tone
+     - the bit of every clock (+1 or -1), with input and noise
+   * - impulse
+     - y at every clock edge after one DAC pulse at clock 0, quantizer open,
+       no input and no noise
+   * - open
+     - y at every clock edge with the input tone, quantizer open, no DAC
+       pulse and no noise
+   * - check
+     - the parameters as read and the least stable step count, no file
+
+Every run ends with the lines ``model: vout_pk`` (peak differential
+output over the written clocks) and ``model: overload_clock`` (-1 when the
+loop held).
+
+4. Figures
+==========
+
+``python3 -m divreso.model_sim PARAMS [--seed N]`` builds the model into
+``build/model`` (``$SIGNOFF_DIR/model`` under signoff), reuses a build of
+the same source, tool and flags, and prints the figures below as
+``name = value`` lines. Any failure prints no figure and exits non-zero.
+The SNDR is measured by ``divreso.spectrum.sndr``, and 0 dBFS is a sine of
+0.5 V differential peak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - sndr_db, hd3_dbc
+     - SNDR in band and third harmonic of a -3 dBFS tone at bin 81 of 2^15
+       clocks (9.888 kHz, third harmonic in band), after 256 settling
+       clocks, Blackman-Harris window
+   * - leakage_margin_db
+     - how far the window's leakage of out-of-band noise stays under the
+       in-band noise of that record (below)
+   * - vout_pk
+     - peak differential filter output of the same record (V)
+   * - dr_db, max_stable_dbfs
+     - dynamic range from the level sweep (below)
+   * - sndr_wc_db
+     - SNDR in the condition of the whole-circuit bench: 20 kHz, -3 dBFS,
+       2,000 clocks after 120, hann window
+   * - f0_hz, q
+     - resonance of the filter from the impulse run (below)
+   * - build_s, run_s
+     - time of the build and of every record
+
+The -3 dBFS record runs for 2^16 clocks. Its whole stream is cut in the
+frequency domain above the band and the window's main lobe, and the first
+2^15 samples of what is left, no longer periodic, are windowed as the
+record was. Their power in band is the leakage, and the run fails if it
+lies less than 20 dB under the in-band noise and distortion of the record.
+
+The level sweep runs 2^15 clocks at 10 kHz for each level from -60 to
+0 dBFS. A level is stable when the loop does not overload, its peak output
+stays within 0.6 V differential and its SNDR can be measured. The largest
+stable input is the highest level at which that level and every lower one
+are stable, at most 0 dBFS. The level at which the SNDR reaches 0 dB is
+extrapolated at 1 dB per dB from the mean of SNDR less level over the
+levels at or below -40 dBFS, whose own slope must lie within 0.2 of one.
+The dynamic range is the difference of the two levels.
+
+The resonance is fitted from the impulse run, not computed from the
+parameters. The first 16 clocks, which hold the DAC pulse and the fast
+op-amp modes, are dropped, and the next 400 are fitted by linear
+prediction (Prony) of the lowest order up to 6 whose relative misfit is
+under 10^-7. Its one complex pole pair z gives p = fs ln z, f0 = |p|/2 pi and
+Q = |p|/(-2 Re p), negative in the right half plane, as in the pole fit of
+the trim bench.
+
+5. Results of the nominal file
+==============================
+
+The table below gives the figures of
+``python3 -m divreso.model_sim tests/cases/model_nominal.txt`` with seed 1.
+They come from estimates and are not figures of any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Figure
+     - Value
+     - Note
+   * - sndr_db
+     - 65.1
+     - 66.0 with noise_vrms set to 0
+   * - hd3_dbc
+     - -80.2
+     -
+   * - leakage_margin_db
+     - 87.6
+     - 20 needed
+   * - vout_pk (V)
+     - 0.190
+     -
+   * - dr_db
+     - 66.0
+     - largest stable input 0 dBFS
+   * - sndr_wc_db
+     - 64.2
+     -
+   * - f0_hz
+     - 41,942
+     -
+   * - q
+     - 1.76
+     -
+
+The resonance of the nominal file lies 13 % above the 36.98 kHz of the
+ideal network, and its Q is low, because the estimated op-amp has a
+gain-bandwidth of only 4.5 MHz. The finite gain leaves s = -y/A on the
+summing node, and the network passes it through C1 to VX, where it both
+damps the resonance and raises its frequency. The runs below change only
+amp_gain and amp_pole1_hz of the nominal file, and steps_per_clock where
+the step check asked for more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 14 12 12
+
+   * - Op-amp
+     - Gain-bandwidth
+     - f0 (kHz)
+     - Q
+     - sndr_db
+     - dr_db
+     - Steps
+   * - 1500, 3 kHz
+     - 4.5 MHz
+     - 41.94
+     - 1.76
+     - 65.1
+     - 66.0
+     - 64
+   * - 1500, 10 kHz
+     - 15 MHz
+     - 39.49
+     - 4.78
+     - 69.5
+     - 72.9
+     - 64
+   * - 3000, 20 kHz
+     - 60 MHz
+     - 37.98
+     - 16.0
+     - 69.5
+     - 73.6
+     - 128
+
+6. Run time
+===========
+
+On the development machine the build takes about 11 s on two jobs, a
+record of 2^15 clocks at 64 steps about 0.38 s, the 2,000-clock record
+0.04 s and the impulse run 0.01 s. The figures of one parameter file,
+build included, take about 19 s.
+
+7. Tests
+========
+
+``tests/test_model_sim.py`` checks the model against answers found
+without it. The resonance of the impulse run must match the pole pair of
+the nodal equations solved in the Laplace domain, to 10^-6 in f0 and
+10^-5 in Q, for the nominal file, for a third pole with more summing-node
+capacitance, and for R4 = R5. The open-loop response to an input tone must
+match the same equations with the input sources, which covers the signs of
+R1, R6 and R7. With a near-ideal op-amp and R4 = 3 R5 the resonance must
+give w0^2 = 2/(3 C^2 R5 RY) within 0.5 %, and a DC input of +/-0.2 V must
+give a bit density equal to the input current over the mean DAC current
+within 1 %, also with a comparator delay that shortens the pulse. The
+in-band noise of a record with a large noise_vrms must read noise_vrms
+within 10 %, and Icarus must give the same bits as Verilator over 300
+clocks. The fit, the dynamic range and the leakage check have tests with
+known answers and with bad input.

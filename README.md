@@ -40,9 +40,9 @@ netlist that Magic extracts from the drawn core, and the other blocks (bias,
 comparators, latch, DAC, replica, kit logic cells) are transistor-level
 schematics with estimated wire loads. The tables of signoff call these
 rows "met on the schematic", because those other blocks are schematics.
-No figure comes from the model, which is not built yet. The noise figure
-is an estimate from .noise, because ngspice has no periodic noise
-analysis.
+No figure comes from the model, whose sign-off bench is not built yet. The
+noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis.
 
 The table below gives each row of the specification that is measured on
 transistors, at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, 0 C,
@@ -68,8 +68,8 @@ corner.
 | Peak differential filter output (V) | <= 0.6 | 0.244 | 0.246 | 0.233 | extracted |
 | Power in conversion (uW) | <= 220 | 117.4 | | | extracted |
 | Whole-circuit SNDR, 2,000 clocks, -3 dBFS 20 kHz (dB) | >= 60 at tt, >= 56 | 68.4 | 67.7 | 66.5 | extracted |
-| Peak SNDR after calibration (dB) | >= 64 | | | | model, not built |
-| Model resonance against the AC run (%) | -3 to 3 | | | | model, not built |
+| Peak SNDR after calibration (dB) | >= 64 | | | | model, bench not built |
+| Model resonance against the AC run (%) | -3 to 3 | | | | model, bench not built |
 
 The valid time is counted from RSTN rising to the centre of the first
 40-clock window from which the bit density stays within 0.1 of the input
@@ -85,9 +85,9 @@ spans -3.03 to -2.59 % (ss, 0 C, res and cap low) and +4.78 to +5.13 %
 (ff, 1.98 V, 70 C, res and cap high) over 20 samples. The replica
 comparator's own offset row (0.5 mV sigma) reads 0.83 and 1.01 mV and is
 unmet after three recorded attempts. Figures not met and parts not built
-yet (the model, the self-checking bench of the calibration logic and its
-flow, the datasheet, and the CI time on a host three times slower) stand
-in `signoff/pending`, which CI prints.
+yet (the model bench, the self-checking bench of the calibration logic and
+its flow, the datasheet, and the CI time on a host three times slower)
+stand in `signoff/pending`, which CI prints.
 
 The spectrum below was written by `python3 -m divreso.spectrum_plot` from
 the tt record of that CI run, and reads the same 68.4 dB. `make spectrum`
@@ -114,6 +114,7 @@ The circuit is written as one hand-written SPICE subcircuit per block.
 | rctrim | rtl/rctrim.sv | calibration state machine |
 | rctrim_cosim | spice/rctrim_cosim.spice | d_cosim bridges and kit buffers around rctrim |
 | modulator | spice/modulator.spice | top level |
+| model | model/divreso_model.sv, divreso/model_sim.py | real-number model of the modulator and its figures |
 
 The resonator core is drawn by `layout/resonator.py`. The R4 and R5 units
 of both halves form one common-centroid row with dummies at its ends, the
@@ -148,6 +149,11 @@ The typical whole-circuit conversion, with its spectrum written to
 
     make spectrum
 
+The figures of the real-number model for one parameter file (doc/model.rst)
+are printed by
+
+    build/venv/bin/python -m divreso.model_sim tests/cases/model_nominal.txt
+
 The tests (pytest on the measurement code and the Icarus search test), the
 layout of the core and `signoff run` on each configuration in `signoff/`
 are run by
@@ -181,16 +187,19 @@ with its reason, and `signoff run` reports SIGNOFF OPEN while any does.
 ## 5. Tools and packages
 
 The benches run on ngspice 45 with the sky130A PDK, the calibration logic on
-Icarus Verilog 13 through d_cosim, and the measurement code on Python 3 with
-numpy (matplotlib for the spectrum, pytest for the tests). The core is drawn
-with KLayout's Python module, and signoff checks it with KLayout's and
-Magic's DRC decks and with Magic and Netgen for extraction and LVS. No
-package named by the specification was replaced.
+Icarus Verilog 13 through d_cosim, the modulator model on Verilator 5.046,
+and the measurement code on Python 3 with numpy (matplotlib for the
+spectrum, pytest for the tests). The core is drawn with KLayout's Python
+module, and signoff checks it with KLayout's and Magic's DRC decks and with
+Magic and Netgen for extraction and LVS. No package named by the
+specification was replaced.
 
 ## 6. Documents
 
 - `doc/design_review.rst`: the review findings of the plan and of the first
   landing, with their fixes and the runs that cover them.
+- `doc/model.rst`: the real-number model, its parameter file and the
+  definitions of its figures.
 - `doc/calibration_range.rst`: the spread of the time constant, the bank
   fit, the code boundaries and the attempts on the replica.
 - `doc/crossings.rst`: the short benches at the crossings of the ranges.
