@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from divreso import MeasurementError  # noqa: E402
-from divreso import blockfit  # noqa: E402
+from divreso import blockfit, model_sim  # noqa: E402
 from divreso.wrdata import read_wrdata  # noqa: E402
 
 CLOCK_S = 250e-9
@@ -31,6 +31,7 @@ COMPARATOR_RAMP_V = 2e-3
 DAC_FIRST_CLOCK = 2
 DAC_CLOCKS = 4
 OUTPUT_LOAD = "20f"
+MODEL_SEED = 1
 
 
 def load_trim_bench():
@@ -439,7 +440,7 @@ def model_parameters(network, amplifier, admittance, transfer, comparator, pulse
         "amp_pole1_hz":       poles[0],
         "amp_pole2_hz":       poles[1],
         "amp_pole3_hz":       poles[2],
-        "amp_pole4_hz":       poles[3],
+        "amp_pole4_hz":       0,
         "amp_zero_hz":        zeros[0],
         "amp_zero2_hz":       zeros[1],
         "amp_cubic_per_v2":   transfer.cubic_per_v2,
@@ -499,16 +500,32 @@ def main():
     parameter_file = folder / "model_parameters.txt"
     write_parameters(parameter_file, parameters, corner)
 
-    print(f"trim_code = {code}")
+    try:
+        figures = dict(model_sim.model_figures(parameter_file, seed=MODEL_SEED,
+                                                build_dir=folder / "model"))
+    except MeasurementError as error:
+        fail(f"model: {error}")
+
+    # The resonance of the model comes from its own impulse response, and the
+    # AC run of the same netlist at the same code only judges it.
+    print(f"sndr_db = {figures['sndr_db']:.4f}")
+    print(f"dr_db = {figures['dr_db']:.4f}")
+    print(f"sndr_wc_db = {figures['sndr_wc_db']:.4f}")
+    print(f"hd3_dbc = {figures['hd3_dbc']:.4f}")
+    print(f"vout_pk = {figures['vout_pk']:.5g}")
+    print(f"f0_khz = {figures['f0_hz'] / 1e3:.4f}")
+    print(f"q = {figures['q']:.4g}")
     print(f"f0_ac_khz = {measured.f0_hz / 1e3:.4f}")
     print(f"q_ac = {measured.q:.4g}")
+    print(f"f0_error_pct = {(figures['f0_hz'] / measured.f0_hz - 1) * 100:.4f}")
+    print(f"trim_code = {code}")
     print(f"amp_gain = {amplifier.gain:.5g}")
     print(f"r4_over_r5 = {network.r4 / network.r5:.5f}")
     print(f"cmp_delay_ns = {comparator.delay_s * 1e9:.4g}")
     print(f"dac_current_ua = {pulse.current_a * 1e6:.5g}")
     print(f"noise_uv = {noise * 1e6:.4g}")
     print(f"blocks_s = {blocks_s:.1f}")
-
+    print(f"model_s = {figures['build_s'] + figures['run_s']:.1f}")
 
 if __name__ == "__main__":
     main()

@@ -225,9 +225,10 @@ def fit_amplifier(freq, gain, f_lo=100.0, f_hi=1e8, max_misfit=0.08):
     """Gain, poles and zeros of the op-amp from its AC response.
 
     gain is the inverting response OUT/AIN, negative at DC. It is fitted on
-    log magnitude and phase between f_lo and f_hi with four real poles and
+    log magnitude and phase between f_lo and f_hi with three real poles and
     two left-half-plane zeros (the feedforward path and a doublet of the
-    load).
+    load). The poles above f_hi are left out, because the model would have
+    to step finer than they matter for.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -245,19 +246,19 @@ def fit_amplifier(freq, gain, f_lo=100.0, f_hi=1e8, max_misfit=0.08):
         raise MeasurementError("fit_amplifier: the gain never falls 3 dB")
     first = freq[below[0]]
     unity = freq[np.nonzero(np.abs(response) < 1)[0][0]] if np.any(np.abs(response) < 1) else freq[-1]
-    start = [a0, first, 10 * first, unity / 5, 20 * unity, unity / 50, unity / 3]
+    start = [a0, first, 10 * first, unity / 5, unity / 50, unity / 3]
 
     def residual(theta):
-        error = np.log(_rational(np.exp(theta), freq, 4, 2) / response)
+        error = np.log(_rational(np.exp(theta), freq, 3, 2) / response)
         return np.concatenate([error.real, error.imag])
 
     values = _levenberg(residual, start)
-    model = _rational(values, freq, 4, 2)
+    model = _rational(values, freq, 3, 2)
     misfit = float(np.sqrt(np.mean(np.abs(model / response - 1) ** 2)))
     if not misfit <= max_misfit:
-        raise MeasurementError(f"fit_amplifier: the response does not fit four poles and two zeros ({100 * misfit:.3g}% rms)")
-    return Amplifier(gain=float(values[0]), poles_hz=tuple(sorted(map(float, values[1:5]))),
-                     zeros_hz=tuple(sorted(map(float, values[5:7]))), misfit=misfit)
+        raise MeasurementError(f"fit_amplifier: the response does not fit three poles and two zeros ({100 * misfit:.3g}% rms)")
+    return Amplifier(gain=float(values[0]), poles_hz=tuple(sorted(map(float, values[1:4]))),
+                     zeros_hz=tuple(sorted(map(float, values[4:6]))), misfit=misfit)
 
 
 def fit_input(freq, admittance, f_lo=5e3, f_mid=2e5, f_hf=3e6, max_misfit=0.1):

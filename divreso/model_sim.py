@@ -46,7 +46,9 @@ BENCH_WINDOW        = "hann"
 # level and tone sweeps
 SWEEP_LEVELS_DBFS = (-60, -55, -50, -45, -40, -30, -20, -10, -6, -5, -4, -3, -2,
                      -1, 0)
-LOW_LEVEL_DBFS    = -40.0
+# One record at a low level carries a few dB of idle-tone scatter, so the
+# extrapolation to 0 dB SNDR takes every level up to -20 dBFS.
+LOW_LEVEL_DBFS    = -20.0
 SLOPE_TOLERANCE   = 0.2
 SWEEP_TONES_HZ    = (1e3, 2e3, 5e3, 10e3, 15e3, 20e3, 30e3, 40e3, 45e3)
 

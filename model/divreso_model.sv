@@ -9,8 +9,10 @@
 module divreso_model;
 
     localparam real PI           = 3.14159265358979323846;
-    localparam int  PARAMETERS   = 31;
-    localparam int  STATES       = 6;
+    localparam int  PARAMETERS   = 36;
+    localparam int  AMP_POLES    = 4;
+    localparam int  FIRST_AMP    = 5;
+    localparam int  STATES       = FIRST_AMP + AMP_POLES;
     localparam int  MAX_LAGS     = 16;
     localparam int  MAX_STEPS    = 4096;
 
@@ -32,9 +34,10 @@ module divreso_model;
     string names [PARAMETERS] = '{
         "fs_hz", "band_hz",
         "r1_ohm", "r2_ohm", "r3_ohm", "r4_ohm", "r5_ohm", "r6_ohm", "r7_ohm",
-        "c1_f", "c2_f", "c3_f", "csum_f", "cx_f", "cy_f", "rdac_ohm",
-        "amp_gain", "amp_pole1_hz", "amp_pole2_hz", "amp_pole3_hz",
-        "amp_zero_hz", "amp_cubic_per_v2",
+        "c1_f", "c2_f", "c3_f", "csum_f", "cx_f", "cy_f", "c4mid_f", "rdac_ohm",
+        "cmiller_f", "miller_pole_hz",
+        "amp_gain", "amp_pole1_hz", "amp_pole2_hz", "amp_pole3_hz", "amp_pole4_hz",
+        "amp_zero_hz", "amp_zero2_hz", "amp_cubic_per_v2",
         "cmp_delay_s", "cmp_offset_v",
         "dac_current_a", "dac_on_s", "dac_off_s", "dac_tau_on_s", "dac_tau_off_s",
         "noise_vrms", "steps_per_clock"
@@ -44,11 +47,12 @@ module divreso_model;
 
     real fs, band, period;
     real r1, r2, r3, r4, r5, r6, r7, r_dac;
-    real c1, c2, c3, c_sum, c_x, c_y;
-    real amp_gain, zero_w, cubic;
-    real pole_w [3];
-    int  poles;
-    bit  has_zero;
+    real c1, c2, c3, c_sum, c_x, c_y, c_mid, c_miller, miller_w;
+    real amp_gain, cubic;
+    real pole_w [AMP_POLES];
+    real residue [AMP_POLES];
+    real zero_w [2];
+    int  poles, zeros;
     real cmp_delay, cmp_offset;
     real dac_current, dac_on, dac_off, tau_on, tau_off;
     real noise_vrms, noise_sigma;
@@ -210,21 +214,33 @@ module divreso_model;
         c_x   = not_negative("cx_f");
         c_y   = not_negative("cy_f");
 
+        c_mid    = not_negative("c4mid_f");
+        c_miller = not_negative("cmiller_f");
+        miller_w = 2 * PI * not_negative("miller_pole_hz");
+        if (c_miller > 0 && !(miller_w > 0)) fail("cmiller_f needs a positive miller_pole_hz");
+
         amp_gain = positive("amp_gain");
         cubic    = value_of("amp_cubic_per_v2");
         poles = 0;
-        for (int k = 1; k <= 3; k++) begin
+        for (int k = 1; k <= AMP_POLES; k++) begin
             pole_hz = not_negative($sformatf("amp_pole%0d_hz", k));
             if (pole_hz > 0) begin
                 pole_w[poles] = 2 * PI * pole_hz;
                 poles++;
             end
         end
-        has_zero = not_negative("amp_zero_hz") > 0;
-        zero_w   = 2 * PI * value_of("amp_zero_hz");
+        zeros = 0;
+        foreach (zero_w[k]) begin
+            pole_hz = not_negative(k == 0 ? "amp_zero_hz" : "amp_zero2_hz");
+            if (pole_hz > 0) begin
+                zero_w[zeros] = 2 * PI * pole_hz;
+                zeros++;
+            end
+        end
         if (poles == 0) fail("the op-amp needs at least one pole");
-        if (has_zero && poles < 2)
-            fail("with amp_zero_hz the op-amp needs two poles, so that its gain falls at high frequency");
+        if (zeros >= poles)
+            fail("the op-amp needs more poles than zeros, so that its gain falls at high frequency");
+        split_gain();
 
         cmp_delay   = not_negative("cmp_delay_s");
         cmp_offset  = value_of("cmp_offset_v");
@@ -275,13 +291,25 @@ module divreso_model;
         cap_inverse[8] = (a * c - b * b) / det;
     endtask
 
-    // The first op-amp section holds the gain and first pole, each further one
-    // a pole, and the zero acts on the last section as a lead (1 + p/wz).
+    // The op-amp is a sum of first-order sections, one for each pole, whose
+    // weights are the residues of A(p). Its zeros then need no derivative.
+    task automatic split_gain();
+        for (int k = 0; k < poles; k++) begin
+            residue[k] = amp_gain;
+            for (int j = 0; j < zeros; j++) residue[k] *= 1 - pole_w[k] / zero_w[j];
+            for (int j = 0; j < poles; j++) begin
+                if (j == k) continue;
+                if (pole_w[j] == pole_w[k]) fail("the op-amp poles must differ");
+                residue[k] /= 1 - pole_w[k] / pole_w[j];
+            end
+        end
+    endtask
+
     function automatic real linear_of_state();
-        real last_rate;
-        if (!has_zero) return -state[poles + 2];
-        last_rate = pole_w[poles - 1] * (state[poles + 1] - state[poles + 2]);
-        return -(state[poles + 2] + last_rate / zero_w);
+        real sum;
+        sum = 0;
+        for (int k = 0; k < poles; k++) sum += state[FIRST_AMP + k];
+        return -sum;
     endfunction
 
     function automatic real compressed(input real y_lin);
@@ -290,29 +318,41 @@ module divreso_model;
 
     // d/dt of probe into rate, for input u and DAC current i_dac
     task automatic slope(input real u, input real i_dac);
-        real s, x, v, y_lin, dy_lin, y, dy, i_s, i_x, i_v;
+        real s, x, v, w, y_lin, dy_lin, y, dy, i_s, i_x, i_v, i_r4;
         s = probe[0];
         x = probe[1];
         v = probe[2];
 
         // op-amp sections
-        rate[3] = pole_w[0] * (amp_gain * s - probe[3]);
-        for (int k = 1; k < poles; k++)
-            rate[3 + k] = pole_w[k] * (probe[2 + k] - probe[3 + k]);
-        y_lin  = -probe[poles + 2];
-        dy_lin = -rate[poles + 2];
-        if (has_zero) begin
-            y_lin  = y_lin - rate[poles + 2] / zero_w;
-            dy_lin = dy_lin - pole_w[poles - 1] * (rate[poles + 1] - rate[poles + 2]) / zero_w;
+        y_lin  = 0;
+        dy_lin = 0;
+        for (int k = 0; k < poles; k++) begin
+            rate[FIRST_AMP + k] = pole_w[k] * (residue[k] * s - probe[FIRST_AMP + k]);
+            y_lin  -= probe[FIRST_AMP + k];
+            dy_lin -= rate[FIRST_AMP + k];
         end
 
         // output compression
         y  = compressed(y_lin);
         dy = (1 - 3 * cubic * y_lin * y_lin) * dy_lin;
 
+        // R4 as two halves with the substrate capacitance of the string
+        // between them
+        if (c_mid > 0) begin
+            w       = probe[3];
+            rate[3] = 2 / r4 * (y - w + x - w) / c_mid;
+            i_r4    = 2 / r4 * (w - x);
+        end else begin
+            rate[3] = 0;
+            i_r4    = (y - x) / r4;
+        end
+
+        // Miller part of the op-amp input, behind its first-stage pole
+        rate[4] = miller_w * (s - probe[4]);
+
         // node currents
-        i_s = (u - s) / r1 - s / r_dac + i_dac;
-        i_x = (-u - x) / r6 + (y - x) / r4 - x / r2;
+        i_s = (u - s) / r1 - s / r_dac + i_dac - c_miller * rate[4];
+        i_x = (-u - x) / r6 + i_r4 - x / r2;
         i_v = (u - v) / r7 + (-y - v) / r5 - v / r3 + c3 * dy;
 
         rate[0] = cap_inverse[0] * i_s + cap_inverse[1] * i_x + cap_inverse[2] * i_v;
@@ -404,7 +444,7 @@ module divreso_model;
         real saved_cubic;
         saved_cubic = cubic;
         cubic = 0;
-        order = 3 + poles;
+        order = FIRST_AMP + poles;
         for (int j = 0; j < order; j++) begin
             for (int i = 0; i < STATES; i++) probe[i] = 0;
             probe[j] = 1;

@@ -77,7 +77,7 @@ def test_network_faults_fail():
 # Op-amp
 # -----------------------------------------------------------------------------
 
-def amplifier_response(freq, gain=1850.0, poles=(36e3, 550e3, 1.2e6, 3e9), zeros=(1.05e6, 7.5e6)):
+def amplifier_response(freq, gain=1850.0, poles=(36e3, 550e3, 1.3e6), zeros=(1.15e6, 7.5e6)):
     s = 2j * np.pi * freq
     response = gain * np.ones_like(s)
     for pole in poles:
