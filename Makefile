@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/mpl)
 
-.PHONY: all venv rtl layout layout-png test pytest signoff spectrum clean
+.PHONY: all venv rtl layout layout-png flow test pytest signoff spectrum clean
 
 all: rtl
 
@@ -52,6 +52,12 @@ layout-png: doc/layout_resonator.png
 
 doc/layout_resonator.png: build/layout/resonator.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# -----------------------------------------------------------------------------
+# Calibration logic through the OpenROAD flow
+# -----------------------------------------------------------------------------
+flow: venv
+	$(PYTHON) flow/flow.py
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

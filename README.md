@@ -85,9 +85,9 @@ spans -3.03 to -2.59 % (ss, 0 C, res and cap low) and +4.78 to +5.13 %
 (ff, 1.98 V, 70 C, res and cap high) over 20 samples. The replica
 comparator's own offset row (0.5 mV sigma) reads 0.83 and 1.01 mV and is
 unmet after three recorded attempts. Figures not met and parts not built
-yet (the model, the self-checking bench of the calibration logic and its
-flow, the datasheet, and the CI time on a host three times slower) stand
-in `signoff/pending`, which CI prints.
+yet (the model, the self-checking bench of the calibration logic, the
+datasheet, and the CI time on a host three times slower) stand in
+`signoff/pending`, which CI prints.
 
 The spectrum below was written by `python3 -m divreso.spectrum_plot` from
 the tt record of that CI run, and reads the same 68.4 dB. `make spectrum`
@@ -154,6 +154,9 @@ are run by
 
     make test
 
+The calibration logic is laid out by the stock OpenROAD flow, which
+`make flow` runs in `build/flow` (`doc/calibration_logic.rst`).
+
 The Makefile builds its own Python environment in `build/venv` from the
 pinned versions in `requirements.txt`, and every target runs in it.
 `make layout` writes the drawn core to `build/layout/resonator.gds` with
@@ -184,7 +187,9 @@ The benches run on ngspice 45 with the sky130A PDK, the calibration logic on
 Icarus Verilog 13 through d_cosim, and the measurement code on Python 3 with
 numpy (matplotlib for the spectrum, pytest for the tests). The core is drawn
 with KLayout's Python module, and signoff checks it with KLayout's and
-Magic's DRC decks and with Magic and Netgen for extraction and LVS. No
+Magic's DRC decks and with Magic and Netgen for extraction and LVS. The
+calibration logic goes through OpenROAD-flow-scripts (Yosys with its slang
+front end, OpenROAD and KLayout) on the kit's sky130hd platform. No
 package named by the specification was replaced.
 
 ## 6. Documents
@@ -194,5 +199,7 @@ package named by the specification was replaced.
 - `doc/calibration_range.rst`: the spread of the time constant, the bank
   fit, the code boundaries and the attempts on the replica.
 - `doc/crossings.rst`: the short benches at the crossings of the ranges.
+- `doc/calibration_logic.rst`: the calibration logic through the OpenROAD
+  flow, its constraints and its routed timing.
 - `doc/notes/`: one short note for each design failure met, with its cause
   and fix.
