@@ -27,7 +27,8 @@ set_timing_derate -late  1.05
 # -----------------------------------------------------------------------------
 # dec leaves the replica SR latch after CLK rises, through the clock gate and
 # the StrongARM, so it is timed against CLK at this block's pin. The
-# comparator is given half a clock to decide.
+# comparator is given half a clock to decide. The 0.3 ns minimum is an
+# estimate of the shortest path through gate, comparator and latch.
 set_driving_cell -lib_cell sky130_fd_sc_hd__nand2_2 -pin Y [get_ports dec]
 set_input_delay -clock clk -max 125.0 [get_ports dec]
 set_input_delay -clock clk -min 0.3   [get_ports dec]
@@ -37,7 +38,7 @@ set_input_delay -clock clk -min 0.3   [get_ports dec]
 # -----------------------------------------------------------------------------
 # rst_n only clears the two synchroniser stages, whose second stage releases
 # the rest. Its release may come at any time, so the recovery check from the
-# pin is replaced by a bound on the wire to both stages, and removal is not
+# pin is replaced by a bound on the path to both stages, and removal is not
 # checked.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
 set_input_delay -clock clk 0.0 [get_ports rst_n]
