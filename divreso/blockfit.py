@@ -249,16 +249,25 @@ def fit_amplifier(freq, gain, f_lo=100.0, f_hi=1e8, max_misfit=0.08):
     start = [a0, first, 10 * first, unity / 5, unity / 50, unity / 3]
 
     def residual(theta):
-        error = np.log(_rational(np.exp(theta), freq, 3, 2) / response)
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            error = np.log(_rational(np.exp(theta), freq, 3, 2) / response)
+        error = np.where(np.isfinite(error), error, 1e3)
         return np.concatenate([error.real, error.imag])
 
     values = _levenberg(residual, start)
-    model = _rational(values, freq, 3, 2)
+
+    # A pole or zero that the fit sends above f_hi has nothing to fit there,
+    # so it is dropped, and the rest must still explain the response.
+    poles = sorted(float(pole) for pole in values[1:4] if pole <= f_hi)
+    zeros = sorted(float(zero) for zero in values[4:6] if zero <= f_hi)
+    if len(zeros) >= len(poles):
+        raise MeasurementError(f"fit_amplifier: {len(poles)} poles and {len(zeros)} zeros below {f_hi:g} Hz, "
+                               "so the gain does not fall")
+    model = _rational([values[0], *poles, *zeros], freq, len(poles), len(zeros))
     misfit = float(np.sqrt(np.mean(np.abs(model / response - 1) ** 2)))
     if not misfit <= max_misfit:
         raise MeasurementError(f"fit_amplifier: the response does not fit three poles and two zeros ({100 * misfit:.3g}% rms)")
-    return Amplifier(gain=float(values[0]), poles_hz=tuple(sorted(map(float, values[1:4]))),
-                     zeros_hz=tuple(sorted(map(float, values[4:6]))), misfit=misfit)
+    return Amplifier(gain=float(values[0]), poles_hz=tuple(poles), zeros_hz=tuple(zeros), misfit=misfit)
 
 
 def fit_input(freq, admittance, f_lo=5e3, f_mid=2e5, f_hf=3e6, max_misfit=0.1):
