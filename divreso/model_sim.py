@@ -55,8 +55,8 @@ SWEEP_TONES_HZ    = (1e3, 2e3, 5e3, 10e3, 15e3, 20e3, 30e3, 40e3, 45e3)
 # impulse record
 IMPULSE_SKIP_CLOCKS = 16
 IMPULSE_CLOCKS      = 400
-PRONY_MAX_ORDER     = 6
-PRONY_TOLERANCE     = 1e-7
+PRONY_MAX_ORDER     = 8
+PRONY_TOLERANCE     = 1e-10
 
 
 class ToneRecord(NamedTuple):

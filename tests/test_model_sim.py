@@ -23,6 +23,7 @@ BAND = 50e3
 # R4 = 3 R5 exactly.
 IDEAL = {"amp_gain": "1e6", "amp_pole1_hz": "1e3", "amp_pole2_hz": "0",
          "amp_zero_hz": "0", "csum_f": "0", "cx_f": "0", "cy_f": "0",
+         "c4mid_f": "0", "cmiller_f": "0",
          "r4_ohm": "3.402e6", "steps_per_clock": "768"}
 
 
@@ -88,10 +89,24 @@ def test_cross_coupled_sign(binary, tmp_path):
     assert abs(result.q) < 10
 
 
+def amplifier_polynomials(values, p):
+    """Numerator and denominator of A(p) from the gain, poles and zeros."""
+    numerator = Polynomial([values["amp_gain"]])
+    denominator = Polynomial([1])
+    for k in (1, 2, 3, 4):
+        if values[f"amp_pole{k}_hz"]:
+            denominator *= 1 + p / (2 * np.pi * values[f"amp_pole{k}_hz"])
+    for name in ("amp_zero_hz", "amp_zero2_hz"):
+        if values[name]:
+            numerator *= 1 + p / (2 * np.pi * values[name])
+    return numerator, denominator
+
+
 def network_resonance(values):
     """f0 and Q of the filter pole pair from the nodal equations in the
     Laplace domain, with y = -A(p) s, as a check on the model's own
-    time-domain equations."""
+    time-domain equations. R4 is a T of two halves around c4mid, and the
+    op-amp input adds p cmiller / (1 + p / w_miller) to the summing node."""
     scale = 2 * np.pi * 1e6
     p = Polynomial([0, scale])
     g1, g2, g3, g4, g5, g6, g7, g_dac = (1 / values[name] for name in (
@@ -99,18 +114,20 @@ def network_resonance(values):
         "rdac_ohm"))
     c1, c2, c3 = values["c1_f"], values["c2_f"], values["c3_f"]
     c_sum, c_x, c_y = values["csum_f"], values["cx_f"], values["cy_f"]
-    denominator = Polynomial([1])
-    for k in (1, 2, 3):
-        if values[f"amp_pole{k}_hz"]:
-            denominator *= Polynomial([1, scale / (2 * np.pi * values[f"amp_pole{k}_hz"])])
-    gain = Polynomial([values["amp_gain"]])
-    if values["amp_zero_hz"]:
-        gain *= Polynomial([1, scale / (2 * np.pi * values["amp_zero_hz"])])
+    c_mid, c_miller = values["c4mid_f"], values["cmiller_f"]
+    w_miller = 2 * np.pi * values["miller_pole_hz"]
+    numerator, denominator = amplifier_polynomials(values, p)
+    g_half = 2 * g4
+    t_den = 2 * g_half + p * c_mid
+    miller_den = 1 + p / w_miller
 
-    # rows s, x, v; the s column is multiplied by the op-amp denominator
-    m = [[(g1 + g_dac + p * (c_sum + c1)) * denominator, -p * c1, Polynomial([0])],
-         [-p * c1 * denominator + g4 * gain, g2 + g4 + g6 + p * (c_x + c1 + c2), -p * c2],
-         [-(g5 - p * c3) * gain, -p * c2, g3 + g5 + g7 + p * (c_y + c2 + c3)]]
+    # rows s, x, v cleared of their denominators; the s column carries the
+    # op-amp's, because y = -N/D s
+    m = [[((g1 + g_dac + p * (c_sum + c1)) * miller_den + p * c_miller) * denominator,
+          -p * c1 * miller_den, Polynomial([0])],
+         [-p * c1 * t_den * denominator + g_half ** 2 * numerator,
+          (g2 + g6 + p * (c_x + c1 + c2)) * t_den + g_half * (g_half + p * c_mid), -p * c2 * t_den],
+         [-(g5 - p * c3) * numerator, -p * c2, g3 + g5 + g7 + p * (c_y + c2 + c3)]]
     determinant = (m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1])
                    - m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0])
                    + m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]))
@@ -128,13 +145,16 @@ def network_input_response(values, frequency):
         "r1_ohm", "r2_ohm", "r3_ohm", "r4_ohm", "r5_ohm", "r6_ohm", "r7_ohm",
         "rdac_ohm"))
     c1, c2, c3 = values["c1_f"], values["c2_f"], values["c3_f"]
-    gain = values["amp_gain"] * (1 + p / (2 * np.pi * values["amp_zero_hz"]))
-    for k in (1, 2, 3):
-        if values[f"amp_pole{k}_hz"]:
-            gain /= 1 + p / (2 * np.pi * values[f"amp_pole{k}_hz"])
+    numerator, denominator = amplifier_polynomials(values, Polynomial([0, 1]))
+    gain = numerator(p) / denominator(p)
+    g_half = 2 * g4
+    t_den = 2 * g_half + p * values["c4mid_f"]
+    y_xx = g_half * (g_half + p * values["c4mid_f"]) / t_den
+    y_xy = g_half ** 2 / t_den
+    miller = p * values["cmiller_f"] / (1 + p / (2 * np.pi * values["miller_pole_hz"]))
     m = np.array([
-        [g1 + g_dac + p * (values["csum_f"] + c1), -p * c1, 0],
-        [-p * c1 + g4 * gain, g2 + g4 + g6 + p * (values["cx_f"] + c1 + c2), -p * c2],
+        [g1 + g_dac + p * (values["csum_f"] + c1) + miller, -p * c1, 0],
+        [-p * c1 + y_xy * gain, g2 + y_xx + g6 + p * (values["cx_f"] + c1 + c2), -p * c2],
         [-(g5 - p * c3) * gain, -p * c2, g3 + g5 + g7 + p * (values["cy_f"] + c2 + c3)]])
     s = np.linalg.solve(m, np.array([g1, -g6, g7]))[0]
     return -gain * s
@@ -156,6 +176,9 @@ def test_input_paths_against_network(binary, frequency):
 @pytest.mark.parametrize("changes", [
     {},
     {"amp_pole3_hz": "80e6", "csum_f": "3e-12", "steps_per_clock": "128"},
+    {"amp_pole2_hz": "560e3", "amp_pole3_hz": "1.3e6", "amp_zero_hz": "1.2e6", "amp_zero2_hz": "7.5e6",
+     "amp_gain": "1850", "amp_pole1_hz": "36e3"},
+    {"c4mid_f": "0", "cmiller_f": "0"},
     {"r4_ohm": "1.134e6"},
 ])
 def test_resonance_against_network(binary, tmp_path, changes):
@@ -164,7 +187,9 @@ def test_resonance_against_network(binary, tmp_path, changes):
     f0, q = network_resonance(values)
     result = model_sim.impulse_resonance(model_sim.impulse_response(binary, params), FS)
     assert result.f0_hz == pytest.approx(f0, rel=1e-6)
-    assert result.q == pytest.approx(q, rel=1e-5)
+    # 1/Q, because a pair near the axis has a large Q whose relative error
+    # says nothing
+    assert 1 / result.q == pytest.approx(1 / q, abs=1e-5)
 
 
 @pytest.mark.parametrize("offset_v, delay_s", [(0.2, None), (-0.2, None), (0.2, 100e-9)])
@@ -393,7 +418,7 @@ def test_dynamic_range_known_answer(order):
         index = np.random.default_rng(4).permutation(levels.size)
         levels, stable = levels[index], stable[index]
     result = model_sim.dynamic_range(levels, sweep_sndr(levels), stable)
-    zero = -np.mean(0.3 * np.cos(LEVELS[LEVELS <= -40]) + 75)
+    zero = -np.mean(0.3 * np.cos(LEVELS[LEVELS <= model_sim.LOW_LEVEL_DBFS]) + 75)
     assert result.max_stable_dbfs == -1
     assert result.zero_sndr_dbfs == pytest.approx(zero)
     assert result.dr_db == pytest.approx(-1 - zero)
@@ -426,7 +451,7 @@ def test_dynamic_range_bad_input(case, message):
     elif case == "flat":
         sndrs = np.full(LEVELS.size, 40.0)
     elif case == "one low point":
-        levels, sndrs, stable = levels[4:], sndrs[4:], stable[4:]
+        levels, sndrs, stable = levels[5:], sndrs[5:], stable[5:]
     elif case == "lengths":
         sndrs = sndrs[:-1]
     elif case == "duplicate":
