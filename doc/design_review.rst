@@ -85,7 +85,8 @@ The table below lists the findings of the first review.
        of SQNR.
      - Margin loss
      - The op-amp is sized for a 6 MHz loop crossing at slow_cold.
-     - Loop-gain bench at every corner; model (not built yet).
+     - Loop-gain bench at every corner; model bench (sndr_peak) at every
+       corner with the op-amp's measured response.
    * - 9
      - The whole-circuit run may not fit the CI time.
      - Estimate only
@@ -112,9 +113,12 @@ handled.
        60 kHz, out of band, so an op-amp giving -55 dBc passes every row and
        fails at a 10 kHz tone.
      - Could hide an SNDR miss
-     - The whole-circuit record reports hd3_dbc at 60 kHz. The model is to
-       take it as a cubic term and run its SNDR tone near 10 kHz.
-     - Whole-circuit conversion (hd3_dbc); model pending.
+     - The whole-circuit record reports hd3_dbc at 60 kHz. The model takes
+       a cubic output term from a DC sweep of the op-amp across the swing
+       and runs its SNDR tone at 9.89 kHz, where the third harmonic falls
+       in band.
+     - Whole-circuit conversion (hd3_dbc); model bench (sndr_peak, and
+       hd3_dbc of the model printed beside it).
    * - 2
      - The bank fitted at five points leaves up to 5.2% of rounding error
        between them (RC factor 1.275), 7.3% with the other errors.
@@ -140,10 +144,14 @@ handled.
      - If the model took f0 from the AC run that it is compared with, the
        resonance agreement row could never fail.
      - Row without power
-     - The model is to compute f0 from the code, the measured unit resistor
-       and capacitor and the op-amp response. The AC run serves only the
-       comparison.
-     - Model (pending).
+     - The model bench identifies R1 to R7, C1 to C3 and the node
+       capacitances at the searched code from three AC drives of the
+       network's ports, and the op-amp from its own AC run. The model's f0
+       is fitted from its own impulse response. The AC run of the core at
+       the same code serves only the comparison.
+     - Model bench (resonance_agreement). The planted R4 = R5 fault moved
+       the model's f0 from 38.2 to 63.2 kHz at tt, and the AC run with it
+       (model bench run of 22 December 2026 on a patched copy).
 4. Review of the first landing
 ==============================
 
@@ -284,3 +292,51 @@ parasitics and the DAC edges. Half of it, 0.5 dB, is given to finite Q,
 which needs |Q| >= 6.56, so the row resonator_q_mismatch holds the trim
 bench's fitted 1/Q within +/-0.15. Its sign covers poles in the right half
 plane, which the extracted core shows (Q of -26 to -30 at slow_cold).
+
+7. Model and calibration logic
+==============================
+
+The table below lists the repair asked for by the review of the second
+landing and the faults found while the model was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A whole-circuit record whose calibration never ended (READY low, the
+       loop held in reset, DOUT at a density of exactly 0.5) printed
+       t_valid_us, vout_pk, power_uw and an SNDR of 320.8 dB before it
+       failed on READY.
+     - Rows judged on a dead record
+     - The post script checks READY and the record before any figure and
+       prints none from a record that fails. sndr() raises on a record with
+       no tone 10 dB above the noise of its bins.
+     - tests/test_modulator_post.py (calibration never ran, READY after
+       the record) and tests/test_spectrum.py (constant, alternating and
+       noise-only streams).
+   * - 14
+     - With R4 lumped, the model put f0 at 36.8 kHz at tt against 37.9 kHz
+       from the AC run of the extracted core (-2.9 %), and Q at +21
+       against -948.
+     - Resonance agreement near its limit
+     - R4 is two halves with the string's substrate capacitance between
+       them, and the op-amp input carries its Miller part behind the
+       first-stage pole (design note "Model resonance of a lumped
+       network").
+     - Model bench (resonance_agreement), tests/test_model_sim.py and
+       tests/test_blockfit.py.
+   * - 15
+     - The model's dynamic range failed at tt because the SNDR of the four
+       levels up to -40 dBFS rose 0.77 dB per dB, from the idle-tone
+       scatter of single records.
+     - Figure missing
+     - The extrapolation takes the seven levels up to -20 dBFS (slope
+       0.92).
+     - Model bench (dynamic_range), tests/test_model_sim.py.
+

@@ -19,23 +19,37 @@ same binary with its own parameter file and run settings. Icarus Verilog
 runs the same file and gives the same bits, but takes minutes for a record
 of 2^15 clocks.
 
-The states are the summing node s, the nodes x (VX) and v (VY), and one
-state for each op-amp pole. The node equations are those of the resonator
-network with the node capacitances csum, cx and cy to ground:
+The states are the summing node s, the nodes x (VX) and v (VY), the
+middle w of R4, the Miller state m of the op-amp input, and one state for
+each op-amp pole. The node equations are those of the resonator network
+with the node capacitances csum, cx and cy to ground:
 
 .. code-block:: text
 
-   csum ds/dt + C1 d(s-x)/dt                = (u - s)/R1 - s/Rdac + i_dac
-   cx dx/dt + C1 d(x-s)/dt + C2 d(x-v)/dt   = (-u - x)/R6 + (y - x)/R4 - x/R2
+   csum ds/dt + C1 d(s-x)/dt                = (u - s)/R1 - s/Rdac + i_dac - cm wm (s - m)
+   cx dx/dt + C1 d(x-s)/dt + C2 d(x-v)/dt   = (-u - x)/R6 + 2 (w - x)/R4 - x/R2
    cy dv/dt + C2 d(v-x)/dt + C3 d(v-y)/dt   = (u - v)/R7 + (-y - v)/R5 - v/R3
+   c4mid dw/dt                              = 2 (y - w)/R4 + 2 (x - w)/R4
+   dm/dt                                    = wm (s - m)
+
+R4 is drawn as two halves with the substrate capacitance of its string,
+c4mid, between them. The string is 36 units long, and at the resonance its
+distributed capacitance shifts the phase of the R4 path enough to move f0
+by about 1.5 % and Q from tens to several hundred, which a lumped resistor
+does not show. The op-amp input adds p cm / (1 + p/wm) to the summing
+node, the Miller capacitance of the input pair behind the first-stage
+pole. It carries about 3 % of the summing-node current in band and moves
+f0 by about 1 %.
 
 The op-amp output is y_lin = -A(p) s with
-A(p) = a0 (1 + p/wz) / ((1 + p/wp1)(1 + p/wp2)(1 + p/wp3)), followed by the
-memoryless compression y = y_lin - k3 y_lin^3. The network sees y as a
-voltage source, so dy/dt follows from the op-amp states and s, and one
-constant 3 x 3 capacitance matrix, inverted once, gives the node rates. A
-pole or zero of 0 Hz is absent. The op-amp needs one pole more than it has
-zeros.
+A(p) = a0 (1 + p/wz1)(1 + p/wz2) / ((1 + p/wp1)(1 + p/wp2)(1 + p/wp3)(1 + p/wp4)),
+followed by the memoryless compression y = y_lin - k3 y_lin^3. A(p) is
+split into one first-order section for each pole, weighted by its residue,
+so the zeros need no derivative and y_lin is minus the sum of the section
+states. The network sees y as a voltage source, so dy/dt follows from the
+section states and s, and one constant 3 x 3 capacitance matrix, inverted
+once, gives the node rates. A pole or zero of 0 Hz is absent, the poles
+must differ, and the op-amp needs more poles than zeros.
 
 The comparator samples 2y on every rising clock edge and decides b = +1
 when 2y lies below cmp_offset_v. The DAC current of clock n is
@@ -88,12 +102,21 @@ estimates, not measured values.
    * - csum_f, cx_f, cy_f
      - 1.5, 0.6, 0.6 pF
      - node capacitance to ground of s, x and v
+   * - c4mid_f
+     - 0.4 pF
+     - capacitance at the middle of R4, 0 for a lumped R4
+   * - cmiller_f, miller_pole_hz
+     - 10 pF, 38e3
+     - Miller part of the op-amp input and its pole, 0 for none
    * - amp_gain
      - 1500
      - op-amp gain from s to y in its network load
-   * - amp_pole1_hz to amp_pole3_hz, amp_zero_hz
-     - 3e3, 40e6, 0, 15e6
-     - op-amp poles and zero, 0 for absent
+   * - amp_pole1_hz to amp_pole4_hz
+     - 3e3, 40e6, 0, 0
+     - op-amp poles, 0 for absent
+   * - amp_zero_hz, amp_zero2_hz
+     - 15e6, 0
+     - op-amp zeros, 0 for absent
    * - amp_cubic_per_v2
      - 0.05
      - output compression k3, per V^2 of the half-circuit voltage
@@ -223,14 +246,18 @@ stays within 0.6 V differential and its SNDR can be measured. The largest
 stable input is the highest level at which that level and every lower one
 are stable, at most 0 dBFS. The level at which the SNDR reaches 0 dB is
 extrapolated at 1 dB per dB from the mean of SNDR less level over the
-levels at or below -40 dBFS, whose own slope must lie within 0.2 of one.
+levels at or below -20 dBFS, whose own slope must lie within 0.2 of one.
+One record at a low level carries a few dB of idle-tone scatter, which
+gave a slope of 0.77 over the four levels up to -40 dBFS at tt and 0.92
+over the seven up to -20 dBFS.
 The dynamic range is the difference of the two levels.
 
 The resonance is fitted from the impulse run, not computed from the
 parameters. The first 16 clocks, which hold the DAC pulse and the fast
 op-amp modes, are dropped, and the next 400 are fitted by linear
-prediction (Prony) of the lowest order up to 6 whose relative misfit is
-under 10^-7. Its one complex pole pair z gives p = fs ln z, f0 = |p|/2 pi and
+prediction (Prony) of the lowest order up to 8 whose relative misfit is
+under 10^-10. The R4 middle node and the Miller state add weak real modes
+that a looser fit folds into the pole pair, at a few parts in 10^5 of f0. Its one complex pole pair z gives p = fs ln z, f0 = |p|/2 pi and
 Q = |p|/(-2 Re p), negative in the right half plane, as in the pole fit of
 the trim bench.
 
@@ -249,31 +276,31 @@ They come from estimates and are not figures of any corner.
      - Value
      - Note
    * - sndr_db
-     - 65.1
-     - 66.0 with noise_vrms set to 0
+     - 64.3
+     -
    * - hd3_dbc
-     - -80.2
+     - -82.4
      -
    * - leakage_margin_db
-     - 87.6
+     - 90.2
      - 20 needed
    * - vout_pk (V)
-     - 0.190
+     - 0.187
      -
    * - dr_db
-     - 66.0
+     - 64.8
      - largest stable input 0 dBFS
    * - sndr_wc_db
-     - 64.2
+     - 63.0
      -
    * - f0_hz
-     - 41,942
+     - 43,863
      -
    * - q
-     - 1.76
+     - 1.42
      -
 
-The resonance of the nominal file lies 13 % above the 36.98 kHz of the
+The resonance of the nominal file lies well above the 36.98 kHz of the
 ideal network, and its Q is low, because the estimated op-amp has a
 gain-bandwidth of only 4.5 MHz. The finite gain leaves s = -y/A on the
 summing node, and the network passes it through C1 to VX, where it both
@@ -294,25 +321,28 @@ the step check asked for more.
      - Steps
    * - 1500, 3 kHz
      - 4.5 MHz
-     - 41.94
-     - 1.76
-     - 65.1
-     - 66.0
+     - 43.86
+     - 1.42
+     - 64.3
+     - 64.8
      - 64
    * - 1500, 10 kHz
      - 15 MHz
-     - 39.49
-     - 4.78
-     - 69.5
+     - 40.61
+     - 4.65
+     - 68.8
      - 72.9
      - 64
    * - 3000, 20 kHz
      - 60 MHz
-     - 37.98
-     - 16.0
-     - 69.5
+     - 38.75
+     - 156
+     - 69.4
      - 73.6
      - 128
+
+The measured parameters of the corners, from the block runs of the model
+bench, are in the datasheet.
 
 6. Run time
 ===========
@@ -328,8 +358,9 @@ build included, take about 19 s.
 ``tests/test_model_sim.py`` checks the model against answers found
 without it. The resonance of the impulse run must match the pole pair of
 the nodal equations solved in the Laplace domain, to 10^-6 in f0 and
-10^-5 in Q, for the nominal file, for a third pole with more summing-node
-capacitance, and for R4 = R5. The open-loop response to an input tone must
+10^-5 in 1/Q, for the nominal file, for a third pole with more
+summing-node capacitance, for an op-amp of three poles and two zeros, for
+a lumped R4 with no Miller part, and for R4 = R5. The open-loop response to an input tone must
 match the same equations with the input sources, which covers the signs of
 R1, R6 and R7. With a near-ideal op-amp and R4 = 3 R5 the resonance must
 give w0^2 = 2/(3 C^2 R5 RY) within 0.5 %, and a DC input of +/-0.2 V must
