@@ -15,7 +15,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export MPLCONFIGDIR := $(abspath build/mpl)
 
-.PHONY: all venv rtl logic logic-verilator layout layout-png flow test pytest signoff spectrum clean
+.PHONY: all venv rtl logic logic-verilator layout layout-png flow test pytest signoff spectrum sweep clean
 
 all: rtl
 
@@ -93,6 +93,14 @@ spectrum: venv rtl
 	$(PYTHON) -m divreso.spectrum_plot \
 	  build/signoff/divreso.sim.modulator/spec/modulator/tt/modulator.dat \
 	  doc/spectrum_tt.png
+
+# -----------------------------------------------------------------------------
+# Model sweeps at the corners of the last sign-off run
+# -----------------------------------------------------------------------------
+RUN ?= $(shell git describe --always --dirty) on $(shell date -u +%Y-%m-%d)
+
+sweep: venv
+	$(PYTHON) -m divreso.sweep --signoff build/signoff --run "$(RUN)" --out doc
 
 clean:
 	rm -rf build

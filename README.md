@@ -154,6 +154,18 @@ are printed by
 
     build/venv/bin/python -m divreso.model_sim tests/cases/model_nominal.txt
 
+After a whole sign-off run, the longer model sweeps are run at each corner
+from the parameter files that the model bench wrote there, by
+
+    make sweep
+
+It writes the SNDR against level and against tone frequency, the tt
+spectrum and the histogram of the trimmed time constant as PNG files in
+`doc/`, with their figures and every failed record in
+`doc/sweep_results.rst`. The run is named by `RUN`, which defaults to the
+commit and the date. It is not part of `make test`, and it exits non-zero
+when a corner could not be swept.
+
 The tests (pytest on the measurement code and the logic bench), the
 layout of the core and `signoff run` on each configuration in `signoff/`
 are run by
