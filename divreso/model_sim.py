@@ -57,6 +57,7 @@ IMPULSE_SKIP_CLOCKS = 16
 IMPULSE_CLOCKS      = 400
 PRONY_MAX_ORDER     = 8
 PRONY_TOLERANCE     = 1e-10
+PRONY_ACCEPT        = 1e-7
 
 
 class ToneRecord(NamedTuple):
@@ -323,7 +324,8 @@ def impulse_resonance(response, fs, skip=IMPULSE_SKIP_CLOCKS,
     The first skip samples, which hold the DAC pulse and the fast op-amp
     modes, are dropped. The rest is fitted by linear prediction (Prony) of
     the lowest order from 1 to max_order whose relative rms misfit is under
-    tolerance. Its one complex pole pair z maps to p = fs ln z, and then
+    tolerance, or else of the lowest under PRONY_ACCEPT. Its one complex
+    pole pair z maps to p = fs ln z, and then
     f0 = |p| / 2 pi and Q = |p| / (-2 Re p), negative in the right half
     plane, as in divreso.polefit.
     """
@@ -343,6 +345,10 @@ def impulse_resonance(response, fs, skip=IMPULSE_SKIP_CLOCKS,
         raise MeasurementError("resonance: the response is zero")
     samples = samples / scale
 
+    # A strongly damped pair sinks into rounding noise within the record, so
+    # its fit stops short of the tolerance. The lowest order under the looser
+    # acceptance bound then stands.
+    fallback = None
     for order in range(1, max_order + 1):
         rows = samples.size - order
         past = np.column_stack([samples[order - k - 1:order - k - 1 + rows]
@@ -352,10 +358,14 @@ def impulse_resonance(response, fs, skip=IMPULSE_SKIP_CLOCKS,
         misfit = np.linalg.norm(past @ coefficients - target) / np.linalg.norm(target)
         if misfit < tolerance:
             break
+        if fallback is None and misfit < PRONY_ACCEPT:
+            fallback = coefficients
     else:
-        raise MeasurementError(
-            f"resonance: no linear prediction up to order {max_order} fits the "
-            f"response ({misfit:.3g} rms misfit, {tolerance:g} needed)")
+        if fallback is None:
+            raise MeasurementError(
+                f"resonance: no linear prediction up to order {max_order} fits the "
+                f"response ({misfit:.3g} rms misfit, {PRONY_ACCEPT:g} needed)")
+        coefficients = fallback
 
     roots = np.roots(np.concatenate(([1.0], -coefficients)))
     pairs = roots[roots.imag > 1e-9 * np.abs(roots)]

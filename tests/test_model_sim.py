@@ -380,6 +380,16 @@ def test_resonance_known_answer(q):
     assert result.q == pytest.approx(q, rel=1e-5)
 
 
+def test_resonance_under_rounding_noise():
+    # noise at 1e-9 of the peak keeps every order above the tolerance, so the
+    # fit of the acceptance bound stands and still finds the pair
+    response = sampled_response(63.2e3, 2.1)
+    response = response + 1e-9 * np.max(np.abs(response)) * np.random.default_rng(5).normal(size=response.size)
+    result = model_sim.impulse_resonance(response, FS)
+    assert result.f0_hz == pytest.approx(63.2e3, rel=1e-3)
+    assert result.q == pytest.approx(2.1, rel=1e-2)
+
+
 def test_resonance_two_pairs():
     response = sampled_response(38.73e3, 20) + sampled_response(90e3, 5)
     with pytest.raises(MeasurementError, match="2 complex pole pairs"):
