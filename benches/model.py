@@ -57,21 +57,7 @@ COMMON = """\
 .include "{header}"
 .include "{netlist}"
 
-* -----------------------------------------------------------------------------
-* Supplies and references
-* -----------------------------------------------------------------------------
-vsup   vsup   0      {{vdd}}
-rsup   vsup   vdd    0.5
-csup   vdd    0      100n
-vrp    vrp_s  0      {{vrefp}}
-rrp    vrp_s  vrefp  100
-vrn    vrn_s  0      {{vrefn}}
-rrn    vrn_s  vrefn  100
-vcm    vcm_s  0      {{(vrefp+vrefn)/2}}
-rcm    vcm_s  vcm    1k
-iib    vdd    ib     {{iref}}
-rib    vdd    ib     50meg
-"""
+""" + trim.SUPPLIES
 
 CODE_SOURCES = """\
 vt0    t0_s   0      {level0}
@@ -112,10 +98,20 @@ save v(xres.vxp) v(xres.vxn) v(xres.vyp) v(xres.vyn) i(vinp) i(vinn) i(vsump) i(
 .end
 """
 
+# The core of the op-amp runs, with its summing nodes held as the loop holds
+# them in conversion, so the output sees the load it drives there.
+AMP_CORE = """\
+rinp   vcm    inp    1k
+rinn   vcm    inn    1k
+vsump  sump   0      dc {{(vrefp+vrefn)/2}}
+vsumn  sumn   0      dc {{(vrefp+vrefn)/2}}
+xres vdd 0 inp inn sump sumn ainp ainn outp outn vcm ib t0 t1 t2 rst resonator
+clp    outp   0      {load}
+cln    outn   0      {load}
+"""
+
 # The op-amp input is driven through large capacitors and the 1 MH inductors
-# close its DC loop, so the gain is read as a ratio of node voltages. The
-# summing nodes are held, as the loop holds them in conversion, so the output
-# sees the load it drives there.
+# close its DC loop, so the gain is read as a ratio of node voltages.
 AMP_AC_DECK = """DIVRESO model op-amp AC
 * =============================================================================
 * amp_ac.sp  op-amp gain in its network load
@@ -123,19 +119,13 @@ AMP_AC_DECK = """DIVRESO model op-amp AC
 
 {common}
 {code}
-rinp   vcm    inp    1k
-rinn   vcm    inn    1k
-vsump  sump   0      dc {{(vrefp+vrefn)/2}}
-vsumn  sumn   0      dc {{(vrefp+vrefn)/2}}
+{core}
 vacp   acp    0      dc 0 ac 0.5
 vacn   acn    0      dc 0 ac 0.5 180
 cacp   acp    ainp   1
 cacn   acn    ainn   1
 ldcp   outp   ainp   1meg
 ldcn   outn   ainn   1meg
-xres vdd 0 inp inn sump sumn ainp ainn outp outn vcm ib t0 t1 t2 rst resonator
-clp    outp   0      {load}
-cln    outn   0      {load}
 
 .control
 set wr_singlescale
@@ -160,8 +150,7 @@ AMP_DC_DECK = """DIVRESO model op-amp DC
 
 {common}
 {code}
-rinp   vcm    inp    1k
-rinn   vcm    inn    1k
+{core}
 vsw    sw     0      dc 0
 esp    srcp   vcm    sw  0  0.5
 esn    srcn   vcm    sw  0 -0.5
@@ -169,9 +158,6 @@ rgp    srcp   ainp   1meg
 rgn    srcn   ainn   1meg
 rfp    outp   ainp   100meg
 rfn    outn   ainn   100meg
-xres vdd 0 inp inn sump sumn ainp ainn outp outn vcm ib t0 t1 t2 rst resonator
-clp    outp   0      {load}
-cln    outn   0      {load}
 
 .control
 set wr_singlescale
@@ -342,14 +328,15 @@ def network_run(folder, common, code, vdd):
 
 def amp_runs(folder, common, code, vdd, load):
     code_text = code_part(code, vdd)
-    run(write(folder, "amp_ac.sp", AMP_AC_DECK.format(common=common, code=code_text, load=load)))
+    core = AMP_CORE.format(load=load)
+    run(write(folder, "amp_ac.sp", AMP_AC_DECK.format(common=common, code=code_text, core=core)))
     ac = read_wrdata(folder / "amp_ac.dat", ["frequency", "vin", "vout", "iin"])
     amplifier = blockfit.fit_amplifier(ac["frequency"], ac["vout"] / ac["vin"])
     admittance = blockfit.fit_input(ac["frequency"], ac["iin"] / (ac["vin"] / 2))
 
     # the closed-loop gain of 100 takes the output across 1.5 times the swing
     sweep = 1.5 * SWING_V / 100
-    run(write(folder, "amp_dc.sp", AMP_DC_DECK.format(common=common, code=code_text, load=load,
+    run(write(folder, "amp_dc.sp", AMP_DC_DECK.format(common=common, code=code_text, core=core,
                                                       sweep=f"{sweep:.5g}", step=f"{sweep / 30:.5g}")))
     dc = read_wrdata(folder / "amp_dc.dat", ["vin", "vout"])
     transfer = blockfit.fit_cubic(dc["vin"], dc["vout"], swing=CUBIC_SWING_V)

@@ -38,12 +38,7 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|"
 # the same mismatch, and the core comes last in the AC session. The witness
 # value is compared between the two logs.
 
-COMMON = """\
-.include "{header}"
-.include "{netlist}"
-.include "{root}/spice/replica.spice"
-.include "{root}/spice/rctrim_cosim.spice"
-
+SUPPLIES = """\
 * -----------------------------------------------------------------------------
 * Supplies and references
 * -----------------------------------------------------------------------------
@@ -59,6 +54,14 @@ rcm    vcm_s  vcm    1k
 iib    vdd    ib     {{iref}}
 rib    vdd    ib     50meg
 """
+
+COMMON = """\
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/replica.spice"
+.include "{root}/spice/rctrim_cosim.spice"
+
+""" + SUPPLIES
 
 SEARCH_DECK = """DIVRESO trim search
 * =============================================================================

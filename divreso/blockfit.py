@@ -115,6 +115,15 @@ def _levenberg(residual, start, iterations=200):
 # Network
 # -----------------------------------------------------------------------------
 
+def _drive(run, drive):
+    """jw, the measured VX and VY, and the driven input, summing node and
+    output of one drive, half circuit."""
+    x, v = run["x"], run["y"]
+    zero = np.zeros_like(x)
+    u, s, y = (zero + (0.5 if drive == port else 0.0) for port in ("in", "sum", "out"))
+    return 2j * np.pi * run["frequency"], x, v, u, s, y
+
+
 def _network_equations(values, run, drive):
     """Residuals of the node and port equations of one drive, in amperes.
 
@@ -123,12 +132,7 @@ def _network_equations(values, run, drive):
     """
     g1, g2, g3, g4, g5, g6, g7 = 1 / np.asarray(values[:7])
     c1, c2, c3, cx, cy, csum, c4mid = values[7:]
-    jw = 2j * np.pi * run["frequency"]
-    x, v = run["x"], run["y"]
-    zero = np.zeros_like(x)
-    u = zero + (0.5 if drive == "in" else 0.0)
-    s = zero + (0.5 if drive == "sum" else 0.0)
-    y = zero + (0.5 if drive == "out" else 0.0)
+    jw, x, v, u, s, y = _drive(run, drive)
 
     g4t = 2 * g4
     middle = (g4t * y + g4t * x) / (2 * g4t + jw * c4mid)
@@ -144,12 +148,8 @@ def _network_equations(values, run, drive):
 def _network_linear(runs):
     rows, targets = [], []
     for drive, run in runs.items():
-        jw = 2j * np.pi * run["frequency"]
-        x, v = run["x"], run["y"]
+        jw, x, v, u, s, y = _drive(run, drive)
         zero = np.zeros_like(x)
-        u = zero + (0.5 if drive == "in" else 0.0)
-        s = zero + (0.5 if drive == "sum" else 0.0)
-        y = zero + (0.5 if drive == "out" else 0.0)
         # columns: g1..g7, c1, c2, c3, cx, cy, csum
         node_x = [zero, -x, zero, y - x, zero, -u - x, zero, jw * (s - x), jw * (v - x), zero, -jw * x, zero, zero]
         node_y = [zero, zero, -v, zero, -y - v, zero, u - v, zero, jw * (x - v), jw * (y - v), zero, -jw * v, zero]

@@ -103,6 +103,40 @@ def rst_table(title, header, body):
     return "\n".join(lines)
 
 
+def read_parameters(path):
+    """name = value lines of a model parameter file, comments left out."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: missing, the model bench did not run there") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}, line {number}: {line!r} is not 'name = number'") from None
+        if not equals:
+            raise MeasurementError(f"{path}, line {number}: {line!r} is not 'name = number'")
+    if not values:
+        raise MeasurementError(f"{path}: holds no parameters")
+    return values
+
+
+def parameter_table(folder, corners):
+    by_corner = {corner: read_parameters(folder / corner / "model_parameters.txt") for corner in corners}
+    names = list(by_corner[corners[0]])
+    for corner, values in by_corner.items():
+        if list(values) != names:
+            raise MeasurementError(f"model parameters at {corner} differ in their names from {corners[0]}")
+    header = ["Parameter"] + list(corners)
+    body = [[name] + [f"{by_corner[corner][name]:.4g}" for corner in corners] for name in names]
+    return header, body
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m divreso.datasheet",
                                      description="Write the datasheet's result tables from signoff's values.")
@@ -121,6 +155,10 @@ def main(argv=None):
             values = read_values(Path(arguments.signoff) / name / "spec" / "values.csv")
             header, body = config_table(name, corners, rows, values)
             parts += [rst_table(f"{name} ({arguments.run})", header, body), ""]
+            if name == "divreso":
+                model_corners = [corner["name"] for corner in corners]
+                header, body = parameter_table(Path(arguments.signoff) / name / "spec" / "model", model_corners)
+                parts += [rst_table(f"model parameters ({arguments.run})", header, body), ""]
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

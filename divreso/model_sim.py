@@ -31,6 +31,7 @@ SWING_MAX_V  = 0.6
 
 # -3 dBFS record
 PEAK_LEVEL_DBFS   = -3.0
+PEAK_RECORDS      = 4
 RECORD_CLOCKS     = 2 ** 15
 SETTLE_CLOCKS     = 256
 TONE_HZ           = 10e3
@@ -460,23 +461,34 @@ def sweep(params, levels_dbfs=SWEEP_LEVELS_DBFS, tones_hz=SWEEP_TONES_HZ,
 # =============================================================================
 
 def peak_figures(binary, params, seed, fs, band):
-    """SNDR, HD3, output peak and window leakage of the -3 dBFS record."""
+    """SNDR, HD3, output peak and window leakage of the -3 dBFS records.
+
+    One record's SNDR scatters by about a dB with its noise draw and with
+    the smallest change of a parameter, so PEAK_RECORDS records of their own
+    seeds are run and their SNDR and HD3 averaged in dB.
+    """
     fin = coherent_tone(TONE_HZ, RECORD_CLOCKS, fs)
-    record = tone_record(binary, params, 2 * RECORD_CLOCKS, seed,
-                         amplitude_v=level_amplitude(PEAK_LEVEL_DBFS), fin_hz=fin)
-    if record.overload_clock >= 0:
-        raise MeasurementError(
-            f"the loop overloads at {PEAK_LEVEL_DBFS:g} dBFS (clock "
-            f"{record.overload_clock})")
-    result = sndr(record.bits[:RECORD_CLOCKS], fs, fin, band, window=WINDOW)
-    margin = leakage_margin_db(record.bits, RECORD_CLOCKS, fs, band, result)
-    if margin < LEAKAGE_MARGIN_DB:
-        raise MeasurementError(
-            f"{WINDOW} window leakage is only {margin:.1f} dB under the in-band "
-            f"noise, {LEAKAGE_MARGIN_DB:g} dB needed")
-    return [("sndr_db", result.sndr_db), ("hd3_dbc", result.hd3_dbc),
-            ("tone_hz", fin), ("leakage_margin_db", margin),
-            ("vout_pk", record.vout_pk)]
+    sndrs, hd3s, margins, peaks = [], [], [], []
+    for index in range(PEAK_RECORDS):
+        record = tone_record(binary, params, 2 * RECORD_CLOCKS, seed + 100 * index,
+                             amplitude_v=level_amplitude(PEAK_LEVEL_DBFS), fin_hz=fin)
+        if record.overload_clock >= 0:
+            raise MeasurementError(
+                f"the loop overloads at {PEAK_LEVEL_DBFS:g} dBFS (clock "
+                f"{record.overload_clock})")
+        result = sndr(record.bits[:RECORD_CLOCKS], fs, fin, band, window=WINDOW)
+        margin = leakage_margin_db(record.bits, RECORD_CLOCKS, fs, band, result)
+        if margin < LEAKAGE_MARGIN_DB:
+            raise MeasurementError(
+                f"{WINDOW} window leakage is only {margin:.1f} dB under the in-band "
+                f"noise, {LEAKAGE_MARGIN_DB:g} dB needed")
+        sndrs.append(result.sndr_db)
+        hd3s.append(result.hd3_dbc)
+        margins.append(margin)
+        peaks.append(record.vout_pk)
+    return [("sndr_db", float(np.mean(sndrs))), ("sndr_spread_db", float(np.ptp(sndrs))),
+            ("hd3_dbc", float(np.mean(hd3s))), ("tone_hz", fin),
+            ("leakage_margin_db", float(min(margins))), ("vout_pk", float(max(peaks)))]
 
 
 def bench_figures(binary, params, seed, fs, band):

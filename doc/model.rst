@@ -218,7 +218,10 @@ The SNDR is measured by ``divreso.spectrum.sndr``, and 0 dBFS is a sine of
    * - sndr_db, hd3_dbc
      - SNDR in band and third harmonic of a -3 dBFS tone at bin 81 of 2^15
        clocks (9.888 kHz, third harmonic in band), after 256 settling
-       clocks, Blackman-Harris window
+       clocks, Blackman-Harris window, the mean in dB of four records of
+       their own noise seeds
+   * - sndr_spread_db
+     - largest less smallest SNDR of the four records
    * - leakage_margin_db
      - how far the window's leakage of out-of-band noise stays under the
        in-band noise of that record (below)
@@ -234,7 +237,13 @@ The SNDR is measured by ``divreso.spectrum.sndr``, and 0 dBFS is a sine of
    * - build_s, run_s
      - time of the build and of every record
 
-The -3 dBFS record runs for 2^16 clocks. Its whole stream is cut in the
+One record's SNDR moves by about a dB with its noise draw, and as much
+with a change of a tenth of a percent in one parameter, because the bit
+pattern of the loop follows any change. A change of 0.1 % in the fitted
+Miller capacitance moved one record at tt from 69.5 to 68.6 dB, and the
+mean of four records from 68.8 to 69.0 dB.
+
+Each -3 dBFS record runs for 2^16 clocks. Its whole stream is cut in the
 frequency domain above the band and the window's main lobe, and the first
 2^15 samples of what is left, no longer periodic, are windowed as the
 record was. Their power in band is the leakage, and the run fails if it

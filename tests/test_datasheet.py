@@ -90,3 +90,22 @@ def test_wrong_columns_fail(project):
     path.write_text("a,b\n1,2\n")
     with pytest.raises(datasheet.MeasurementError):
         table(project)
+
+
+def test_parameter_table(tmp_path):
+    for corner, r1 in (("tt", "5.67e5"), ("slow_cold", "6.1e5")):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "model_parameters.txt").write_text(
+            f"# written by the bench\nr1_ohm = {r1}\nc1_f = 1e-11\n")
+    header, body = datasheet.parameter_table(tmp_path, ["tt", "slow_cold"])
+    assert header == ["Parameter", "tt", "slow_cold"]
+    assert body == [["r1_ohm", "5.67e+05", "6.1e+05"], ["c1_f", "1e-11", "1e-11"]]
+
+
+def test_parameter_table_faults_fail(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "model_parameters.txt").write_text("r1_ohm = lots\n")
+    with pytest.raises(datasheet.MeasurementError):
+        datasheet.parameter_table(tmp_path, ["tt"])
+    with pytest.raises(datasheet.MeasurementError):
+        datasheet.parameter_table(tmp_path, ["slow_cold"])
