@@ -10,13 +10,13 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from divreso import MeasurementError  # noqa: E402
 from divreso import blockfit, model_sim  # noqa: E402
+from divreso.polefit import fit_resonance  # noqa: E402
 from divreso.wrdata import read_wrdata  # noqa: E402
 
 CLOCK_S = 250e-9
@@ -453,6 +453,25 @@ def write_parameters(path, parameters, corner):
 # Bench
 # =============================================================================
 
+def core_resonance(path):
+    """Pole pair of the core's own AC run, or the reason it has none."""
+    try:
+        data = read_wrdata(path, ["frequency", "vout"])
+        if data["vout"].dtype.kind != "c" or data["vout"].size < 20:
+            raise MeasurementError("vout is not a complex sweep of 20 points or more")
+        return fit_resonance(data["frequency"], data["vout"]), None
+    except MeasurementError as error:
+        return None, f"{path.name}: {error}"
+
+
+def model_resonance(binary, parameter_file):
+    try:
+        return model_sim.impulse_resonance(model_sim.impulse_response(binary, parameter_file),
+                                           1 / CLOCK_S), None
+    except MeasurementError as error:
+        return None, str(error)
+
+
 def main():
     started = time.time()
     try:
@@ -472,7 +491,6 @@ def main():
         trim.compile_logic(folder)
         code = trim.read_search(run(trim.write_search_deck(folder, header, netlist, vdd)), vdd)
         run(trim.write_ac_deck(folder, header, netlist, vdd, code))
-        measured = trim.read_resonance(folder / "ac_trimmed.dat")
 
         network = network_run(folder, common, code, vdd)
         amplifier, admittance, transfer = amp_runs(folder, common, code, vdd, OUTPUT_LOAD)
@@ -487,24 +505,41 @@ def main():
     parameter_file = folder / "model_parameters.txt"
     write_parameters(parameter_file, parameters, corner)
 
+    model_started = time.time()
     try:
-        figures = dict(model_sim.model_figures(parameter_file, seed=MODEL_SEED,
-                                                build_dir=folder / "model"))
+        binary = model_sim.build(folder / "model")
+        figures = model_sim.peak_figures(binary, parameter_file, MODEL_SEED, 1 / CLOCK_S, BAND_HZ)
+        figures += model_sim.range_figures(binary, parameter_file, MODEL_SEED + 2)
+        figures += model_sim.bench_figures(binary, parameter_file, MODEL_SEED + 1, 1 / CLOCK_S, BAND_HZ)
     except MeasurementError as error:
         fail(f"model: {error}")
+    figures = dict(figures)
 
     # The resonance of the model comes from its own impulse response, and the
-    # AC run of the same netlist at the same code only judges it.
+    # AC run of the same netlist at the same code only judges it. A pair that
+    # either fit cannot find leaves resonance_agreement unmeasured, which
+    # fails that row, while the SNDR figures still stand.
+    resonance, model_error = model_resonance(binary, parameter_file)
+    measured, core_error = core_resonance(folder / "ac_trimmed.dat")
+    model_s = time.time() - model_started
+
     print(f"sndr_db = {figures['sndr_db']:.4f}")
+    print(f"sndr_spread_db = {figures['sndr_spread_db']:.4f}")
     print(f"dr_db = {figures['dr_db']:.4f}")
     print(f"sndr_wc_db = {figures['sndr_wc_db']:.4f}")
     print(f"hd3_dbc = {figures['hd3_dbc']:.4f}")
     print(f"vout_pk = {figures['vout_pk']:.5g}")
-    print(f"f0_khz = {figures['f0_hz'] / 1e3:.4f}")
-    print(f"q = {figures['q']:.4g}")
-    print(f"f0_ac_khz = {measured.f0_hz / 1e3:.4f}")
-    print(f"q_ac = {measured.q:.4g}")
-    print(f"f0_error_pct = {(figures['f0_hz'] / measured.f0_hz - 1) * 100:.4f}")
+    if resonance:
+        print(f"f0_khz = {resonance.f0_hz / 1e3:.4f}")
+        print(f"q = {resonance.q:.4g}")
+    if measured:
+        print(f"f0_ac_khz = {measured.f0_hz / 1e3:.4f}")
+        print(f"q_ac = {measured.q:.4g}")
+    if resonance and measured:
+        print(f"f0_error_pct = {(resonance.f0_hz / measured.f0_hz - 1) * 100:.4f}")
+    for source, error in (("model", model_error), ("core AC run", core_error)):
+        if error:
+            print(f"model bench: no resonance from the {source}: {error}", file=sys.stderr)
     print(f"trim_code = {code}")
     print(f"amp_gain = {amplifier.gain:.5g}")
     print(f"r4_over_r5 = {network.r4 / network.r5:.5f}")
@@ -512,7 +547,8 @@ def main():
     print(f"dac_current_ua = {pulse.current_a * 1e6:.5g}")
     print(f"noise_uv = {noise * 1e6:.4g}")
     print(f"blocks_s = {blocks_s:.1f}")
-    print(f"model_s = {figures['build_s'] + figures['run_s']:.1f}")
+    print(f"model_s = {model_s:.1f}")
+
 
 if __name__ == "__main__":
     main()

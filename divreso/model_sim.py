@@ -347,8 +347,9 @@ def impulse_resonance(response, fs, skip=IMPULSE_SKIP_CLOCKS,
     samples = samples / scale
 
     # A strongly damped pair sinks into rounding noise within the record, so
-    # its fit stops short of the tolerance. The lowest order under the looser
-    # acceptance bound then stands.
+    # its fit stops short of the tolerance, and a fit of too high an order
+    # can put a spurious pair into that noise. The lowest order under the
+    # looser acceptance bound that holds one pair then stands.
     fallback = None
     for order in range(1, max_order + 1):
         rows = samples.size - order
@@ -357,19 +358,21 @@ def impulse_resonance(response, fs, skip=IMPULSE_SKIP_CLOCKS,
         target = samples[order:]
         coefficients = np.linalg.lstsq(past, target, rcond=None)[0]
         misfit = np.linalg.norm(past @ coefficients - target) / np.linalg.norm(target)
+        roots = np.roots(np.concatenate(([1.0], -coefficients)))
+        pairs = roots[roots.imag > 1e-9 * np.abs(roots)]
         if misfit < tolerance:
             break
-        if fallback is None and misfit < PRONY_ACCEPT:
-            fallback = coefficients
+        if fallback is None and misfit < PRONY_ACCEPT and pairs.size == 1:
+            fallback = pairs
     else:
         if fallback is None:
             raise MeasurementError(
                 f"resonance: no linear prediction up to order {max_order} fits the "
-                f"response ({misfit:.3g} rms misfit, {PRONY_ACCEPT:g} needed)")
-        coefficients = fallback
-
-    roots = np.roots(np.concatenate(([1.0], -coefficients)))
-    pairs = roots[roots.imag > 1e-9 * np.abs(roots)]
+                f"response with one pole pair ({misfit:.3g} rms misfit, "
+                f"{PRONY_ACCEPT:g} needed)")
+        pairs = fallback
+    if pairs.size != 1 and fallback is not None:
+        pairs = fallback
     if pairs.size != 1:
         raise MeasurementError(
             f"resonance: {pairs.size} complex pole pairs in the fit, one expected")
