@@ -12,6 +12,7 @@ from divreso import MeasurementError
 
 CONFIGS = ("divreso", "resonator", "crossings")
 SOURCES = {"model": "model", "extracted": "extracted", "schematic": "schematic"}
+BENCH_SOURCES = {"logic": "RTL", "flow": "routed logic"}
 
 
 def read_config(path):
@@ -30,6 +31,14 @@ def read_config(path):
         corners = inner_corners + corners
         rows = inner_rows + rows
     return corners, rows
+
+
+def read_drawn(path):
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    return drawn_benches(config, path.parent.parent)
 
 
 def read_values(path):
@@ -62,6 +71,11 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def where_corner(where):
+    """Corner of a values.csv place: "tt", "tt sample 3" or "tt, sigma of 20 samples"."""
+    return where.split(" sample ")[0].split(",")[0].strip()
+
+
 def cell_text(entries):
     if not entries:
         return "not run"
@@ -71,14 +85,42 @@ def cell_text(entries):
     return f"{min(numbers):.4g} to {max(numbers):.4g} ({len(numbers)})"
 
 
-def source_text(row, entries):
+def drawn_benches(config, root):
+    """Benches that simulate a cell drawn in the configuration.
+
+    signoff marks a run "schematic" while any of its cells is one, so the
+    drawn core's rows are told apart here: a deck that names the cell, or a
+    command that lists it.
+    """
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    benches = set()
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        cells = [cells] if isinstance(cells, str) else cells
+        text = ""
+        if "deck" in bench:
+            try:
+                text = (root / bench["deck"]).read_text()
+            except OSError as error:
+                raise MeasurementError(f"{bench['deck']}: cannot be read ({error})") from None
+        if drawn & set(cells) or any(name in text for name in drawn):
+            benches.add(bench["name"])
+    return benches
+
+
+def source_text(row, entries, drawn=()):
     if row["figure"].startswith("model."):
         return "model"
+    bench = row["figure"].split(".")[0]
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench]
+    if bench in drawn and entries:
+        return "extracted"
     kinds = sorted({SOURCES.get(netlist, netlist) for _, netlist in entries})
     return ", ".join(kinds) if kinds else "not run"
 
 
-def config_table(name, corners, rows, values):
+def config_table(name, corners, rows, values, drawn=()):
     corner_names = [corner["name"] for corner in corners]
     header = ["Row", "Limit", "Unit"] + corner_names + ["Source"]
     body = []
@@ -86,11 +128,14 @@ def config_table(name, corners, rows, values):
         cells = [row["name"], limit_text(row), row.get("unit", "")]
         found = []
         for corner in corner_names:
+            if "corners" in row and corner not in row["corners"]:
+                cells.append("")
+                continue
             entries = [(value, netlist) for row_name, where, value, _, netlist in values
-                       if row_name == row["name"] and where.split(" sample ")[0] == corner]
+                       if row_name == row["name"] and where_corner(where) == corner]
             found += entries
             cells.append(cell_text(entries))
-        cells.append(source_text(row, found))
+        cells.append(source_text(row, found, drawn))
         body.append(cells)
     return header, body
 
@@ -153,7 +198,8 @@ def main(argv=None):
         for name in CONFIGS:
             corners, rows = read_config(root / "signoff" / f"{name}.toml")
             values = read_values(Path(arguments.signoff) / name / "spec" / "values.csv")
-            header, body = config_table(name, corners, rows, values)
+            drawn = read_drawn(root / "signoff" / f"{name}.toml")
+            header, body = config_table(name, corners, rows, values, drawn)
             parts += [rst_table(f"{name} ({arguments.run})", header, body), ""]
             if name == "divreso":
                 model_corners = [corner["name"] for corner in corners]

@@ -394,3 +394,41 @@ for its three corners. On a host three times slower with two cores the
 bench runs alone would take about 117 minutes, and the slow_cold
 whole-circuit run about 53 of its 60 minutes, so the CI time stays open
 (design review, section 4, case 1).
+
+6. With the model, logic and flow
+---------------------------------
+
+The model bench (block runs and model, 63 to 90 s a corner), its planted
+fault (71 to 88 s a corner), the logic bench (under 1 s) and the flow
+(96 to 109 s) were added. The table below gives the clean-clone runs of
+``.ci/run`` on 2026-12-22 that followed. The whole-circuit bench is about
+half of every total, and its time moved by 30 % between runs of the same
+deck with the load of the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 22 36
+
+   * - Commit
+     - Core-minutes
+     - Whole circuit (s)
+     - Note
+   * - fc95ae0
+     - 84.0
+     - 853 to 980
+     - resonator configuration not run, the fault check failed first
+   * - 806aba6
+     - 101.2
+     - 1,123 to 1,321
+     - resonator configuration not run, the fault check failed first
+   * - 4bfe1be
+     - 110.3
+     - 1,060 to 1,304
+     - every configuration, 30.2 minutes on eight cores
+
+Three times slower on two cores, 110.3 core-minutes comes to about
+165 minutes, so the CI time stays open. The trim search, which every trim
+sample and the model bench run, was profiled at tt: 6,668 accepted time
+points in its 57 clocks (117 a clock), 24,096 Newton iterations and 6.0 s
+of its 8.5 s in device evaluation. Its step ceiling of 5 ns and trtol of 1
+stay, because a coarser step moved codes 2 to 4 (section 3).

@@ -30,67 +30,43 @@ writes it to every bank and releases the modulator.
 
 ## 1. Results
 
-The figures below come from one clean-clone run of `.ci/run` (which calls
-`make test`, and so `signoff run` on every configuration) at commit
-4b81a2f on 2026-12-22, whose tables are
-`build/signoff/divreso/spec/values.csv` and
-`build/signoff/crossings/spec/values.csv`. In every row marked "extracted"
-the resonator core (op-amp, CMFB, R1 to R7, banks and switches) is the
-netlist that Magic extracts from the drawn core, and the other blocks (bias,
-comparators, latch, DAC, replica, kit logic cells) are transistor-level
-schematics with estimated wire loads. The tables of signoff call these
-rows "met on the schematic", because those other blocks are schematics.
-No figure comes from the model, whose sign-off bench is not built yet. The
+The datasheet, `doc/datasheet.rst`, holds every figure at every corner,
+over mismatch and at the crossings of the ranges, each marked model,
+schematic or extracted and named by the run that made it. The table below
+gives the binding rows of the specification at their worst corner, from
+the clean-clone run of `.ci/run` of commit 4bfe1be on 2026-12-22 (30.2 minutes on eight cores, every configuration SIGNOFF PASS except the crossings, which stand open on the replica offset row). "Extracted" means the resonator
+core is the netlist extracted from its drawn layout while the other blocks
+are transistor-level schematics, and "model" means the real-number model
+with parameters from block runs on that netlist at the same corner. The
 noise figure is an estimate from .noise, because ngspice has no periodic
 noise analysis.
 
-The table below gives each row of the specification that is measured on
-transistors, at the typical (tt, 1.8 V, 27 C), slow-cold (ss, 1.62 V, 0 C,
-resistors and capacitors high) and fast-hot (ff, 1.98 V, 70 C, resistors and
-capacitors low) corners. Rows with mismatch give the range of 20 samples a
-corner.
+| Row | Limit | Worst | Corner | Source |
+|---|---|---|---|---|
+| Peak SNDR in 50 kHz, -3 dBFS, after calibration (dB) | >= 64 | 68.43 | fast_hot | model |
+| Dynamic range, stretch (dB) | >= 72 | 71.91 | fast_hot | model, stretch goal not met |
+| Model resonance against the AC run of the core (%) | -3 to 3 | 1.17 | fast_hot | model against extracted |
+| In-band input-referred noise (uV rms, .noise estimate) | <= 70 | 50.8 | slow_cold | extracted |
+| Op-amp loop UGBW, 20 mismatch samples (MHz) | >= 4.6 | 6.97 | fast_hot | extracted |
+| Op-amp loop phase margin, 20 mismatch samples (deg) | >= 55 | 65.4 | slow_cold | extracted |
+| Time constant after calibration, 20 samples (%) | -6 to 6 | 4.24 | fast_hot | extracted |
+| Reset release to a valid bitstream (us) | <= 30 | 16.9 | fast_hot | extracted |
+| Peak differential filter output (V) | <= 0.6 | 0.246 | slow_cold | extracted |
+| Power in conversion (uW) | <= 220 | 117.4 | tt | extracted |
+| Whole-circuit SNDR, 2,000 clocks (dB) | >= 56, >= 60 at tt | 66.51 | fast_hot | extracted |
+| Calibration logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL |
+| Flow violations, worst slack (ns) | 0, >= 0 | 0, 0.254 | | routed logic |
 
-| Row | Limit | tt | slow_cold | fast_hot | Source |
-|---|---|---|---|---|---|
-| In-band input-referred noise (uV rms, .noise estimate) | <= 70 | 47.4 | 50.8 | 44.4 | extracted |
-| Op-amp loop in the network, UGBW (MHz) | >= 4.6 | 8.58 | 9.60 | 7.44 | extracted |
-| Op-amp loop UGBW, 20 mismatch samples (MHz) | >= 4.6 | 8.04 to 8.89 | 8.98 to 9.93 | 6.97 to 7.70 | extracted |
-| Op-amp loop in the network, phase margin (deg) | >= 55 | 69.7 | 66.0 | 74.6 | extracted |
-| Op-amp loop phase margin, 20 mismatch samples (deg) | >= 55 | 69.1 to 70.5 | 65.4 to 66.8 | 74.1 to 75.3 | extracted |
-| First-stage gain at 1 kHz, 20 mismatch samples, own row | >= 1 | 52.1 to 59.0 | 49.0 to 56.2 | 53.0 to 58.8 | extracted |
-| CMFB step overshoot (%) | <= 20 | 0 | 0 | 0 | extracted |
-| Time constant error after calibration, 20 samples (%) | -6 to 6 | 2.06 to 2.46 | -2.20 to -1.77 | -1.73 to 4.24 | extracted |
-| Time constant error before calibration, code 3 (%) | reported | 2.06 to 2.46 | 27.5 to 28.0 | -20.5 to -20.2 | extracted |
-| Code chosen by the calibration | | 3 | 0 | 7 (6 in 2 samples) | extracted |
-| Resonator 1/Q, 20 samples, own row | -0.15 to 0.15 | -0.004 to 0.001 | -0.038 to -0.034 | 0.028 to 0.034 | extracted |
-| Third harmonic at 60 kHz, own stretch row (dBc) | <= -55 | -62.6 | -63.9 | -61.1 | extracted |
-| Reset release to a valid bitstream (us) | <= 30 | 16.15 | 15.90 | 16.90 | extracted |
-| Peak differential filter output (V) | <= 0.6 | 0.244 | 0.246 | 0.233 | extracted |
-| Power in conversion (uW) | <= 220 | 117.4 | | | extracted |
-| Whole-circuit SNDR, 2,000 clocks, -3 dBFS 20 kHz (dB) | >= 60 at tt, >= 56 | 68.4 | 67.7 | 66.5 | extracted |
-| Peak SNDR after calibration (dB) | >= 64 | | | | model, bench not built |
-| Model resonance against the AC run (%) | -3 to 3 | | | | model, bench not built |
-
-The valid time is counted from RSTN rising to the centre of the first
-40-clock window from which the bit density stays within 0.1 of the input
-(scaled to the DAC level), or to the last exit of the filter output from
-+/-0.6 V, whichever is later. READY rises 54 clocks (13.25 us) after RSTN.
-The SNDR of one 2,000-clock record moves by several dB with the time grid
-of the simulation alone (design note "CI time of the whole-circuit run").
-
-The short benches were also run at the crossings of the ranges by
-`signoff/crossings.toml` in the same CI run, on the extracted core. Every
-row held there, and the trimmed time constant at the passive crossings
-spans -3.03 to -2.59 % (ss, 0 C, res and cap low) and +4.78 to +5.13 %
-(ff, 1.98 V, 70 C, res and cap high) over 20 samples. The replica
-comparator's own offset row (0.5 mV sigma) reads 0.83 and 1.01 mV and is
-unmet after three recorded attempts. Figures not met and parts not built
-yet (the datasheet and the CI time on a host three times slower) stand
-in `signoff/pending`, which CI prints.
+The model and the transistors meet on one figure, the SNDR of the
+whole-circuit condition (20 kHz, -3 dBFS, 2,000 clocks), which reads
+68.4, 67.7 and 66.5 dB on transistors at tt, slow_cold and fast_hot, and 67.9, 68.4 and 68.9 dB on the model. Figures not met stand in `signoff/pending`, which CI
+prints: the replica comparator's offset at the crossings (unmet after three
+recorded attempts), the model's dynamic range at fast_hot against its
+stretch goal, and the CI time on a host three times slower with two cores.
 
 The spectrum below was written by `python3 -m divreso.spectrum_plot` from
-the tt record of that CI run, and reads the same 68.4 dB. `make spectrum`
-makes it anew from a run of its own.
+the tt record of that run. `make spectrum` makes it anew from a run of its
+own.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -213,7 +189,10 @@ with its reason, and `signoff run` reports SIGNOFF OPEN while any does.
 ## 5. Tools and packages
 
 The benches run on ngspice 45 with the sky130A PDK, the calibration logic on
-Icarus Verilog 13 through d_cosim, the modulator model on Verilator 5.046,
+Icarus Verilog 13 through d_cosim, the modulator model on Verilator 5.046
+(Icarus runs it too, but takes minutes for one record of 2^15 clocks, where
+Verilator builds it in about 11 s and runs a record in 0.4 s, so the
+figures of one corner take about 30 s),
 and the measurement code on Python 3 with numpy (matplotlib for the
 spectrum, pytest for the tests). The core is drawn with KLayout's Python
 module, and signoff checks it with KLayout's and Magic's DRC decks and with
@@ -224,6 +203,12 @@ specification was replaced.
 
 ## 6. Documents
 
+- `doc/datasheet.rst`: the datasheet, with its generated result tables in
+  `doc/datasheet_results.rst` and the model sweeps in
+  `doc/sweep_results.rst`.
+- `doc/model.rst`: the real-number model, its parameters and figures.
+- `doc/calibration_logic.rst`: the layout and timing of the calibration
+  logic.
 - `doc/design_review.rst`: the review findings of the plan and of the first
   landing, with their fixes and the runs that cover them.
 - `doc/model.rst`: the real-number model, its parameter file and the
