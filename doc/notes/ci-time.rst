@@ -310,7 +310,7 @@ quiet machine, still above the aim of about 7. That estimate scales the
 quiet 22 minutes by the measured ratio and was not measured on a quiet
 machine.
 
-5. Trim search left as it is
+7. Trim search left as it is
 ----------------------------
 
 The search session of the trim bench was run with trtol restored to 7 and
@@ -322,7 +322,7 @@ to +10.5 %, against code 3 and +2.0 to +2.5 % with the landed settings. The
 replica comparator needs the short steps to decide near its threshold, so
 the search keeps trtol 1 and the 5 ns ceiling.
 
-6. Extracted core
+8. Extracted core
 -----------------
 
 With the drawn core in the loop the deck has 2,994 equations, and the
@@ -395,7 +395,7 @@ bench runs alone would take about 117 minutes, and the slow_cold
 whole-circuit run about 53 of its 60 minutes, so the CI time stays open
 (design review, section 4, case 1).
 
-6. With the model, logic and flow
+9. With the model, logic and flow
 ---------------------------------
 
 The model bench (block runs and model, 63 to 90 s a corner), its planted
@@ -431,4 +431,4 @@ Three times slower on two cores, 110.3 core-minutes comes to about
 sample and the model bench run, was profiled at tt: 6,668 accepted time
 points in its 57 clocks (117 a clock), 24,096 Newton iterations and 6.0 s
 of its 8.5 s in device evaluation. Its step ceiling of 5 ns and trtol of 1
-stay, because a coarser step moved codes 2 to 4 (section 3).
+stay, because a coarser step moved codes 2 to 4 (section 7).
