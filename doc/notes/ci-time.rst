@@ -425,9 +425,13 @@ deck with the load of the machine.
      - 110.3
      - 1,060 to 1,304
      - every configuration, 30.2 minutes on eight cores
+   * - fbb32ea
+     - 81.1
+     - 815 to 937
+     - every configuration, 21.7 minutes on eight cores, the same figures
 
-Three times slower on two cores, 110.3 core-minutes comes to about
-165 minutes, so the CI time stays open. The trim search, which every trim
+Three times slower on two cores, 81.1 to 110.3 core-minutes comes to
+about 122 to 165 minutes, so the CI time stays open. The trim search, which every trim
 sample and the model bench run, was profiled at tt: 6,668 accepted time
 points in its 57 clocks (117 a clock), 24,096 Newton iterations and 6.0 s
 of its 8.5 s in device evaluation. Its step ceiling of 5 ns and trtol of 1
