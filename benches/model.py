@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 
 from divreso import MeasurementError  # noqa: E402
 from divreso import blockfit, model_sim  # noqa: E402
-from divreso.polefit import fit_resonance  # noqa: E402
 from divreso.wrdata import read_wrdata  # noqa: E402
 
 CLOCK_S = 250e-9
@@ -58,16 +57,6 @@ COMMON = """\
 .include "{netlist}"
 
 """ + trim.SUPPLIES
-
-CODE_SOURCES = """\
-vt0    t0_s   0      {level0}
-rt0    t0_s   t0     1k
-vt1    t1_s   0      {level1}
-rt1    t1_s   t1     1k
-vt2    t2_s   0      {level2}
-rt2    t2_s   t2     1k
-rrst   0      rst    1k
-"""
 
 # Every port of the network is held by a source, the op-amp input too, so
 # the op-amp's own output current goes into the output sources and the
@@ -279,8 +268,7 @@ echo "noise_total $&inoise_total"
 
 
 def code_part(code, vdd):
-    level0, level1, level2 = trim.levels(code, vdd)
-    return CODE_SOURCES.format(level0=level0, level1=level1, level2=level2)
+    return trim.code_sources(code, vdd)
 
 
 def write(folder, name, text):
@@ -453,17 +441,6 @@ def write_parameters(path, parameters, corner):
 # Bench
 # =============================================================================
 
-def core_resonance(path):
-    """Pole pair of the core's own AC run, or the reason it has none."""
-    try:
-        data = read_wrdata(path, ["frequency", "vout"])
-        if data["vout"].dtype.kind != "c" or data["vout"].size < 20:
-            raise MeasurementError("vout is not a complex sweep of 20 points or more")
-        return fit_resonance(data["frequency"], data["vout"]), None
-    except MeasurementError as error:
-        return None, f"{path.name}: {error}"
-
-
 def model_resonance(binary, parameter_file):
     try:
         return model_sim.impulse_resonance(model_sim.impulse_response(binary, parameter_file),
@@ -520,7 +497,7 @@ def main():
     # either fit cannot find leaves resonance_agreement unmeasured, which
     # fails that row, while the SNDR figures still stand.
     resonance, model_error = model_resonance(binary, parameter_file)
-    measured, core_error = core_resonance(folder / "ac_trimmed.dat")
+    measured, core_error = trim.resonance_of(folder / "ac_trimmed.dat")
     model_s = time.time() - model_started
 
     print(f"sndr_db = {figures['sndr_db']:.4f}")

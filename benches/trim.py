@@ -55,6 +55,16 @@ iib    vdd    ib     {{iref}}
 rib    vdd    ib     50meg
 """
 
+CODE_SOURCES = """\
+vt0    t0_s   0      {level0}
+rt0    t0_s   t0     1k
+vt1    t1_s   0      {level1}
+rt1    t1_s   t1     1k
+vt2    t2_s   0      {level2}
+rt2    t2_s   t2     1k
+rrst   0      rst    1k
+"""
+
 COMMON = """\
 .include "{header}"
 .include "{netlist}"
@@ -134,14 +144,7 @@ xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.69 l=199.5
 * -----------------------------------------------------------------------------
 rinp   vcm    inp    1k
 rinn   vcm    inn    1k
-vt0    t0_s   0      {level0}
-rt0    t0_s   t0     1k
-vt1    t1_s   0      {level1}
-rt1    t1_s   t1     1k
-vt2    t2_s   0      {level2}
-rt2    t2_s   t2     1k
-rrst   0      rst    1k
-xres vdd 0 inp inn sump sumn sump sumn outp outn vcm ib t0 t1 t2 rst resonator
+{code}xres vdd 0 inp inn sump sumn sump sumn outp outn vcm ib t0 t1 t2 rst resonator
 clp    outp   0      20f
 cln    outn   0      20f
 
@@ -204,12 +207,16 @@ def write_search_deck(folder, header, netlist, vdd):
     return deck
 
 
-def write_ac_deck(folder, header, netlist, vdd, code):
+def code_sources(code, vdd):
     level0, level1, level2 = levels(code, vdd)
+    return CODE_SOURCES.format(level0=level0, level1=level1, level2=level2)
+
+
+def write_ac_deck(folder, header, netlist, vdd, code):
     reset0, reset1, reset2 = levels(RESET_CODE, vdd)
     text = AC_DECK.format(
-        common=common_part(header, netlist),
-        level0=level0, level1=level1, level2=level2, reset0=reset0, reset1=reset1, reset2=reset2)
+        common=common_part(header, netlist), code=code_sources(code, vdd),
+        reset0=reset0, reset1=reset1, reset2=reset2)
     deck = folder / "ac.sp"
     deck.write_text(text)
     return deck
@@ -260,14 +267,22 @@ def read_witness(log, session):
     return value
 
 
-def read_resonance(path):
+def resonance_of(path):
+    """Pole pair of an AC file, or None and the reason it has none."""
     try:
         data = read_wrdata(path, ["frequency", "vout"])
         if data["vout"].dtype.kind != "c" or data["vout"].size < 20:
             raise MeasurementError("vout is not a complex sweep of 20 points or more")
-        return fit_resonance(data["frequency"], data["vout"])
+        return fit_resonance(data["frequency"], data["vout"]), None
     except MeasurementError as error:
-        fail(f"{path.name}: {error}")
+        return None, f"{path.name}: {error}"
+
+
+def read_resonance(path):
+    resonance, error = resonance_of(path)
+    if error:
+        fail(error)
+    return resonance
 
 
 # =============================================================================

@@ -328,24 +328,18 @@ def fit_cubic(vin, vout, swing):
     if vout[inside].max() < 0.8 * swing or vout[inside].min() > -0.8 * swing:
         raise MeasurementError(f"fit_cubic: the sweep does not reach +/-{0.8 * swing:g} V of output")
     x, y = vin[inside], vout[inside]
-    order = np.argsort(x)
-    x, y = x[order], y[order]
+    # an inverting sweep is read in the sense of its gain
+    if np.polyfit(x, y, 1)[0] < 0:
+        y = -y
     coefficients = np.polyfit(x, y, 3)
     g3, g2, g1, g0 = coefficients
     if not g1 > 0:
-        # the sweep is read in the sense of the inverting output
-        coefficients = np.polyfit(x, -y, 3)
-        g3, g2, g1, g0 = coefficients
-    if not g1 > 0:
         raise MeasurementError("fit_cubic: no gain across the sweep")
-    roots = np.roots([g3, g2, g1, g0])
+    roots = np.roots(coefficients)
     real = roots[np.abs(roots.imag) < 1e-12].real
     offset = real[np.argmin(np.abs(real))] if real.size else -g0 / g1
-    centred = np.polyfit(x - offset, np.polyval(coefficients, x), 3)
-    g3, _, g1, _ = centred
-    model = np.polyval(coefficients, x)
-    target = y if np.polyfit(x, y, 1)[0] > 0 else -y
-    misfit = float(np.sqrt(np.mean((model - target) ** 2)) / swing)
+    g3, _, g1, _ = np.polyfit(x - offset, np.polyval(coefficients, x), 3)
+    misfit = float(np.sqrt(np.mean((np.polyval(coefficients, x) - y) ** 2)) / swing)
     if misfit > 0.01:
         raise MeasurementError(f"fit_cubic: a cubic leaves {100 * misfit:.3g}% of the swing unexplained")
     return Transfer(offset_v=float(offset), gain=float(g1), cubic_per_v2=float(-4 * g3 / g1 ** 3), misfit=misfit)
