@@ -484,7 +484,7 @@ def main():
 
     model_started = time.time()
     try:
-        binary = model_sim.build(folder / "model")
+        binary = model_sim.build()
         figures = model_sim.peak_figures(binary, parameter_file, MODEL_SEED, 1 / CLOCK_S, BAND_HZ)
         figures += model_sim.range_figures(binary, parameter_file, MODEL_SEED + 2)
         figures += model_sim.bench_figures(binary, parameter_file, MODEL_SEED + 1, 1 / CLOCK_S, BAND_HZ)

@@ -3,8 +3,8 @@
 # =============================================================================
 
 import argparse
+import fcntl
 import hashlib
-import os
 import shutil
 import subprocess
 import sys
@@ -78,9 +78,6 @@ class DynamicRange(NamedTuple):
 # =============================================================================
 
 def work_folder():
-    signoff_dir = os.environ.get("SIGNOFF_DIR")
-    if signoff_dir:
-        return Path(signoff_dir) / "model"
     return ROOT / "build" / "model"
 
 
@@ -99,20 +96,25 @@ def build(folder=None, verilator="verilator"):
     digest = hashlib.sha256(
         source + version.encode() + " ".join(VERILATOR_FLAGS).encode()).hexdigest()
     stamp = folder / "build.sha256"
-    if binary.is_file() and stamp.is_file() and stamp.read_text().strip() == digest:
-        return binary
-
-    shutil.rmtree(folder / "obj", ignore_errors=True)
-    stamp.unlink(missing_ok=True)
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run(
-        [verilator, *VERILATOR_FLAGS, "--Mdir", str(folder / "obj"), "-o", PROGRAM,
-         str(SOURCE)],
-        capture_output=True, text=True)
-    if result.returncode != 0 or not binary.is_file():
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
-        raise MeasurementError(f"Verilator build of the model failed:\n{tail}")
-    stamp.write_text(digest + "\n")
+
+    # Sign-off runs at several corners share one build, so the first to come
+    # builds it and the others wait on the lock.
+    with open(folder / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if binary.is_file() and stamp.is_file() and stamp.read_text().strip() == digest:
+            return binary
+
+        shutil.rmtree(folder / "obj", ignore_errors=True)
+        stamp.unlink(missing_ok=True)
+        result = subprocess.run(
+            [verilator, *VERILATOR_FLAGS, "--Mdir", str(folder / "obj"), "-o", PROGRAM,
+             str(SOURCE)],
+            capture_output=True, text=True)
+        if result.returncode != 0 or not binary.is_file():
+            tail = "\n".join((result.stdout + result.stderr).splitlines()[-20:])
+            raise MeasurementError(f"Verilator build of the model failed:\n{tail}")
+        stamp.write_text(digest + "\n")
     return binary
 
 
@@ -546,8 +548,7 @@ def parse_arguments(argv):
     parser.add_argument("--seed", type=int, default=1,
                         help="noise seed of the first record")
     parser.add_argument("--build-dir", default=None,
-                        help="model build folder in place of $SIGNOFF_DIR/model "
-                             "or build/model")
+                        help="model build folder in place of build/model")
     return parser.parse_args(argv)
 
 

@@ -419,8 +419,7 @@ def parse_arguments(argv):
     parser.add_argument("--clocks", type=int, default=model_sim.RECORD_CLOCKS,
                         help="clocks of every record")
     parser.add_argument("--build-dir", default=None,
-                        help="model build folder in place of $SIGNOFF_DIR/model "
-                             "or build/model")
+                        help="model build folder in place of build/model")
     return parser.parse_args(argv)
 
 

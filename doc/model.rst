@@ -203,8 +203,9 @@ loop held).
 ==========
 
 ``python3 -m divreso.model_sim PARAMS [--seed N]`` builds the model into
-``build/model`` (``$SIGNOFF_DIR/model`` under signoff), reuses a build of
-the same source, tool and flags, and prints the figures below as
+``build/model``, reuses a build of the same source, tool and flags (the
+sign-off runs of every corner share it, one building while the others wait
+on a lock), and prints the figures below as
 ``name = value`` lines. Any failure prints no figure and exits non-zero.
 The SNDR is measured by ``divreso.spectrum.sndr``, and 0 dBFS is a sine of
 0.5 V differential peak.

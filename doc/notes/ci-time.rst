@@ -436,3 +436,139 @@ sample and the model bench run, was profiled at tt: 6,668 accepted time
 points in its 57 clocks (117 a clock), 24,096 Newton iterations and 6.0 s
 of its 8.5 s in device evaluation. Its step ceiling of 5 ns and trtol of 1
 stay, because a coarser step moved codes 2 to 4 (section 7).
+
+10. On two cores
+----------------
+
+A clean clone of commit d3e97c0 was run by ``.ci/run`` with an empty HOME
+under ``taskset -c 0,1`` on 2026-12-22, so that signoff saw two cores. It
+exited 0 after 48.6 minutes, with 86.9 core-minutes of bench runs. The
+table below splits the wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Part
+     - Minutes
+   * - Environment, pytest and layout
+     - 2.5
+   * - Crossings configuration
+     - 7.4
+   * - Divreso rows
+     - 36.4
+   * - Divreso planted faults
+     - 2.9
+   * - Resonator configuration
+     - 0.9
+
+Signoff starts the runs in the order of the rows, and the whole-circuit
+rows follow the trim rows. The tt and slow_cold whole-circuit runs started
+465 s into the divreso rows, fast_hot started when tt ended at 1,380 s, and
+the second core was idle for the last 340 s. The tt and fast_hot runs in
+series therefore set the wall time. With two jobs on the machine they took
+915 s and 798 s, against 703 s for tt alone on the quiet machine
+(``signoff sim signoff/divreso.toml modulator --corner tt``, 0.33 s a
+clock). Three times slower, the run comes to about 146 minutes, and CI's
+two hours would need about 40 minutes here.
+
+The whole-circuit deck takes 77 accepted time points a clock and 4.5 Newton
+iterations a point on the extracted core. Between the edges the step sits
+at its 25 ns ceiling, about ten points a clock. The rest follow the four
+clock edges (CLK and CLK75, rising and falling), about 17 points each.
+ngspice cuts the step after every breakpoint of a PULSE source to a tenth
+of the step before it, so the step after a 1 ns edge is about 0.04 ns,
+and the step can only double from there. Runs of 80 us (320 clocks) at tt
+on the extracted core, with one to four other ngspice jobs on the machine,
+gave the figures below. The last column gives the landed deck's time where
+it ran in the same set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Deck
+     - Points
+     - Rejected
+     - Iterations
+     - Time (s)
+     - Landed (s)
+   * - Clocks from smooth B sources, no breakpoints, trtol 14
+     - 5,212
+     - 1,345
+     - 62,986
+     - 54
+     - 110
+   * - The same, trtol 7
+     - 8,178
+     - 3,230
+     - 91,937
+     - 99
+     - not run
+   * - The same, trtol 3
+     - 19,918
+     - 8,802
+     - 163,330
+     - 195
+     - not run
+   * - Clocks from XSPICE square sources (temporary breakpoints)
+     - 23,173
+     - 3,580
+     - 142,887
+     - 165
+     - not run
+   * - CLK75 smooth, CLK as landed
+     - 16,296
+     - 1,139
+     - 90,921
+     - 103
+     - not run
+   * - trtol 28
+     - 21,695
+     - 492
+     - 105,544
+     - 112
+     - 114
+   * - 50 ns ceiling
+     - 24,072
+     - 840
+     - 110,782
+     - 121
+     - 114
+   * - trtol 28 and 50 ns ceiling
+     - 21,201
+     - 463
+     - 103,114
+     - 101
+     - 114
+   * - Landed deck
+     - 24,616
+     - 845
+     - 112,027
+     - 110
+     - 110
+
+Without breakpoints at the edges the truncation error alone did not follow
+them at trtol 14. The differential filter output then reached 0.99 V in
+the first 80 us, against 0.22 V for the landed deck. With the square
+sources the step was not cut at the breakpoints, but the truncation error
+held it near 0.03 ns after each edge all the same. Smooth CLK75 edges
+raised the output to 0.36 V. Gear integration (141 s against 104 s over
+40 us), no device bypass (129 s) and vntol of 10 uV (104 s) were no
+faster, and neither was the calibration logic replaced by fixed sources
+(134 s, at trtol 7). Device evaluation takes 60 % of the time, about
+0.67 ms an iteration on the extracted core and 0.47 ms on the schematic
+core. None of these changes was kept. The best, trtol 28 with a 50 ns
+ceiling, saves about 12 % and was not run over a whole record.
+
+The model bench used to build the model with Verilator in every run
+folder, which took 18 s of each model run (six runs with the planted
+fault). The runs now share one build in ``build/model``, which pytest
+makes before sign-off, and a lock keeps two runs from building it at once.
+The model bench at tt took 13.7 s for the model against 33.1 s, with the
+same figures (``signoff sim signoff/divreso.toml model --corner tt``).
+
+The three 2,000-clock records of the extracted circuit took 46
+core-minutes with two jobs on the machine, and all other runs 41 more.
+Even with every other run halved, the chain of two whole-circuit runs
+keeps CI near 40 minutes on two cores here, so the CI time stays open.
