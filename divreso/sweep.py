@@ -14,7 +14,7 @@ from typing import NamedTuple
 import numpy as np
 
 from divreso import MeasurementError, model_sim
-from divreso.datasheet import read_values
+from divreso.datasheet import read_values, rst_table
 from divreso.spectrum import power_spectrum, sndr
 
 ROOT   = Path(__file__).resolve().parent.parent
@@ -281,14 +281,6 @@ def number(value, digits=1):
     return f"{value:.{digits}f}" if np.isfinite(value) else "failed"
 
 
-def list_table(title, header, body):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for cells in [header] + body:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}" for cell in cells[1:]]
-    return "\n".join(lines)
-
-
 def sweep_cell(results, corner, key, index):
     if corner not in results:
         return "not swept"
@@ -302,7 +294,7 @@ def level_table(results, corners):
     body = [[f"{level:g}"] + [sweep_cell(results, corner, "level_sndr_db", index)
                               for corner in corners]
             for index, level in enumerate(first["level_dbfs"])]
-    return list_table(f"SNDR (dB) against input level, "
+    return rst_table(f"SNDR (dB) against input level, "
                       f"{first['level_tone_hz'] / 1e3:.4g} kHz tone",
                       ["Level (dBFS)"] + list(corners), body)
 
@@ -314,7 +306,7 @@ def tone_table(results, corners):
     body = [[f"{tone / 1e3:.4g}"] + [sweep_cell(results, corner, "tone_sndr_db", index)
                                      for corner in corners]
             for index, tone in enumerate(first["tone_hz"])]
-    return list_table(f"SNDR (dB) against tone frequency, "
+    return rst_table(f"SNDR (dB) against tone frequency, "
                       f"{model_sim.PEAK_LEVEL_DBFS:g} dBFS",
                       ["Tone (kHz)"] + list(corners), body)
 
@@ -328,7 +320,7 @@ def range_table(results, ranges, corners):
         else:
             body.append([corner, f"{result.dr_db:.1f}", f"{result.max_stable_dbfs:g}",
                          f"{result.zero_sndr_dbfs:.1f}"])
-    return list_table("Dynamic range of the level sweep",
+    return rst_table("Dynamic range of the level sweep",
                       ["Corner", "Dynamic range (dB)", "Highest stable level (dBFS)",
                        "Level of 0 dB SNDR (dBFS)"], body)
 
@@ -341,7 +333,7 @@ def time_constant_table(trimmed, untrimmed, corners):
 
     body = [[corner, str(trimmed[corner].size), span(trimmed[corner]),
              span(untrimmed[corner])] for corner in corners]
-    return list_table("Time-constant error of the mismatch samples (%)",
+    return rst_table("Time-constant error of the mismatch samples (%)",
                       ["Corner", "Samples", "After calibration", "Before calibration"],
                       body)
 
@@ -349,7 +341,7 @@ def time_constant_table(trimmed, untrimmed, corners):
 def failure_table(failures):
     if not failures:
         return "Every record of every corner gave its figure."
-    return list_table("Failures", ["Corner", "Record", "Failure"],
+    return rst_table("Failures", ["Corner", "Record", "Failure"],
                       [[failure.corner, failure.record, failure.text]
                        for failure in failures])
 

@@ -457,8 +457,10 @@ The CI run of commit 4bfe1be on 2026-12-22 took 30.2 minutes on the eight cores 
 development machine and 110.3 core-minutes of bench runs, of which the
 whole-circuit transient took 1,060 to 1,304 s a corner (0.50 to 0.61 s a clock). Hosts
 of this kind run ngspice up to three times slower, and on two cores that
-comes to about 165 minutes, over CI's two hours. This stands open
-(section 12).
+comes to about 165 minutes, over CI's two hours. Held to two cores with
+taskset, the clean-clone runs of commits d3e97c0 and 3a9bf84 took 48.6 and
+48.8 minutes (86.9 and 86.0 core-minutes), about 146 minutes three times
+slower. This stands open (section 12).
 
 12. Open items
 ==============

@@ -177,8 +177,10 @@ of the landed benches, gave the six cases below.
        uses KLU with device bypass. On the extracted core it took 943 s
        at tt in the clean-clone CI run against 3,173 s as landed. The CI
        run took 78.1 core-minutes, about 117 minutes of bench runs on a
-       host three times slower with two cores, so the case stays open
-       (design note "CI time of the whole-circuit run").
+       host three times slower with two cores. Held to two cores, the
+       clean-clone runs of d3e97c0 and 3a9bf84 took 48.6 and 48.8
+       minutes, about 146 minutes three times slower, so the case stays
+       open (design note "CI time of the whole-circuit run").
      - CI log: time of every bench, whole-circuit seconds per clock and
        total core-minutes .
    * - 2

@@ -567,6 +567,11 @@ fault). The runs now share one build in ``build/model``, which pytest
 makes before sign-off, and a lock keeps two runs from building it at once.
 The model bench at tt took 13.7 s for the model against 33.1 s, with the
 same figures (``signoff sim signoff/divreso.toml model --corner tt``).
+A second run on two cores, of commit 3a9bf84 with the shared build, took
+48.8 minutes and 86.0 core-minutes. Its model runs took 43 to 65 s a
+corner against 70 to 71 s, and the planted fault 132 s of wall time against
+174 s, while the crossings took 478 s against 446 s, so the total moved by
+less than the spread of the machine.
 
 The three 2,000-clock records of the extracted circuit took 46
 core-minutes with two jobs on the machine, and all other runs 41 more.

@@ -26,6 +26,20 @@ search at ss and 0 C from code 3 to code 2.
 crossings configuration is unmet. A pair large enough for 0.5 mV needs a
 new fit of the replica bank for its input capacitance.
 
+**Analysis.** The two pairs on the same tail split the offset. With a pair
+term that falls as the square root of its area, 0.83 mV for 64/2 um and
+0.62 mV for 128/2 um at ss and 0 C leave 0.78 mV to the 64/2 pair and
+0.28 mV to the rest. At ff, 1.62 V and 70 C, 1.01 mV for 64/2 um and
+0.60 mV for the scaled 192/2 um stage leave 0.99 mV to the pair and about
+0.2 mV to the rest. For 0.5 mV at both crossings the pair needs about 4.5
+times the area of 64/2 um, near 576 um2. Its gate capacitance, about 3 pF
+in saturation, is then close to the 4.4 pF of the replica bank that it
+loads and moves with the MOS corner, which the replica's time constant
+must not do. A pair that large is not a fix. An offset below 0.5 mV takes
+offset storage on the replica comparator, for example during the four
+discharge clocks of each search step, which changes the replica and the
+logic. The figures come from the runs above, and no further run was made.
+
 **Bench.** With the default relative tolerance of 1e-3 the decisions
 toggled at random along the ramp, because the numerical error on a 0.9 V
 node is near 1 mV. The offset deck runs at reltol 1e-5. Its first ramp of
