@@ -571,7 +571,8 @@ A second run on two cores, of commit 3a9bf84 with the shared build, took
 48.8 minutes and 86.0 core-minutes. Its model runs took 43 to 65 s a
 corner against 70 to 71 s, and the planted fault 132 s of wall time against
 174 s, while the crossings took 478 s against 446 s, so the total moved by
-less than the spread of the machine.
+less than the spread of the machine. The last clean-clone run on eight cores, of commit 75412f0,
+took 22.8 minutes and 81.0 core-minutes, with every figure as before.
 
 The three 2,000-clock records of the extracted circuit took 46
 core-minutes with two jobs on the machine, and all other runs 41 more.
