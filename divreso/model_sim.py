@@ -19,9 +19,10 @@ from divreso import MeasurementError
 from divreso.polefit import Resonance
 from divreso.spectrum import WINDOWS, bipolar, power_spectrum, sndr
 
-ROOT    = Path(__file__).resolve().parent.parent
-SOURCE  = ROOT / "model" / "divreso_model.sv"
-PROGRAM = "divreso_model"
+ROOT         = Path(__file__).resolve().parent.parent
+SOURCE       = ROOT / "model" / "divreso_model.sv"
+PROGRAM      = "divreso_model"
+BUILD_FOLDER = ROOT / "build" / "model"
 VERILATOR_FLAGS = ("--binary", "-O3", "--build-jobs", "2",
                    "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O1")
 
@@ -77,14 +78,10 @@ class DynamicRange(NamedTuple):
 # Build
 # =============================================================================
 
-def work_folder():
-    return ROOT / "build" / "model"
-
-
 def build(folder=None, verilator="verilator"):
     """Path of the compiled model, built with Verilator unless a build of the
     same source, tool version and flags is already in the folder."""
-    folder = Path(folder) if folder else work_folder()
+    folder = Path(folder) if folder else BUILD_FOLDER
     binary = folder / "obj" / PROGRAM
     try:
         version = subprocess.run([verilator, "--version"], capture_output=True,

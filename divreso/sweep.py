@@ -295,8 +295,8 @@ def level_table(results, corners):
                               for corner in corners]
             for index, level in enumerate(first["level_dbfs"])]
     return rst_table(f"SNDR (dB) against input level, "
-                      f"{first['level_tone_hz'] / 1e3:.4g} kHz tone",
-                      ["Level (dBFS)"] + list(corners), body)
+                     f"{first['level_tone_hz'] / 1e3:.4g} kHz tone",
+                     ["Level (dBFS)"] + list(corners), body)
 
 
 def tone_table(results, corners):
@@ -307,8 +307,8 @@ def tone_table(results, corners):
                                      for corner in corners]
             for index, tone in enumerate(first["tone_hz"])]
     return rst_table(f"SNDR (dB) against tone frequency, "
-                      f"{model_sim.PEAK_LEVEL_DBFS:g} dBFS",
-                      ["Tone (kHz)"] + list(corners), body)
+                     f"{model_sim.PEAK_LEVEL_DBFS:g} dBFS",
+                     ["Tone (kHz)"] + list(corners), body)
 
 
 def range_table(results, ranges, corners):
@@ -321,8 +321,8 @@ def range_table(results, ranges, corners):
             body.append([corner, f"{result.dr_db:.1f}", f"{result.max_stable_dbfs:g}",
                          f"{result.zero_sndr_dbfs:.1f}"])
     return rst_table("Dynamic range of the level sweep",
-                      ["Corner", "Dynamic range (dB)", "Highest stable level (dBFS)",
-                       "Level of 0 dB SNDR (dBFS)"], body)
+                     ["Corner", "Dynamic range (dB)", "Highest stable level (dBFS)",
+                      "Level of 0 dB SNDR (dBFS)"], body)
 
 
 def time_constant_table(trimmed, untrimmed, corners):
@@ -334,16 +334,16 @@ def time_constant_table(trimmed, untrimmed, corners):
     body = [[corner, str(trimmed[corner].size), span(trimmed[corner]),
              span(untrimmed[corner])] for corner in corners]
     return rst_table("Time-constant error of the mismatch samples (%)",
-                      ["Corner", "Samples", "After calibration", "Before calibration"],
-                      body)
+                     ["Corner", "Samples", "After calibration", "Before calibration"],
+                     body)
 
 
 def failure_table(failures):
     if not failures:
         return "Every record of every corner gave its figure."
     return rst_table("Failures", ["Corner", "Record", "Failure"],
-                      [[failure.corner, failure.record, failure.text]
-                       for failure in failures])
+                     [[failure.corner, failure.record, failure.text]
+                      for failure in failures])
 
 
 def record_text(run, clocks, corners, results, ranges, samples, failures):
