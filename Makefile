@@ -88,7 +88,7 @@ signoff: venv rtl layout
 # -----------------------------------------------------------------------------
 # Typical conversion and its spectrum
 # -----------------------------------------------------------------------------
-spectrum: venv rtl
+spectrum: venv rtl layout
 	$(SIGNOFF) sim signoff/divreso.toml modulator --corner tt
 	$(PYTHON) -m divreso.spectrum_plot \
 	  build/signoff/divreso.sim.modulator/spec/modulator/tt/modulator.dat \

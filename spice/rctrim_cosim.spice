@@ -21,9 +21,9 @@
 .model rctrim_out dac_bridge out_low=0 out_high={vdd} out_undef=0
 + t_rise=100p t_fall=100p
 
-ain  [CLK RSTN DEC] [dclk drstn ddec] rctrim_in
-alog [dclk drstn ddec] [dt2 dt1 dt0 dcharge dclken drepen dready] rctrim_logic
-aout [dt2 dt1 dt0 dcharge dclken drepen dready]
+AIN  [CLK RSTN DEC] [dclk drstn ddec] rctrim_in
+ALOG [dclk drstn ddec] [dt2 dt1 dt0 dcharge dclken drepen dready] rctrim_logic
+AOUT [dt2 dt1 dt0 dcharge dclken drepen dready]
 +    [t2 t1 t0 charge clken repen ready] rctrim_out
 
 * -----------------------------------------------------------------------------
@@ -31,7 +31,7 @@ aout [dt2 dt1 dt0 dcharge dclken drepen dready]
 * -----------------------------------------------------------------------------
 * CLK comes from the clock buffer of the top level, which also serves the
 * quantizer.
-xdrv VDD VSS CLK t2 t1 t0 charge clken repen ready TRIM2 TRIM1 TRIM0 CHARGE
+XDRV VDD VSS CLK t2 t1 t0 charge clken repen ready TRIM2 TRIM1 TRIM0 CHARGE
 + CLKC REPEN READY rctrim_drivers
 
 .ends rctrim_cosim
@@ -46,28 +46,28 @@ xdrv VDD VSS CLK t2 t1 t0 charge clken repen ready TRIM2 TRIM1 TRIM0 CHARGE
 + TRIM2 TRIM1 TRIM0 CHARGE CLKC REPEN READY
 
 * output buffers
-xbt2  LT2     VSS VSS VDD VDD TRIM2  sky130_fd_sc_hd__buf_4 ; drives all banks and the replica
-xbt1  LT1     VSS VSS VDD VDD TRIM1  sky130_fd_sc_hd__buf_4 ; drives all banks and the replica
-xbt0  LT0     VSS VSS VDD VDD TRIM0  sky130_fd_sc_hd__buf_4 ; drives all banks and the replica
-xbchg LCHARGE VSS VSS VDD VDD CHARGE sky130_fd_sc_hd__buf_2 ; one replica gate
-xbcen LCLKEN  VSS VSS VDD VDD clkenb sky130_fd_sc_hd__buf_2 ; one and2 input
-xbren LREPEN  VSS VSS VDD VDD REPEN  sky130_fd_sc_hd__buf_2 ; replica enable
-xbrdy LREADY  VSS VSS VDD VDD READY  sky130_fd_sc_hd__buf_2 ; reset and DAC enable
+XBT2  LT2     VSS VSS VDD VDD TRIM2  sky130_fd_sc_hd__buf_4 $ drives all banks and the replica
+XBT1  LT1     VSS VSS VDD VDD TRIM1  sky130_fd_sc_hd__buf_4 $ drives all banks and the replica
+XBT0  LT0     VSS VSS VDD VDD TRIM0  sky130_fd_sc_hd__buf_4 $ drives all banks and the replica
+XBCHG LCHARGE VSS VSS VDD VDD CHARGE sky130_fd_sc_hd__buf_2 $ one replica gate
+XBCEN LCLKEN  VSS VSS VDD VDD clkenb sky130_fd_sc_hd__buf_2 $ one and2 input
+XBREN LREPEN  VSS VSS VDD VDD REPEN  sky130_fd_sc_hd__buf_2 $ replica enable
+XBRDY LREADY  VSS VSS VDD VDD READY  sky130_fd_sc_hd__buf_2 $ reset and DAC enable
 
 * comparator clock gate
 * clkc_en is registered on the falling edge, so it moves only while CLK is
 * low and the gate output cannot produce a runt pulse.
-xclkc CLK clkenb VSS VSS VDD VDD CLKC sky130_fd_sc_hd__and2_1 ; drives one StrongARM clock input
+XCLKC CLK clkenb VSS VSS VDD VDD CLKC sky130_fd_sc_hd__and2_1 $ drives one StrongARM clock input
 
 * wire loads (estimated, remove when drawn)
-cwclk   CLK    VSS 10f
-cwclken clkenb VSS 3f
-cwt2    TRIM2  VSS 50f
-cwt1    TRIM1  VSS 50f
-cwt0    TRIM0  VSS 50f
-cwchg   CHARGE VSS 5f
-cwren   REPEN  VSS 5f
-cwrdy   READY  VSS 20f
-cwclkc  CLKC   VSS 5f
+CWCLK   CLK    VSS 10f
+CWCLKEN clkenb VSS 3f
+CWT2    TRIM2  VSS 50f
+CWT1    TRIM1  VSS 50f
+CWT0    TRIM0  VSS 50f
+CWCHG   CHARGE VSS 5f
+CWREN   REPEN  VSS 5f
+CWRDY   READY  VSS 20f
+CWCLKC  CLKC   VSS 5f
 
 .ends rctrim_drivers

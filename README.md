@@ -206,9 +206,6 @@ specification was replaced.
 - `doc/datasheet.rst`: the datasheet, with its generated result tables in
   `doc/datasheet_results.rst` and the model sweeps in
   `doc/sweep_results.rst`.
-- `doc/model.rst`: the real-number model, its parameters and figures.
-- `doc/calibration_logic.rst`: the layout and timing of the calibration
-  logic.
 - `doc/design_review.rst`: the review findings of the plan and of the first
   landing, with their fixes and the runs that cover them.
 - `doc/model.rst`: the real-number model, its parameter file and the
