@@ -11,13 +11,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "rctrim.sv", ROOT / "model" / "replica_model.sv", ROOT / "tests" / "rtl" / "tb_rctrim.sv"]
-FIGURES = ("failures", "unknown_outputs")
+FIGURES = ("failures", "unknown_outputs", "rate_codes", "rate_changes")
 LISTED = 20
 
 FIGURE = re.compile(r"^(\w+) = (.*)$")
 REPORTS = {"failures": "FAIL ", "unknown_outputs": "UNKNOWN "}
-OTHER = re.compile(r"^(search factor \d+\.\d+ code \S+ reference \d clocks \d+"
-                   r"|resets \d+ in a search \d+ after ready \d+ before the search \d+ searches done \d+"
+OTHER = re.compile(r"^(search rate [01]{2} factor \d+\.\d+ code \S+ reference \d clocks \d+"
+                   r"|reserved code held \d+ clocks"
+                   r"|rate change [01]{2} to [01]{2} at clock \d+ ready \S+ low after -?\d+ clocks"
+                   r"|resets \d+ in a search \d+ after ready \d+ before the search \d+ held \d+ searches done \d+"
+                   r"|rate moves with reset low \d+ with reset high \d+"
                    r"|\S+:\d+: \$finish called at \d+ \(1ps\))$")
 
 
@@ -58,7 +61,7 @@ def run_bench(program, *plusargs):
 
 def read_figures(log):
     figures = {}
-    reports = {name: [] for name in FIGURES}
+    reports = {name: [] for name in REPORTS}
     for line in log.splitlines():
         if not line.strip() or OTHER.match(line):
             continue
@@ -80,6 +83,7 @@ def read_figures(log):
     for name in FIGURES:
         if name not in figures:
             fail(f"{name} is missing from the log")
+    for name in REPORTS:
         if figures[name] != len(reports[name]):
             fail(f"{name} = {figures[name]}, but the log lists {len(reports[name])}")
     return figures, reports

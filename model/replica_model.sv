@@ -13,6 +13,8 @@ module replica_model #(
     input  logic       charge,
     input  logic       clkc,
     input  logic [2:0] trim,
+    input  logic       en4,
+    input  logic       en2,
     output logic       dec
 );
 
@@ -26,9 +28,12 @@ module replica_model #(
     // input on the charged node, which this model leaves out. At tt its search
     // ends on code 3, where this model at a factor of 1.0 ends on code 4
     // (DIVRESO calibration range, section 4).
+    // A sub-bank is the same bank in half-area cells, so two sub-banks (4 MHz)
+    // hold the capacitance of the landed bank.
     localparam real RESISTOR_UNITS   = 9.0;
     localparam real FIXED_CELLS      = 10.0;
-    localparam real CHARGE_NS        = 3000.0;
+    localparam real SUBBANK_SHARE    = 0.5;
+    localparam int  CHARGE_CLOCKS    = 12;
     localparam real THRESHOLD        = 10.0 / 21.0;
     localparam real DISCHARGE_TAU_NS = 10.0;
 
@@ -42,24 +47,35 @@ module replica_model #(
     // Equations
     // -------------------------------------------------------------------------
     // The switched cells hold 1, 2 and 4 unit cells, so the code is their count.
-    function automatic real time_constant_ns(input real factor, input real switched_cells);
-        return factor * RESISTOR_UNITS * UNIT_TAU_NS * (FIXED_CELLS + switched_cells);
+    // Sub-bank 1 is always on, EN4 adds sub-bank 2 and EN2 sub-banks 3 and 4.
+    function automatic int subbanks(input logic enable4, input logic enable2);
+        return 1 + int'(enable4) + 2 * int'(enable2);
     endfunction
 
-    function automatic real charged_level(input real factor, input real switched_cells, input real elapsed_ns);
-        return 1.0 - $exp(-elapsed_ns / time_constant_ns(factor, switched_cells));
+    function automatic real time_constant_ns(input real factor, input real switched_cells,
+                                             input int banks);
+        return factor * RESISTOR_UNITS * UNIT_TAU_NS * (FIXED_CELLS + switched_cells)
+               * SUBBANK_SHARE * banks;
+    endfunction
+
+    function automatic real charged_level(input real factor, input real switched_cells,
+                                          input int banks, input real elapsed_ns);
+        return 1.0 - $exp(-elapsed_ns / time_constant_ns(factor, switched_cells, banks));
     endfunction
 
     // decision after a full 12-clock charge from VREFN
-    function automatic logic crosses(input real factor, input int code);
-        return charged_level(factor, code, CHARGE_NS) > THRESHOLD;
+    function automatic logic crosses(input real factor, input int code, input int banks,
+                                     input real period_ns);
+        return charged_level(factor, code, banks, CHARGE_CLOCKS * period_ns) > THRESHOLD;
     endfunction
 
     // RC factor at which the replica meets the threshold exactly at the end of
     // the charge, with a real number of switched cells
-    function automatic real boundary_factor(input real switched_cells);
-        return CHARGE_NS / (RESISTOR_UNITS * UNIT_TAU_NS * (FIXED_CELLS + switched_cells)
-                            * $ln(1.0 / (1.0 - THRESHOLD)));
+    function automatic real boundary_factor(input real switched_cells, input int banks,
+                                            input real period_ns);
+        return CHARGE_CLOCKS * period_ns
+               / (RESISTOR_UNITS * UNIT_TAU_NS * (FIXED_CELLS + switched_cells) * SUBBANK_SHARE * banks
+                  * $ln(1.0 / (1.0 - THRESHOLD)));
     endfunction
 
     // -------------------------------------------------------------------------
@@ -76,10 +92,14 @@ module replica_model #(
         updated_ns = $realtime;
     endtask
 
-    always @(charge, replica_en, trim, rcfactor) begin
+    function automatic logic configured();
+        return !$isunknown(trim) && !$isunknown(en4) && !$isunknown(en2);
+    endfunction
+
+    always @(charge, replica_en, trim, en4, en2, rcfactor) begin
         advance();
-        charging = (charge === 1'b1) && (replica_en === 1'b1) && !$isunknown(trim);
-        if (!$isunknown(trim)) tau_ns = time_constant_ns(rcfactor, trim);
+        charging = (charge === 1'b1) && (replica_en === 1'b1) && configured();
+        if (configured()) tau_ns = time_constant_ns(rcfactor, trim, subbanks(en4, en2));
     end
 
     // -------------------------------------------------------------------------
@@ -90,8 +110,8 @@ module replica_model #(
     always @(posedge clkc) begin
         logic decision;
         advance();
-        if (replica_en !== 1'b1 || $isunknown(trim)) decision = 1'bx;
-        else                                         decision = level > THRESHOLD;
+        if (replica_en !== 1'b1 || !configured()) decision = 1'bx;
+        else                                       decision = level > THRESHOLD;
         dec <= #(DECISION_NS) decision;
     end
 

@@ -28,8 +28,8 @@ logic = load_bench("logic")
 
 
 def read_searches(log):
-    return [tuple(map(float, found)) for found in
-            re.findall(r"^search factor (\S+) code (\d) reference (\d) clocks (\d+)$", log, re.M)]
+    return [(rate, float(factor), int(code), int(reference), int(clocks)) for rate, factor, code, reference, clocks in
+            re.findall(r"^search rate (\d\d) factor (\S+) code (\d) reference (\d) clocks (\d+)$", log, re.M)]
 
 
 @pytest.fixture(scope="module")
@@ -37,40 +37,73 @@ def program(tmp_path_factory):
     return logic.compile_bench(tmp_path_factory.mktemp("logic"))
 
 
+def mutant(tmp_path, old, new):
+    """A copy of the design with one deliberate test bug, compiled with the bench."""
+    text = DESIGN.read_text()
+    assert old in text
+    design = tmp_path / "rctrim.sv"
+    design.write_text(text.replace(old, new))
+    return logic.compile_bench(tmp_path, [design, *logic.SOURCES[1:]])
+
+
 # -----------------------------------------------------------------------------
 # Calibration search in Icarus
 # -----------------------------------------------------------------------------
 # Codes worked out by hand from the replica constants: the search keeps code c
-# while factor * (10 + c) < 3 us / (9 * 35.83 ns * ln(21/11)) = 14.387.
+# while factor * (10 + c) < 3 us / (9 * 35.83 ns * ln(21/11)) = 14.387. The
+# clock of each rate scales with its sub-banks, so the codes hold at every rate.
 KNOWN_CODES = [(1.40, 0), (1.35, 0), (1.305, 1), (1.25, 1), (1.15, 2), (1.110, 2), (1.103, 3),
                (1.06, 3), (1.03, 3), (1.00, 4), (0.93, 5), (0.87, 6), (0.80, 7), (0.746, 7)]
+RATES = {"00": 0, "01": 1, "10": 2}
 
 
 @pytest.mark.parametrize("factor, code", KNOWN_CODES)
 def test_search_ends_on_known_code(program, factor, code):
     log = logic.run_bench(program, f"+rcfactor={factor}")
     figures, _ = logic.read_figures(log)
-    assert figures == {"failures": 0, "unknown_outputs": 0}, log
-    assert read_searches(log) == [(factor, code, code, 54)]
+    assert figures["failures"] == 0 and figures["unknown_outputs"] == 0, log
+    assert read_searches(log) == [("01", factor, code, code, 54)]
+
+
+@pytest.mark.parametrize("rate", ["00", "10"])
+@pytest.mark.parametrize("factor, code", [(1.305, 1), (1.103, 3), (0.93, 5)])
+def test_search_at_other_rates(program, rate, factor, code):
+    log = logic.run_bench(program, f"+rcfactor={factor}", f"+rate={RATES[rate]}")
+    figures, _ = logic.read_figures(log)
+    assert figures["failures"] == 0 and figures["unknown_outputs"] == 0, log
+    assert read_searches(log) == [(rate, factor, code, code, 54)]
 
 
 def test_whole_bench_passes(program):
     log = logic.run_bench(program)
     figures, _ = logic.read_figures(log)
-    assert figures == {"failures": 0, "unknown_outputs": 0}
+    assert figures == {"failures": 0, "unknown_outputs": 0, "rate_codes": 4, "rate_changes": 45}
 
-    # every code at least at its centre and on both sides of its boundaries
+    # every code at every rate, at least at its centre and on both sides of
+    # its boundaries
     searches = read_searches(log)
-    assert len(searches) == 25
-    codes = [int(code) for _, code, _, _ in searches]
-    assert all(codes.count(code) >= 3 for code in range(8))
+    for rate in RATES:
+        codes = [code for found, _, code, _, _ in searches if found == rate]
+        assert len(codes) >= 25
+        assert all(codes.count(code) >= 3 for code in range(8))
+
+    # every rate to every other code, at five moments of a run
+    changes = re.findall(r"^rate change (\d\d) to (\d\d) at clock (\d+) ready (\d) low after (\d+) clocks$",
+                         log, re.M)
+    assert len(changes) == 45
+    assert len({(start, end) for start, end, *_ in changes}) == 9
+    assert all(int(after) <= 4 for *_, after in changes)
+    assert any(ready == "1" for *_, ready, _ in changes)
+    assert re.search(r"^reserved code held \d+ clocks$", log, re.M)
 
     found = re.search(r"^resets (\d+) in a search (\d+) after ready (\d+) before the search (\d+) "
-                      r"searches done (\d+)$", log, re.M)
-    resets, in_search, after_ready, before_search, done = map(int, found.groups())
-    assert resets == in_search + after_ready + before_search == 400
-    assert in_search > 100 and after_ready > 50 and before_search > 0
+                      r"held (\d+) searches done (\d+)$", log, re.M)
+    resets, in_search, after_ready, before_search, held, done = map(int, found.groups())
+    assert resets == in_search + after_ready + before_search + held == 400
+    assert in_search > 100 and after_ready > 50 and before_search > 0 and held > 20
     assert done > 50
+    moves = re.search(r"^rate moves with reset low (\d+) with reset high (\d+)$", log, re.M)
+    assert int(moves[1]) > 50 and int(moves[2]) > 20
 
 
 def test_inverted_search_is_caught(tmp_path):
@@ -87,44 +120,83 @@ def test_inverted_search_is_caught(tmp_path):
 
 def test_reset_without_ready_gives_unknown_outputs(tmp_path):
     # deliberate test bug: READY is left out of the reset
-    text = DESIGN.read_text()
-    line = "            ready      <= 1'b0;\n        end else begin"
-    assert line in text
-    design = tmp_path / "rctrim.sv"
-    design.write_text(text.replace(line, "        end else begin"))
-    log = logic.run_bench(logic.compile_bench(tmp_path, [design, *logic.SOURCES[1:]]), "+rcfactor=1.0")
-    assert logic.read_figures(log)[0]["unknown_outputs"] > 0
+    program = mutant(tmp_path, "            ready      <= 1'b0;\n        end else if (halt) begin",
+                     "        end else if (halt) begin")
+    assert logic.read_figures(logic.run_bench(program, "+rcfactor=1.0"))[0]["unknown_outputs"] > 0
+
+
+def test_rate_change_without_hold_is_caught(tmp_path):
+    # deliberate test bug: a RATE change with RSTN high is ignored
+    program = mutant(tmp_path, "assign halt = moved_sync[1] || (rate_taken == RATE_RESERVED);",
+                     "assign halt = rate_taken == RATE_RESERVED;")
+    figures, reports = logic.read_figures(logic.run_bench(program))
+    assert figures["failures"] > 0
+    assert any("into a hold" in line for line in reports["failures"])
+    assert any("ready rose in a held run" in line for line in reports["failures"])
+
+
+def test_reserved_code_without_hold_is_caught(tmp_path):
+    # deliberate test bug: the reserved code starts a search
+    program = mutant(tmp_path, "assign halt = moved_sync[1] || (rate_taken == RATE_RESERVED);",
+                     "assign halt = moved_sync[1];")
+    figures, reports = logic.read_figures(logic.run_bench(program))
+    assert any("on the reserved code" in line for line in reports["failures"])
+
+
+def test_enable_swap_is_caught(tmp_path):
+    # deliberate test bug: EN2 decoded from the 8 MHz code
+    program = mutant(tmp_path, "assign en2 = rate_used == RATE_2MHZ;", "assign en2 = rate_used == RATE_8MHZ;")
+    log = logic.run_bench(program, "+rcfactor=1.0", "+rate=2")
+    figures, reports = logic.read_figures(log)
+    assert figures["failures"] > 0
+    assert any("after ready" in line for line in reports["failures"])
+
+
+def test_rate_taken_with_reset_high_is_caught(tmp_path):
+    # deliberate test bug: the rate register loads at every clock
+    program = mutant(tmp_path, "if (!run_n) rate_taken <= rate;", "rate_taken <= rate;")
+    figures, reports = logic.read_figures(logic.run_bench(program))
+    assert any("enables moved with RSTN high" in line for line in reports["failures"])
 
 
 # -----------------------------------------------------------------------------
 # Logic bench reader
 # -----------------------------------------------------------------------------
 
-LOGIC_LOG = """search factor 1.00000 code 4 reference 4 clocks 54
-FAIL code 101, reference 100, at 14126.000 ns, factor 1.00000
-resets 400 in a search 249 after ready 140 before the search 11 searches done 140
+LOGIC_LOG = """search rate 01 factor 1.00000 code 4 reference 4 clocks 54
+FAIL code 101, reference 100, at 14126.000 ns, rate 01, factor 1.00000
+reserved code held 74 clocks
+rate change 00 to 11 at clock 12 ready 0 low after 0 clocks
+resets 400 in a search 190 after ready 96 before the search 4 held 110 searches done 97
+rate moves with reset low 135 with reset high 48
 failures = 1
 unknown_outputs = 0
-tests/rtl/tb_rctrim.sv:349: $finish called at 4793375000 (1ps)
+rate_codes = 4
+rate_changes = 45
+tests/rtl/tb_rctrim.sv:634: $finish called at 8895625000 (1ps)
 """
 
 
 def test_logic_figures_are_read():
     figures, reports = logic.read_figures(LOGIC_LOG)
-    assert figures == {"failures": 1, "unknown_outputs": 0}
-    assert reports["failures"] == ["FAIL code 101, reference 100, at 14126.000 ns, factor 1.00000"]
+    assert figures == {"failures": 1, "unknown_outputs": 0, "rate_codes": 4, "rate_changes": 45}
+    assert reports["failures"] == ["FAIL code 101, reference 100, at 14126.000 ns, rate 01, factor 1.00000"]
 
 
 @pytest.mark.parametrize("log", [
     LOGIC_LOG.replace("failures = 1\n", ""),
     LOGIC_LOG.replace("unknown_outputs = 0\n", ""),
+    LOGIC_LOG.replace("rate_codes = 4\n", ""),
+    LOGIC_LOG.replace("rate_changes = 45\n", ""),
     LOGIC_LOG.replace("failures = 1", "failures = x"),
     LOGIC_LOG.replace("failures = 1", "failures = "),
     LOGIC_LOG.replace("failures = 1", "failures = -1"),
     LOGIC_LOG.replace("failures = 1", "failures = 0"),
     LOGIC_LOG.replace("unknown_outputs = 0", "unknown_outputs = 2"),
+    LOGIC_LOG.replace("rate_codes = 4", "rate_codes = four"),
     LOGIC_LOG + "failures = 1\n",
     LOGIC_LOG.replace("resets 400", "resets 4OO"),
+    LOGIC_LOG.replace("rate change 00 to 11", "rate change 00 to 3"),
     LOGIC_LOG + "Segmentation fault\n",
     LOGIC_LOG.replace("reference 100,", "reference = 100,"),
     "",
@@ -152,7 +224,7 @@ def test_logic_bench_prints_its_figures(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], capture_output=True, text=True,
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 0, done.stderr
-    assert done.stdout == "failures = 0\nunknown_outputs = 0\n"
+    assert done.stdout == "failures = 0\nunknown_outputs = 0\nrate_codes = 4\nrate_changes = 45\n"
     assert (tmp_path / "logic.log").exists()
 
 
