@@ -10,23 +10,29 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 
 from divreso import MeasurementError  # noqa: E402
 from divreso.polefit import fit_resonance  # noqa: E402
 from divreso.wrdata import read_wrdata  # noqa: E402
 
+# resonance of the nominal network at 4 MHz, which scales with the clock
+NOMINAL_FCLK_HZ = 4e6
 F0_NOMINAL_HZ = 38.73e3
 RESET_CODE = 3
-CLOCK_S = 250e-9
-# release on a falling edge, half a clock from any sampling edge
-RELEASE_S = 4.5 * CLOCK_S
-STOP_S = RELEASE_S + 57 * CLOCK_S
+# release on a falling edge, half a clock from any sampling edge, as the
+# search deck places it
+RELEASE_CLOCKS = 4.5
+STOP_CLOCKS = RELEASE_CLOCKS + 57
 WITNESS_TOLERANCE = 1e-6
+CLOCK_TOLERANCE = 1e-6
 
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|"
                    r"simulation\(s\) aborted|Unable to open|no such vector|"
                    r"Message: .*(failed to|cannot open|mismatched)|has already run", re.M)
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I)
+PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 
 # =============================================================================
 # Decks
@@ -38,188 +44,67 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|"
 # the same mismatch, and the core comes last in the AC session. The witness
 # value is compared between the two logs.
 
-SUPPLIES = """\
-* -----------------------------------------------------------------------------
-* Supplies and references
-* -----------------------------------------------------------------------------
-vsup   vsup   0      {{vdd}}
-rsup   vsup   vdd    0.5
-csup   vdd    0      100n
-vrp    vrp_s  0      {{vrefp}}
-rrp    vrp_s  vrefp  100
-vrn    vrn_s  0      {{vrefn}}
-rrn    vrn_s  vrefn  100
-vcm    vcm_s  0      {{(vrefp+vrefn)/2}}
-rcm    vcm_s  vcm    1k
-iib    vdd    ib     {{iref}}
-rib    vdd    ib     50meg
-"""
-
-CODE_SOURCES = """\
-vt0    t0_s   0      {level0}
-rt0    t0_s   t0     1k
-vt1    t1_s   0      {level1}
-rt1    t1_s   t1     1k
-vt2    t2_s   0      {level2}
-rt2    t2_s   t2     1k
-rrst   0      rst    1k
-"""
-
-COMMON = """\
-.include "{header}"
-.include "{netlist}"
-.include "{root}/spice/replica.spice"
-.include "{root}/spice/rctrim_cosim.spice"
-
-""" + SUPPLIES
-
-SEARCH_DECK = """DIVRESO trim search
-* =============================================================================
-* search.sp  calibration through the RTL
-* =============================================================================
-
-{common}
-.model rctrim_logic d_cosim simulation="ivlng" sim_args=["rctrim.vvp"]
-
-* -----------------------------------------------------------------------------
-* Clock and reset release
-* -----------------------------------------------------------------------------
-* The top level buffers CLK once for the quantizer and the logic.
-vclk   clk_s  0      pulse(0 {{vdd}} {clock_start} 1n 1n {clock_high} {clock})
-rclk   clk_s  clk    50
-xbclk  clk    0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
-cwclk  clki   0      20f
-vrstn  rstn_s 0      pwl(0 0 {release_start} 0 {release_end} {{vdd}})
-rrstn  rstn_s rstn   50
-
-* -----------------------------------------------------------------------------
-* Calibration
-* -----------------------------------------------------------------------------
-xcal vdd 0 clki rstn dec trim2 trim1 trim0 charge clkc repen ready rctrim_cosim
-xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 dec replica
-cready ready 0 20f
-xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.69 l=199.5
-
-.control
-save v(ready) v(trim2) v(trim1) v(trim0)
-* A 0.1 ns step keeps the first time point at 10 ps. From 20 ps, 3 of 60
-* mismatch runs stopped at the start with a time step too small.
-tran 0.1n {stop} 0 5n
-
-meas tran tready when v(ready)={half} rise=1
-meas tran bit2 find v(trim2) at={read}
-meas tran bit1 find v(trim1) at={read}
-meas tran bit0 find v(trim0) at={read}
-let code = 4 * (bit2 gt {half}) + 2 * (bit1 gt {half}) + (bit0 gt {half})
-echo "search code $&code ready $&tready"
-let witness = @r.xwitness.rbody[resistance]
-echo "witness $&witness"
-.endc
-
-.end
-"""
-
-AC_DECK = """DIVRESO trim resonator AC
-* =============================================================================
-* ac.sp  resonator core AC at the searched code and at the reset code
-* =============================================================================
-
-{common}
-* -----------------------------------------------------------------------------
-* Calibration devices at rest
-* -----------------------------------------------------------------------------
-* The same kit devices as the search session, in its order, with the clock
-* and every logic output held low.
-rclk   0      clk    50
-xbclk  clk    0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
-cwclk  clki   0      20f
-xdrv vdd 0 clki 0 0 0 0 0 0 0 trim2 trim1 trim0 charge clkc repen ready
-+ rctrim_drivers
-xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 dec replica
-cready ready 0 20f
-xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.69 l=199.5
-
-* -----------------------------------------------------------------------------
-* Core, code from its own sources
-* -----------------------------------------------------------------------------
-rinp   vcm    inp    1k
-rinn   vcm    inn    1k
-{code}xres vdd 0 inp inn sump sumn sump sumn outp outn vcm ib t0 t1 t2 rst resonator
-clp    outp   0      20f
-cln    outn   0      20f
-
-* The 1 MH inductors close the DC loop only, so a mismatch offset cannot rail
-* the op-amp in the operating point. They are open over the band.
-ldcp   outp   sump   1meg
-ldcn   outn   sumn   1meg
-
-* differential test current, as the DAC injects it
-iacp   0      sump   dc 0 ac 0.5
-iacn   sumn   0      dc 0 ac 0.5
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outn)
-
-* searched code
-ac dec 60 2k 500k
-let vout = v(outp) - v(outn)
-wrdata ac_trimmed.dat vout
-
-* reset code
-alter vt2 dc = {reset2}
-alter vt1 dc = {reset1}
-alter vt0 dc = {reset0}
-ac dec 60 2k 500k
-let vout = v(outp) - v(outn)
-wrdata ac_reset.dat vout
-
-let witness = @r.xwitness.rbody[resistance]
-echo "witness $&witness"
-.endc
-
-.end
-"""
-
 
 def fail(message):
     print(f"trim bench failed: {message}", file=sys.stderr)
     sys.exit(1)
 
 
-def levels(code, vdd):
-    return [f"{vdd * ((code >> bit) & 1):.6g}" for bit in range(3)]
+def fill_deck(name, folder, header, netlist, parameters):
+    """Copy of a deck of benches/ in folder, ready to run there.
 
-
-def common_part(header, netlist):
-    return COMMON.format(header=header, netlist=netlist, root=ROOT)
-
-
-def write_search_deck(folder, header, netlist, vdd):
-    text = SEARCH_DECK.format(
-        common=common_part(header, netlist),
-        clock=f"{CLOCK_S:.6g}", clock_start=f"{CLOCK_S - 0.5e-9:.6g}", clock_high=f"{CLOCK_S / 2 - 1e-9:.6g}",
-        release_start=f"{RELEASE_S - 0.5e-9:.6g}", release_end=f"{RELEASE_S + 0.5e-9:.6g}",
-        stop=f"{STOP_S:.6g}", read=f"{STOP_S - 20e-9:.6g}", half=f"{vdd / 2:.6g}")
-    deck = folder / "search.sp"
-    deck.write_text(text)
+    The includes header.spice and cells.spice become the sign-off header and
+    netlist, every other include an absolute path, and each parameter given
+    replaces the value of its own .param line, which must appear exactly once.
+    """
+    source = BENCHES / name
+    try:
+        lines = source.read_text().splitlines()
+    except OSError as error:
+        fail(f"cannot read the deck {source}: {error}")
+    given = {"header.spice": Path(header), "cells.spice": Path(netlist)}
+    found = dict.fromkeys(parameters, 0)
+    for index, line in enumerate(lines):
+        if include := INCLUDE.match(line):
+            target = given.get(include[1], (BENCHES / include[1]).resolve())
+            lines[index] = f'.include "{target}"'
+        elif (parameter := PARAMETER.match(line)) and parameter[1] in parameters:
+            found[parameter[1]] += 1
+            lines[index] = f".param {parameter[1]} = {parameters[parameter[1]]}"
+    if missing := [name for name in ("header.spice", "cells.spice")
+                   if not any(INCLUDE.match(line) and line.endswith(f'{given[name]}"') for line in lines)]:
+        fail(f"{source.name} does not include {', '.join(missing)}")
+    if wrong := [name for name, count in found.items() if count != 1]:
+        fail(f"{source.name} holds no single .param line for {', '.join(wrong)}")
+    deck = Path(folder) / name
+    deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def code_sources(code, vdd):
-    level0, level1, level2 = levels(code, vdd)
-    return CODE_SOURCES.format(level0=level0, level1=level1, level2=level2)
+def rate():
+    """Clock rate of the run, from SIGNOFF_FCLK, 4 MHz when it is not set."""
+    text = os.environ.get("SIGNOFF_FCLK", f"{NOMINAL_FCLK_HZ:g}")
+    try:
+        fclk = float(text)
+    except ValueError:
+        fail(f"SIGNOFF_FCLK is {text!r}, not a number")
+    if not 1e6 <= fclk <= 16e6:
+        fail(f"SIGNOFF_FCLK is {text}, not a clock rate of the modulator")
+    return fclk
 
 
-def write_ac_deck(folder, header, netlist, vdd, code):
-    reset0, reset1, reset2 = levels(RESET_CODE, vdd)
-    text = AC_DECK.format(
-        common=common_part(header, netlist), code=code_sources(code, vdd),
-        reset0=reset0, reset1=reset1, reset2=reset2)
-    deck = folder / "ac.sp"
-    deck.write_text(text)
-    return deck
+def enables(fclk):
+    """EN4, EN2 and EN8 of a rate as a 3-bit number, as the decks derive them."""
+    return 4 * (fclk < 6e6) + 2 * (fclk < 3e6) + (fclk > 6e6)
+
+
+def write_search_deck(folder, header, netlist, fclk):
+    return fill_deck("trim_search.spice", folder, header, netlist, {"fclk": f"{fclk:.8g}"})
+
+
+def write_ac_deck(folder, header, netlist, fclk, code):
+    return fill_deck("trim_ac.spice", folder, header, netlist,
+                     {"fclk": f"{fclk:.8g}", "trim_code": str(code), "reset_code": str(RESET_CODE)})
 
 
 def compile_logic(folder):
@@ -234,7 +119,19 @@ def compile_logic(folder):
 # Readers
 # =============================================================================
 
-def read_search(log, vdd):
+def read_search(log, vdd, fclk):
+    """Code that the search of one log ended on, after checking that it ran
+    at the clock of fclk, with its enables, and raised READY in time."""
+    clock = re.search(r"^search clock (\S+) enables (\S+)", log, re.M)
+    try:
+        clock_s, enabled = float(clock[1]), float(clock[2])
+    except (TypeError, ValueError):
+        fail("the clock and enables of the search are missing from the log")
+    if abs(clock_s * fclk - 1) > CLOCK_TOLERANCE:
+        fail(f"the search ran at a clock of {clock_s:.6g} s, not 1/{fclk:g} Hz")
+    if enabled != enables(fclk):
+        fail(f"the logic set the enables to {int(enabled):03b}, not {enables(fclk):03b} for {fclk:g} Hz")
+
     found = re.search(r"^search code (\S+) ready (\S+)", log, re.M)
     if not found:
         fail("the search result is missing from the log")
@@ -242,7 +139,7 @@ def read_search(log, vdd):
         code, ready = float(found[1]), float(found[2])
     except ValueError:
         fail(f"READY never rose or the code was not read ({found[0].strip()})")
-    if not RELEASE_S < ready < STOP_S or code != int(code) or not 0 <= code <= 7:
+    if not RELEASE_CLOCKS < ready * fclk < STOP_CLOCKS or code != int(code) or not 0 <= code <= 7:
         fail(f"search ended badly: code {found[1]}, READY at {found[2]} s")
 
     # every code bit must sit near a rail, or the code is not a code
@@ -312,12 +209,13 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         fail(f"run it through signoff, which sets {error}")
+    fclk = rate()
 
     compile_logic(folder)
-    search_log = run_ngspice(write_search_deck(folder, header, netlist, vdd))
-    code = read_search(search_log, vdd)
+    search_log = run_ngspice(write_search_deck(folder, header, netlist, fclk))
+    code = read_search(search_log, vdd, fclk)
 
-    ac_log = run_ngspice(write_ac_deck(folder, header, netlist, vdd, code))
+    ac_log = run_ngspice(write_ac_deck(folder, header, netlist, fclk, code))
     witness_search = read_witness(search_log, "search")
     witness_ac = read_witness(ac_log, "AC")
     if abs(witness_ac / witness_search - 1) > WITNESS_TOLERANCE:
@@ -326,10 +224,11 @@ def main():
 
     trimmed = read_resonance(folder / "ac_trimmed.dat")
     reset = read_resonance(folder / "ac_reset.dat")
+    nominal_hz = F0_NOMINAL_HZ * fclk / NOMINAL_FCLK_HZ
 
     print(f"trim_code = {code}")
-    print(f"tau_error_pct = {(F0_NOMINAL_HZ / trimmed.f0_hz - 1) * 100:.4f}")
-    print(f"tau_untrimmed_pct = {(F0_NOMINAL_HZ / reset.f0_hz - 1) * 100:.4f}")
+    print(f"tau_error_pct = {(nominal_hz / trimmed.f0_hz - 1) * 100:.4f}")
+    print(f"tau_untrimmed_pct = {(nominal_hz / reset.f0_hz - 1) * 100:.4f}")
     print(f"f0_khz = {trimmed.f0_hz / 1e3:.4f}")
     print(f"q = {trimmed.q:.4g}")
     print(f"inv_q = {1 / trimmed.q:.5f}")

@@ -395,7 +395,9 @@ def dac_pulse(time, current, period, first_clock, clocks):
     The bit is +1 for the clocks from first_clock on and -1 for the same
     number after them. Each edge is fitted as an exponential from its 50 %
     and 90 % points, and the amplitude is set so that the fitted pulse
-    carries the measured charge of a clock.
+    carries the measured charge of a clock. The falling edge is followed
+    into the first eighth of the next clock, before the next pulse starts,
+    because at a short period its tail runs past the clock edge.
     """
     _finite("dac_pulse", time, current)
     start_p = first_clock * period
@@ -415,8 +417,11 @@ def dac_pulse(time, current, period, first_clock, clocks):
             raise MeasurementError("dac_pulse: no pulse of the expected sign")
         rise50 = _crossings(t, i, 0.5 * plateau, True)
         rise90 = _crossings(t, i, 0.9 * plateau, True)
-        fall50 = _crossings(t, i, 0.5 * plateau, False)
-        fall10 = _crossings(t, i, 0.1 * plateau, False)
+        tail = (time >= t0) & (time <= t0 + 1.125 * period)
+        t_tail = time[tail] - t0
+        i_tail = sign * current[tail]
+        fall50 = _crossings(t_tail, i_tail, 0.5 * plateau, False)
+        fall10 = _crossings(t_tail, i_tail, 0.1 * plateau, False)
         if min(rise50.size, rise90.size, fall50.size, fall10.size) == 0:
             raise MeasurementError("dac_pulse: the pulse has no clean edges in its clock")
         tau_on = (rise90[0] - rise50[0]) / np.log(5)

@@ -23,6 +23,8 @@ ROOT         = Path(__file__).resolve().parent.parent
 SOURCE       = ROOT / "model" / "divreso_model.sv"
 PROGRAM      = "divreso_model"
 BUILD_FOLDER = ROOT / "build" / "model"
+# the most RK4 steps in a clock that the model accepts
+MAX_STEPS    = 4096
 VERILATOR_FLAGS = ("--binary", "-O3", "--build-jobs", "2",
                    "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O1")
 
@@ -30,12 +32,14 @@ VERILATOR_FLAGS = ("--binary", "-O3", "--build-jobs", "2",
 FULL_SCALE_V = 0.5
 SWING_MAX_V  = 0.6
 
-# -3 dBFS record
+# -3 dBFS record, its tone a fifth of the band (10 kHz at 4 MHz), so bin 81
+# of the record at every rate
 PEAK_LEVEL_DBFS   = -3.0
 PEAK_RECORDS      = 4
 RECORD_CLOCKS     = 2 ** 15
 SETTLE_CLOCKS     = 256
 TONE_HZ           = 10e3
+TONE_OF_BAND      = 0.2
 WINDOW            = "blackmanharris"
 LEAKAGE_MARGIN_DB = 20.0
 
@@ -462,15 +466,27 @@ def sweep(params, levels_dbfs=SWEEP_LEVELS_DBFS, tones_hz=SWEEP_TONES_HZ,
 # Figures of one parameter file
 # =============================================================================
 
-def peak_figures(binary, params, seed, fs, band):
+def band_name(band):
+    """Figure name of the SNDR in a band other than the record's own."""
+    return f"sndr_{band / 1e3:g}khz_db"
+
+
+def peak_figures(binary, params, seed, fs, band, other_bands=()):
     """SNDR, HD3, output peak and window leakage of the -3 dBFS records.
 
     One record's SNDR scatters by about a dB with its noise draw and with
     the smallest change of a parameter, so PEAK_RECORDS records of their own
-    seeds are run and their SNDR and HD3 averaged in dB.
+    seeds are run and their SNDR and HD3 averaged in dB. The tone lies at
+    TONE_OF_BAND of the band. The same records give the mean SNDR in each of
+    other_bands, which must be narrower than the band and hold the tone.
     """
-    fin = coherent_tone(TONE_HZ, RECORD_CLOCKS, fs)
+    fin = coherent_tone(TONE_OF_BAND * band, RECORD_CLOCKS, fs)
+    for other in other_bands:
+        if not fin < other < band:
+            raise MeasurementError(f"a band of {other:g} Hz does not lie between the tone "
+                                   f"({fin:g} Hz) and the band ({band:g} Hz)")
     sndrs, hd3s, margins, peaks = [], [], [], []
+    others = {other: [] for other in other_bands}
     for index in range(PEAK_RECORDS):
         record = tone_record(binary, params, 2 * RECORD_CLOCKS, seed + 100 * index,
                              amplitude_v=level_amplitude(PEAK_LEVEL_DBFS), fin_hz=fin)
@@ -478,19 +494,24 @@ def peak_figures(binary, params, seed, fs, band):
             raise MeasurementError(
                 f"the loop overloads at {PEAK_LEVEL_DBFS:g} dBFS (clock "
                 f"{record.overload_clock})")
-        result = sndr(record.bits[:RECORD_CLOCKS], fs, fin, band, window=WINDOW)
-        margin = leakage_margin_db(record.bits, RECORD_CLOCKS, fs, band, result)
-        if margin < LEAKAGE_MARGIN_DB:
-            raise MeasurementError(
-                f"{WINDOW} window leakage is only {margin:.1f} dB under the in-band "
-                f"noise, {LEAKAGE_MARGIN_DB:g} dB needed")
-        sndrs.append(result.sndr_db)
-        hd3s.append(result.hd3_dbc)
-        margins.append(margin)
+        for width in (band, *other_bands):
+            result = sndr(record.bits[:RECORD_CLOCKS], fs, fin, width, window=WINDOW)
+            margin = leakage_margin_db(record.bits, RECORD_CLOCKS, fs, width, result)
+            if margin < LEAKAGE_MARGIN_DB:
+                raise MeasurementError(
+                    f"{WINDOW} window leakage is only {margin:.1f} dB under the in-band "
+                    f"noise in {width:g} Hz, {LEAKAGE_MARGIN_DB:g} dB needed")
+            margins.append(margin)
+            if width == band:
+                sndrs.append(result.sndr_db)
+                hd3s.append(result.hd3_dbc)
+            else:
+                others[width].append(result.sndr_db)
         peaks.append(record.vout_pk)
     return [("sndr_db", float(np.mean(sndrs))), ("sndr_spread_db", float(np.ptp(sndrs))),
             ("hd3_dbc", float(np.mean(hd3s))), ("tone_hz", fin),
-            ("leakage_margin_db", float(min(margins))), ("vout_pk", float(max(peaks)))]
+            ("leakage_margin_db", float(min(margins))), ("vout_pk", float(max(peaks)))] + \
+        [(band_name(other), float(np.mean(values))) for other, values in others.items()]
 
 
 def bench_figures(binary, params, seed, fs, band):

@@ -218,9 +218,9 @@ The SNDR is measured by ``divreso.spectrum.sndr``, and 0 dBFS is a sine of
      - Definition
    * - sndr_db, hd3_dbc
      - SNDR in band and third harmonic of a -3 dBFS tone at bin 81 of 2^15
-       clocks (9.888 kHz, third harmonic in band), after 256 settling
-       clocks, Blackman-Harris window, the mean in dB of four records of
-       their own noise seeds
+       clocks (a fifth of the band, 9.888 kHz at 4 MHz, third harmonic in
+       band), after 256 settling clocks, Blackman-Harris window, the mean
+       in dB of four records of their own noise seeds
    * - sndr_spread_db
      - largest less smallest SNDR of the four records
    * - leakage_margin_db
@@ -354,7 +354,84 @@ the step check asked for more.
 The measured parameters of the corners, from the block runs of the model
 bench, are in the datasheet.
 
-6. Run time
+6. Model bench
+==============
+
+The model bench (benches/model.py) makes the block runs at one corner and
+one clock rate, fits the parameter file from them and prints the figures of
+the model. The rate is SIGNOFF_FCLK, 4 MHz when the row gives none, and the
+band is fclk/80. Each block run is a plain ngspice deck in benches/, listed
+below, and every deck of a core run takes its bias from the bias block with
+the enables of the rate and its bank from the code of the trim search at
+that rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Deck
+     - Run
+   * - trim_search.spice, trim_ac.spice
+     - the calibration search through the RTL at the rate's clock and RATE
+       code, then the core's AC at the code found (the trim bench's own
+       decks)
+   * - model_network.spice
+     - element values of the network, three differential port drives from
+       4 to 100 kHz at 4 MHz, scaled with the clock
+   * - model_amp_ac.spice, model_amp_dc.spice
+     - op-amp gain and input admittance in its network load, and its
+       transfer across 1.5 times the swing
+   * - model_comparator.spice
+     - comparator delay at +/-1 mV and offset on a slow ramp, at the
+       rate's clock
+   * - model_dac.spice
+     - DAC pulse into held summing nodes, CLK75 at the rate's clock
+   * - model_noise.spice
+     - input-referred noise over fclk/80 with the DAC in its gap
+
+The decks share block_sources.spice (supplies, references and the levels
+of RATE and of the enables, derived from fclk) and core_inputs.spice (bias,
+code and enables of the core). A deck runs by hand in a run folder of the
+bench, beside the sign-off header.spice and cells.spice, with fclk and its
+other parameters at their defaults. The bench runs a copy in its folder
+with the includes made absolute and its own values on the .param lines
+that it fills, which must each appear exactly once. fclk is set before the
+header is included, so a header of a row at another rate overrides it.
+
+At 4 MHz the bench prints every figure of section 4. At 2 and 8 MHz it
+leaves out the level sweep and the whole-circuit record, whose rows are at
+4 MHz only, so a run at those rates takes the peak records and the
+impulse run. At 8 MHz it prints sndr_osr80_db as well, the mean SNDR of
+the same four records in 50 kHz (OSR 80), each record's window leakage
+checked against that band too. Its tone lies at 19.78 kHz, so the third
+harmonic falls out of that band. The bench also prints the DAC current of
+the DAC run (dac_current_ua), which follows the res corner because Rdac is
+built from the filter's resistor unit.
+
+The rows of the model bench at 2 and 8 MHz are those of signoff/divreso.toml
+below, at tt, slow_cold and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Row
+     - Figure
+     - Limit
+   * - sndr_peak_rates
+     - model.sndr_db
+     - >= 64 dB
+   * - resonance_agreement_rates
+     - model.f0_error_pct
+     - -3 to 3 %
+   * - sndr_osr80_stretch
+     - model.sndr_osr80_db, 8 MHz only
+     - >= 68 dB, stretch
+   * - dac_current
+     - model.dac_current_ua, 4 MHz
+     - reported
+
+7. Run time
 ===========
 
 On the development machine the build takes about 11 s on two jobs, a
@@ -362,7 +439,7 @@ record of 2^15 clocks at 64 steps about 0.38 s, the 2,000-clock record
 0.04 s and the impulse run 0.01 s. The figures of one parameter file,
 build included, take about 19 s.
 
-7. Tests
+8. Tests
 ========
 
 ``tests/test_model_sim.py`` checks the model against answers found
@@ -378,5 +455,7 @@ give a bit density equal to the input current over the mean DAC current
 within 1 %, also with a comparator delay that shortens the pulse. The
 in-band noise of a record with a large noise_vrms must read noise_vrms
 within 10 %, and Icarus must give the same bits as Verilator over 300
-clocks. The fit, the dynamic range and the leakage check have tests with
-known answers and with bad input.
+clocks. The SNDR in a narrower band must equal the mean of the SNDR of
+the same records in that band, and the peak tone must fall on bin 81 at
+every rate. The fit, the dynamic range and the leakage check have tests
+with known answers and with bad input.

@@ -21,7 +21,7 @@ export RCTRIM_SDC = $(FLOW_SOURCE)/rctrim.sdc
 
 # The flow reads the period for synthesis from a literal -period, which
 # this SDC does not have.
-export ABC_CLOCK_PERIOD_IN_PS = 250000
+export ABC_CLOCK_PERIOD_IN_PS = 125000
 
 # -----------------------------------------------------------------------------
 # Corners

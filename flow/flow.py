@@ -23,6 +23,7 @@ WORK = ROOT / "build" / "flow"
 THREADS = 1
 LOG_TAIL = 40
 CORNERS = ("slow", "fast")
+PERIOD_LINE = re.compile(r"^clock period_ns\s+(\S+)\s*$", re.M)
 TOOLS = ("make", "yosys", "openroad", "klayout")
 
 
@@ -96,6 +97,20 @@ def one_thread_deck(deck, copy):
     return copy
 
 
+def read_period(text, where):
+    """Clock period that a corner report was timed at, in ns."""
+    found = PERIOD_LINE.findall(text)
+    if len(found) != 1:
+        raise MeasurementError(f"{where}: {len(found)} clock period lines, expected one")
+    try:
+        period = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{where}: clock period '{found[0]}' is not a number") from None
+    if not period > 0:
+        raise MeasurementError(f"{where}: clock period {found[0]} is not positive")
+    return period
+
+
 # -----------------------------------------------------------------------------
 # Flow and report
 # -----------------------------------------------------------------------------
@@ -127,6 +142,7 @@ def main():
         raise MeasurementError(f"the flow's corners are {corners}, not {list(CORNERS)}")
 
     reports = []
+    periods = []
     for corner in corners:
         libraries = variables.get(f"{corner.upper()}_LIB_FILES", "").split()
         if len(libraries) != 1:
@@ -139,6 +155,7 @@ def main():
                     "-exit", str(FLOW / "report.tcl")], log, corner_env,
                    f"the {corner} report")
         reports.append(parse_corner_report(text, corner, str(log)))
+        periods.append(read_period(text, str(log)))
 
     # Violations: routing DRC after detailed routing, DRC markers in the
     # filled GDS, antenna violations, and at each corner the max slew and max
@@ -156,6 +173,7 @@ def main():
               f"hold slack {report.hold_slack_ns:.4f} ns, {counts}")
     print(f"violations = {violations}")
     print(f"worst_slack_ns = {worst:.4f}")
+    print(f"clock_period_ns = {max(periods):.4g}")
 
 
 if __name__ == "__main__":

@@ -30,5 +30,9 @@ puts "figure max_cap_violations [sta::max_capacitance_violation_count]"
 puts "figure setup_check_failed [expr {$setup_clean ? 0 : 1}]"
 puts "figure antenna_violations [check_antennas]"
 
+# The period the block was timed at, read back from the constraints. The
+# line does not start with "figure", so the corner figures leave it out.
+puts "clock period_ns [get_property [get_clocks clk] period]"
+
 report_checks -path_delay max -format full_clock -digits 3
 report_checks -path_delay min -format full_clock -digits 3

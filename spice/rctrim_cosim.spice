@@ -4,8 +4,8 @@
 * The d_cosim model rctrim_logic is defined by the testbench, because only a
 * deck can give the path of the compiled RTL (build/rtl/rctrim.vvp).
 
-.subckt rctrim_cosim VDD VSS CLK RSTN DEC TRIM2 TRIM1 TRIM0 CHARGE CLKC REPEN
-+ READY
+.subckt rctrim_cosim VDD VSS CLK RSTN RATE1 RATE0 DEC TRIM2 TRIM1 TRIM0 EN4 EN2
++ EN8 CHARGE CLKC REPEN READY
 
 * -----------------------------------------------------------------------------
 * Bridges
@@ -21,18 +21,21 @@
 .model rctrim_out dac_bridge out_low=0 out_high={vdd} out_undef=0
 + t_rise=100p t_fall=100p
 
-AIN  [CLK RSTN DEC] [dclk drstn ddec] rctrim_in
-ALOG [dclk drstn ddec] [dt2 dt1 dt0 dcharge dclken drepen dready] rctrim_logic
-AOUT [dt2 dt1 dt0 dcharge dclken drepen dready]
-+    [t2 t1 t0 charge clken repen ready] rctrim_out
+* In a d_cosim vector the first node drives the most significant bit, and the
+* ports follow in the order of the module.
+AIN  [CLK RSTN RATE1 RATE0 DEC] [dclk drstn drate1 drate0 ddec] rctrim_in
+ALOG [dclk drstn drate1 drate0 ddec]
++    [dt2 dt1 dt0 den4 den2 den8 dcharge dclken drepen dready] rctrim_logic
+AOUT [dt2 dt1 dt0 den4 den2 den8 dcharge dclken drepen dready]
++    [t2 t1 t0 en4 en2 en8 charge clken repen ready] rctrim_out
 
 * -----------------------------------------------------------------------------
 * Kit buffers and clock gate
 * -----------------------------------------------------------------------------
 * CLK comes from the clock buffer of the top level, which also serves the
 * quantizer.
-XDRV VDD VSS CLK t2 t1 t0 charge clken repen ready TRIM2 TRIM1 TRIM0 CHARGE
-+ CLKC REPEN READY rctrim_drivers
+XDRV VDD VSS CLK t2 t1 t0 en4 en2 en8 charge clken repen ready TRIM2 TRIM1 TRIM0
++ EN4 EN2 EN8 CHARGE CLKC REPEN READY rctrim_drivers
 
 .ends rctrim_cosim
 
@@ -42,13 +45,16 @@ XDRV VDD VSS CLK t2 t1 t0 charge clken repen ready TRIM2 TRIM1 TRIM0 CHARGE
 * The L ports take the bridge outputs. A bench without the logic drives them
 * from sources and keeps every kit device of the block in the same order.
 
-.subckt rctrim_drivers VDD VSS CLK LT2 LT1 LT0 LCHARGE LCLKEN LREPEN LREADY
-+ TRIM2 TRIM1 TRIM0 CHARGE CLKC REPEN READY
+.subckt rctrim_drivers VDD VSS CLK LT2 LT1 LT0 LEN4 LEN2 LEN8 LCHARGE LCLKEN
++ LREPEN LREADY TRIM2 TRIM1 TRIM0 EN4 EN2 EN8 CHARGE CLKC REPEN READY
 
 * output buffers
 XBT2  LT2     VSS VSS VDD VDD TRIM2  sky130_fd_sc_hd__buf_4 $ drives all banks and the replica
 XBT1  LT1     VSS VSS VDD VDD TRIM1  sky130_fd_sc_hd__buf_4 $ drives all banks and the replica
 XBT0  LT0     VSS VSS VDD VDD TRIM0  sky130_fd_sc_hd__buf_4 $ drives all banks and the replica
+XBEN4 LEN4    VSS VSS VDD VDD EN4    sky130_fd_sc_hd__buf_4 $ sub-bank 2 of all banks and the replica
+XBEN2 LEN2    VSS VSS VDD VDD EN2    sky130_fd_sc_hd__buf_4 $ sub-banks 3 and 4, and the bias
+XBEN8 LEN8    VSS VSS VDD VDD EN8    sky130_fd_sc_hd__buf_2 $ one bias segment
 XBCHG LCHARGE VSS VSS VDD VDD CHARGE sky130_fd_sc_hd__buf_2 $ one replica gate
 XBCEN LCLKEN  VSS VSS VDD VDD clkenb sky130_fd_sc_hd__buf_2 $ one and2 input
 XBREN LREPEN  VSS VSS VDD VDD REPEN  sky130_fd_sc_hd__buf_2 $ replica enable
@@ -65,6 +71,9 @@ CWCLKEN clkenb VSS 3f
 CWT2    TRIM2  VSS 50f
 CWT1    TRIM1  VSS 50f
 CWT0    TRIM0  VSS 50f
+CWEN4   EN4    VSS 50f
+CWEN2   EN2    VSS 60f
+CWEN8   EN8    VSS 10f
 CWCHG   CHARGE VSS 5f
 CWREN   REPEN  VSS 5f
 CWRDY   READY  VSS 20f

@@ -207,6 +207,24 @@ def test_dac_pulse_is_found():
     assert abs(found.asymmetry) < 1e-3
 
 
+def test_dac_pulse_with_its_tail_past_the_clock():
+    # 8 MHz: a 9 ns tail from 109 ns is at 17 % of the plateau at the edge
+    period = 125e-9
+    time = np.arange(0, 11 * period, 0.05e-9)
+    total = np.zeros_like(time)
+    for k in range(2, 11):
+        sign = 1.0 if k < 6 else -1.0
+        t = time - k * period
+        rise = 1 - np.exp(-np.maximum(t - 16e-9, 0) / 3e-9)
+        fall = 1 - np.exp(-np.maximum(t - 109e-9, 0) / 9e-9)
+        total += sign * 0.7e-6 * (rise - fall)
+    found = blockfit.dac_pulse(time, total, period, 2, 4)
+    assert found.off_s == pytest.approx(109e-9, abs=0.3e-9)
+    assert found.tau_off_s == pytest.approx(9e-9, rel=0.05)
+    assert found.on_s == pytest.approx(16e-9, abs=0.3e-9)
+    assert found.current_a == pytest.approx(0.7e-6, rel=1e-2)
+
+
 def test_dac_pulse_of_the_wrong_sign_fails():
     time, current = pulse_record()
     with pytest.raises(MeasurementError):

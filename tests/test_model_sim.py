@@ -248,6 +248,36 @@ def test_nominal_sndr(binary, peak_record, tmp_path):
         nominal.sndr_db - 6)
 
 
+def test_other_band_against_the_records(binary, peak_record):
+    # the SNDR in a narrower band is the mean of sndr() on the same records
+    record, fin = peak_record
+    clocks = model_sim.RECORD_CLOCKS
+    figures = dict(model_sim.peak_figures(binary, NOMINAL, 1, FS, BAND, [25e3]))
+    assert figures["tone_hz"] == fin
+    expected = []
+    for index in range(model_sim.PEAK_RECORDS):
+        bits = record.bits if index == 0 else model_sim.tone_record(
+            binary, NOMINAL, 2 * clocks, 1 + 100 * index,
+            amplitude_v=model_sim.level_amplitude(-3), fin_hz=fin).bits
+        expected.append(sndr(bits[:clocks], FS, fin, 25e3, window="blackmanharris").sndr_db)
+    assert figures[model_sim.band_name(25e3)] == pytest.approx(np.mean(expected), abs=1e-9)
+    assert figures[model_sim.band_name(25e3)] > figures["sndr_db"]
+    assert model_sim.band_name(50e3) == "sndr_50khz_db"
+
+
+@pytest.mark.parametrize("fs, band", [(2e6, 25e3), (4e6, 50e3), (8e6, 100e3)])
+def test_peak_tone_is_bin_81_at_every_rate(fs, band):
+    tone = model_sim.coherent_tone(model_sim.TONE_OF_BAND * band, model_sim.RECORD_CLOCKS, fs)
+    assert tone * model_sim.RECORD_CLOCKS / fs == pytest.approx(81)
+
+
+@pytest.mark.parametrize("other", [5e3, 50e3, 80e3])
+def test_other_band_outside_fails(binary, other):
+    # below the tone, equal to the band, above the band
+    with pytest.raises(MeasurementError):
+        model_sim.peak_figures(binary, NOMINAL, 1, FS, BAND, [other])
+
+
 def test_window_leakage_on_the_model(peak_record):
     record, fin = peak_record
     clocks = model_sim.RECORD_CLOCKS

@@ -239,24 +239,114 @@ def load_trim_bench():
 SEARCH_LOG = """bit2                =  1.800000e+00
 bit1                =  3.100000e-09
 bit0                =  1.799900e+00
+search clock 2.5E-07 enables 4
 search code 5 ready 1.42500E-05
 """
 
 
 def test_search_code_is_read():
-    assert load_trim_bench().read_search(SEARCH_LOG, 1.8) == 5
+    assert load_trim_bench().read_search(SEARCH_LOG, 1.8, 4e6) == 5
 
 
-@pytest.mark.parametrize("log", [
-    SEARCH_LOG.replace("search code 5 ready 1.42500E-05", "search code 5 ready "),
-    SEARCH_LOG.replace("1.42500E-05", "2.0E-04"),
-    SEARCH_LOG.replace("bit1                =  3.100000e-09", "bit1                =  9.000000e-01"),
-    SEARCH_LOG.replace("bit0                =  1.799900e+00\n", ""),
-    "",
+def test_search_at_8mhz_is_read():
+    log = SEARCH_LOG.replace("2.5E-07 enables 4", "1.25E-07 enables 1").replace("1.42500E-05", "7.25E-06")
+    assert load_trim_bench().read_search(log, 1.8, 8e6) == 5
+
+
+@pytest.mark.parametrize("log, fclk", [
+    (SEARCH_LOG.replace("search code 5 ready 1.42500E-05", "search code 5 ready "), 4e6),
+    (SEARCH_LOG.replace("1.42500E-05", "2.0E-04"), 4e6),
+    (SEARCH_LOG.replace("bit1                =  3.100000e-09", "bit1                =  9.000000e-01"), 4e6),
+    (SEARCH_LOG.replace("bit0                =  1.799900e+00\n", ""), 4e6),
+    (SEARCH_LOG.replace("search clock 2.5E-07 enables 4\n", ""), 4e6),
+    (SEARCH_LOG.replace("enables 4", "enables 6"), 4e6),
+    (SEARCH_LOG.replace("enables 4", "enables x"), 4e6),
+    # a 4 MHz search read as one at 2 or 8 MHz
+    (SEARCH_LOG, 2e6),
+    (SEARCH_LOG, 8e6),
+    ("", 4e6),
 ])
-def test_search_log_faults_fail(log):
+def test_search_log_faults_fail(log, fclk):
     with pytest.raises(SystemExit):
-        load_trim_bench().read_search(log, 1.8)
+        load_trim_bench().read_search(log, 1.8, fclk)
+
+
+@pytest.mark.parametrize("fclk, bits", [(2e6, 0b110), (4e6, 0b100), (8e6, 0b001)])
+def test_enables_of_each_rate(fclk, bits):
+    assert load_trim_bench().enables(fclk) == bits
+
+
+@pytest.mark.parametrize("text, fclk", [(None, 4e6), ("2000000.0", 2e6), ("8e6", 8e6)])
+def test_rate_is_read(monkeypatch, text, fclk):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_FCLK", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_FCLK", text)
+    assert load_trim_bench().rate() == fclk
+
+
+@pytest.mark.parametrize("text", ["", "fast", "4", "-4e6", "nan", "4e9"])
+def test_bad_rate_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_FCLK", text)
+    with pytest.raises(SystemExit):
+        load_trim_bench().rate()
+
+
+# -----------------------------------------------------------------------------
+# Deck files
+# -----------------------------------------------------------------------------
+DECKS = sorted(path.name for path in (ROOT / "benches").glob("*.spice")
+               if path.read_text().startswith("DIVRESO ") and path.name.startswith(("trim_", "model_")))
+
+
+def test_every_deck_file_is_filled(tmp_path):
+    # the decks that the two benches read, each with its own placeholders
+    assert DECKS == ["model_amp_ac.spice", "model_amp_dc.spice", "model_comparator.spice", "model_dac.spice",
+                     "model_network.spice", "model_noise.spice", "trim_ac.spice", "trim_search.spice"]
+    bench = load_trim_bench()
+    for name in DECKS:
+        deck = bench.fill_deck(name, tmp_path, tmp_path / "h.spice", tmp_path / "c.spice", {"fclk": "8e6"})
+        text = deck.read_text()
+        assert f'.include "{tmp_path / "h.spice"}"' in text
+        assert f'.include "{tmp_path / "c.spice"}"' in text
+        assert ".param fclk = 8e6" in text
+        for line in text.splitlines():
+            if line.startswith(".include"):
+                assert Path(line.split('"')[1]).is_absolute()
+                if not line.endswith(('h.spice"', 'c.spice"')):
+                    assert Path(line.split('"')[1]).is_file(), line
+        # the default comes before the header, so a row's own fclk takes over
+        assert text.index(".param fclk") < text.index(f'.include "{tmp_path / "h.spice"}"')
+
+
+def test_deck_parameters_are_filled(tmp_path):
+    bench = load_trim_bench()
+    deck = bench.fill_deck("trim_ac.spice", tmp_path, "/h.spice", "/c.spice",
+                           {"fclk": "2e6", "trim_code": "6", "reset_code": "3"})
+    parameters = dict(re.findall(r"^\.param (\w+) = (\S+)$", deck.read_text(), re.M))
+    assert (parameters["fclk"], parameters["trim_code"], parameters["reset_code"]) == ("2e6", "6", "3")
+
+
+def test_deck_fill_faults_fail(tmp_path):
+    bench = load_trim_bench()
+    with pytest.raises(SystemExit):
+        bench.fill_deck("trim_search.spice", tmp_path, "/h.spice", "/c.spice", {"trim_code": "4"})
+    with pytest.raises(SystemExit):
+        bench.fill_deck("absent.spice", tmp_path, "/h.spice", "/c.spice", {})
+    # a deck without the sign-off netlist
+    (bench.BENCHES / "test_no_cells.spice").unlink(missing_ok=True)
+    try:
+        broken = bench.BENCHES / "test_no_cells.spice"
+        broken.write_text("title\n.param fclk = 4e6\n.include header.spice\n.end\n")
+        with pytest.raises(SystemExit):
+            bench.fill_deck(broken.name, tmp_path, "/h.spice", "/c.spice", {"fclk": "4e6"})
+        # a placeholder given twice
+        broken.write_text("title\n.param fclk = 4e6\n.param fclk = 2e6\n.include header.spice\n"
+                          ".include cells.spice\n.end\n")
+        with pytest.raises(SystemExit):
+            bench.fill_deck(broken.name, tmp_path, "/h.spice", "/c.spice", {"fclk": "4e6"})
+    finally:
+        broken.unlink(missing_ok=True)
 
 
 def resonator_response(f0_hz, q, freq_hz):
