@@ -32,11 +32,13 @@ RT0   LOGICHI T0   1k
 RT1   LOGICHI T1   1k
 RT2   0       T2   1k
 RRST  0       RST  1k
+REN4  LOGICHI EN4  1k
+REN2  0       EN2  1k
 
 * -----------------------------------------------------------------------------
 * Core, closed as in the modulator
 * -----------------------------------------------------------------------------
-XDUT  VDD 0 INP INN SUMP SUMN SUMP SUMN OUTP OUTN VCM IB T0 T1 T2 RST resonator
+XDUT  VDD 0 INP INN SUMP SUMN SUMP SUMN OUTP OUTN VCM IB T0 T1 T2 EN4 EN2 RST resonator
 
 * Comparator load, held in evaluation
 RCLK  LOGICHI CLK 1k

@@ -44,6 +44,8 @@ RT0   LOGICHI T0     1k noisy=0
 RT1   LOGICHI T1     1k noisy=0
 RT2   0       T2     1k noisy=0
 RRST  0       RST    1k noisy=0
+REN4  LOGICHI EN4    1k noisy=0
+REN2  0       EN2    1k noisy=0
 REN   LOGICHI EN     1k noisy=0
 RC75  0       CLK75  1k noisy=0
 RD    LOGICHI D      1k noisy=0
@@ -52,7 +54,7 @@ RDB   0       DB     1k noisy=0
 * -----------------------------------------------------------------------------
 * Core and DAC
 * -----------------------------------------------------------------------------
-XDUT  VDD 0 INP INN SUMP SUMN SUMP SUMN OUTP OUTN VCM IB T0 T1 T2 RST resonator
+XDUT  VDD 0 INP INN SUMP SUMN SUMP SUMN OUTP OUTN VCM IB T0 T1 T2 EN4 EN2 RST resonator
 XDAC  VDD 0 D DB CLK75 EN VREFP VREFN SUMP SUMN dac
 LDCP  OUTP SUMP 1meg
 LDCN  OUTN SUMN 1meg
