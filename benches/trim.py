@@ -99,7 +99,7 @@ rrstn  rstn_s rstn   50
 * Calibration
 * -----------------------------------------------------------------------------
 xcal vdd 0 clki rstn dec trim2 trim1 trim0 charge clkc repen ready rctrim_cosim
-xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 dec replica
+xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 en4 en2 dec replica
 cready ready 0 20f
 xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.69 l=199.5
 
@@ -138,7 +138,7 @@ xbclk  clk    0 0 vdd vdd clki sky130_fd_sc_hd__clkbuf_2
 cwclk  clki   0      20f
 xdrv vdd 0 clki 0 0 0 0 0 0 0 trim2 trim1 trim0 charge clkc repen ready
 + rctrim_drivers
-xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 dec replica
+xrep vdd 0 vrefp vrefn repen charge clkc trim0 trim1 trim2 en4 en2 dec replica
 cready ready 0 20f
 xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.69 l=199.5
 
