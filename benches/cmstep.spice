@@ -7,36 +7,52 @@ DIVRESO core common-mode step
 .include spice/cmfb.spice
 .include spice/capbank.spice
 .include spice/resonator.spice
+.include spice/bias.spice
 .include spice/strongarm.spice
 
-.param vdd=1.8 vcm=0.9 ibias=2u istep=1u
+.param vdd=1.8 vcm=0.9 iref=2u vrefp=1.3 vrefn=0.5 fclk=4e6 istep=1u
 
 * -----------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, references and bias
 * -----------------------------------------------------------------------------
-VSUP  SUPPLY  0    {vdd}
-RSUP  SUPPLY  VDD  1
-CDEC  VDD     0    100p
-VREF  CMSRC   0    {vcm}
-RCM   CMSRC   VCM  1k
-IBIAS VDD     IB   {ibias}
-RIB   VDD     IB   50meg
+VSUP  SUPPLY  0      {vdd}
+RSUP  SUPPLY  VDD    1
+CDEC  VDD     0      100p
+VREF  CMSRC   0      {vcm}
+RCM   CMSRC   VCM    1k
+VRP   REFPSRC 0      {vrefp}
+RRP   REFPSRC VREFP  100
+VRN   REFNSRC 0      {vrefn}
+RRN   REFNSRC VREFN  100
+IIREF VDD     IREF   {iref}
+RIREF VDD     IREF   50meg
+
+* The core's VCM stays on the bench source, so the divider output is left
+* on its own node.
+XBIAS VDD 0 IREF VREFP VREFN VCMDIV IBRES EN2 EN8 bias
 
 * -----------------------------------------------------------------------------
-* Inputs at the common mode, code 3, reset low
+* Inputs at the common mode, code 3, reset low, enables from the rate
 * -----------------------------------------------------------------------------
-RINP  CMSRC   INP  1k
-RINN  CMSRC   INN  1k
-VHI   LOGICHI 0    {vdd}
-RT0   LOGICHI T0   1k
-RT1   LOGICHI T1   1k
-RT2   0       T2   1k
-RRST  0       RST  1k
+RINP  CMSRC   INP    1k
+RINN  CMSRC   INN    1k
+VHI   LOGICHI 0      {vdd}
+RT0   LOGICHI T0     1k
+RT1   LOGICHI T1     1k
+RT2   0       T2     1k
+RRST  0       RST    1k
+VEN4  EN4SRC  0      {fclk < 6e6 ? vdd : 0}
+REN4  EN4SRC  EN4    1k
+VEN2  EN2SRC  0      {fclk < 3e6 ? vdd : 0}
+REN2  EN2SRC  EN2    1k
+VEN8  EN8SRC  0      {fclk > 6e6 ? vdd : 0}
+REN8  EN8SRC  EN8    1k
 
 * -----------------------------------------------------------------------------
 * Core, closed as in the modulator
 * -----------------------------------------------------------------------------
-XDUT  VDD 0 INP INN SUMP SUMN SUMP SUMN OUTP OUTN VCM IB T0 T1 T2 RST resonator
+XDUT  VDD 0 INP INN SUMP SUMN SUMP SUMN OUTP OUTN VCM IBRES T0 T1 T2 EN4 EN2 RST
++ resonator
 
 * Comparator load, held in evaluation
 RCLK  LOGICHI CLK 1k

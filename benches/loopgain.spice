@@ -7,36 +7,56 @@ DIVRESO core loop gain by double injection
 .include spice/cmfb.spice
 .include spice/capbank.spice
 .include spice/resonator.spice
+.include spice/bias.spice
 .include spice/strongarm.spice
 
-.param vdd=1.8 vcm=0.9 ibias=2u
+.param vdd=1.8 vcm=0.9 iref=2u vrefp=1.3 vrefn=0.5 fclk=4e6
+.csparam fclk_hz = {fclk}
 
 * -----------------------------------------------------------------------------
-* Supplies and bias
+* Supplies, references and bias
 * -----------------------------------------------------------------------------
-VSUP  SUPPLY 0    {vdd}
-RSUP  SUPPLY VDD  1
-CDEC  VDD    0    100p
-VREF  CMSRC  0    {vcm}
-RCM   CMSRC  VCM  1k
-IBIAS VDD    IB   {ibias}
-RIB   VDD    IB   50meg
+VSUP  SUPPLY  0      {vdd}
+RSUP  SUPPLY  VDD    1
+CDEC  VDD     0      100p
+VREF  CMSRC   0      {vcm}
+RCM   CMSRC   VCM    1k
+VRP   REFPSRC 0      {vrefp}
+RRP   REFPSRC VREFP  100
+VRN   REFNSRC 0      {vrefn}
+RRN   REFNSRC VREFN  100
+IIREF VDD     IREF   {iref}
+RIREF VDD     IREF   50meg
+
+* The core's VCM stays on the bench source, so the divider output is left
+* on its own node.
+XBIAS VDD 0 IREF VREFP VREFN VCMDIV IBRES EN2 EN8 bias
 
 * -----------------------------------------------------------------------------
-* Inputs at the common mode, code 3, reset low
+* Inputs at the common mode, code 3, reset low, enables from the rate
 * -----------------------------------------------------------------------------
-RINP  CMSRC  INP  1k
-RINN  CMSRC  INN  1k
-VHI   LOGICHI 0   {vdd}
-RT0   LOGICHI T0  1k
-RT1   LOGICHI T1  1k
-RT2   0       T2  1k
-RRST  0       RST 1k
+RINP  CMSRC   INP    1k
+RINN  CMSRC   INN    1k
+VHI   LOGICHI 0      {vdd}
+RT0   LOGICHI T0     1k
+RT1   LOGICHI T1     1k
+RT2   0       T2     1k
+RRST  0       RST    1k
+VEN4  EN4SRC  0      {fclk < 6e6 ? vdd : 0}
+REN4  EN4SRC  EN4    1k
+VEN2  EN2SRC  0      {fclk < 3e6 ? vdd : 0}
+REN2  EN2SRC  EN2    1k
+VEN8  EN8SRC  0      {fclk > 6e6 ? vdd : 0}
+REN8  EN8SRC  EN8    1k
 
 * -----------------------------------------------------------------------------
 * Core
 * -----------------------------------------------------------------------------
-XDUT VDD 0 INP INN SUMP SUMN AINP AINN OUTP OUTN VCM IB T0 T1 T2 RST resonator
+* The core has a supply branch of its own, so the operating point gives the
+* current of the op-amp and CMFB alone.
+VCORE VDD     VDDCORE 0
+XDUT  VDDCORE 0 INP INN SUMP SUMN AINP AINN OUTP OUTN VCM IBRES T0 T1 T2 EN4 EN2
++ RST resonator
 
 * Comparator as the load, held in evaluation, where its input pair conducts
 * and loads the outputs most
@@ -59,6 +79,8 @@ IINN  AINN 0    dc 0 ac 0
 .control
 set noaskquit
 op
+let i_core_ua = 1e6 * i(vcore)
+print i_core_ua
 
 * voltage injection
 ac dec 40 10 1g
@@ -131,7 +153,8 @@ if last_falling >= 0
   if pm_deg > 180
     let pm_deg = pm_deg - 360
   end
-  print ugbw_mhz pm_deg
+  let ugbw_per_clock = fx[last_falling] / fclk_hz
+  print ugbw_mhz ugbw_per_clock pm_deg
 else
   echo "no falling crossing above 1 MHz"
 end
