@@ -76,7 +76,7 @@ voutp  outp   0      dc {{(vrefp+vrefn)/2}} ac 0
 voutn  outn   0      dc {{(vrefp+vrefn)/2}} ac 0
 vainp  ainp   0      dc {{(vrefp+vrefn)/2}}
 vainn  ainn   0      dc {{(vrefp+vrefn)/2}}
-xres vdd 0 inp inn sump sumn ainp ainn outp outn vcm ib t0 t1 t2 rst resonator
+xres vdd 0 inp inn sump sumn ainp ainn outp outn vcm ib t0 t1 t2 en4 en2 rst resonator
 
 .control
 set wr_singlescale
@@ -94,7 +94,7 @@ rinp   vcm    inp    1k
 rinn   vcm    inn    1k
 vsump  sump   0      dc {{(vrefp+vrefn)/2}}
 vsumn  sumn   0      dc {{(vrefp+vrefn)/2}}
-xres vdd 0 inp inn sump sumn ainp ainn outp outn vcm ib t0 t1 t2 rst resonator
+xres vdd 0 inp inn sump sumn ainp ainn outp outn vcm ib t0 t1 t2 en4 en2 rst resonator
 clp    outp   0      {load}
 cln    outn   0      {load}
 """
@@ -249,7 +249,7 @@ ren    hi     en     1k noisy=0
 rc75   0      ck75   1k noisy=0
 rd     hi     d      1k noisy=0
 rdb    0      db     1k noisy=0
-xres vdd 0 inp inn sump sumn sump sumn outp outn vcm ib t0 t1 t2 rst resonator
+xres vdd 0 inp inn sump sumn sump sumn outp outn vcm ib t0 t1 t2 en4 en2 rst resonator
 xdac vdd 0 d db ck75 en vrefp vrefn sump sumn dac
 ldcp   outp   sump   1meg
 ldcn   outn   sumn   1meg

@@ -53,6 +53,9 @@ vcm    vcm_s  0      {{(vrefp+vrefn)/2}}
 rcm    vcm_s  vcm    1k
 iib    vdd    ib     {{iref}}
 rib    vdd    ib     50meg
+ven4   en4_s  0      {{vdd}}
+ren4   en4_s  en4    1k
+ren2   0      en2    1k
 """
 
 CODE_SOURCES = """\
@@ -144,7 +147,7 @@ xwitness vdd vdd 0 sky130_fd_pr__res_high_po w=0.69 l=199.5
 * -----------------------------------------------------------------------------
 rinp   vcm    inp    1k
 rinn   vcm    inn    1k
-{code}xres vdd 0 inp inn sump sumn sump sumn outp outn vcm ib t0 t1 t2 rst resonator
+{code}xres vdd 0 inp inn sump sumn sump sumn outp outn vcm ib t0 t1 t2 en4 en2 rst resonator
 clp    outp   0      20f
 cln    outn   0      20f
 

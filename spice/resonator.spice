@@ -2,7 +2,7 @@
 * resonator.spice  single op-amp third-order resonator core
 * =============================================================================
 
-.subckt resonator VDD VSS INP INN SUMP SUMN AINP AINN OUTP OUTN VCM IB T0 T1 T2 RST
+.subckt resonator VDD VSS INP INN SUMP SUMN AINP AINN OUTP OUTN VCM IB T0 T1 T2 EN4 EN2 RST
 
 * -----------------------------------------------------------------------------
 * Op-amp and common-mode feedback
@@ -15,16 +15,16 @@ XCMF VDD VSS OUTP OUTN VCM CTL IB cmfb
 * -----------------------------------------------------------------------------
 * C1 and C3 are two banks each, C2 one. Switches face VX for C1 and VY for
 * C2 and C3, away from the summing node and the output.
-XC1PA SUMP VXP T0 T1 T2 VDD VSS capbank
-XC1PB SUMP VXP T0 T1 T2 VDD VSS capbank
-XC2P  VXP  VYP T0 T1 T2 VDD VSS capbank
-XC3PA OUTP VYP T0 T1 T2 VDD VSS capbank
-XC3PB OUTP VYP T0 T1 T2 VDD VSS capbank
-XC1NA SUMN VXN T0 T1 T2 VDD VSS capbank
-XC1NB SUMN VXN T0 T1 T2 VDD VSS capbank
-XC2N  VXN  VYN T0 T1 T2 VDD VSS capbank
-XC3NA OUTN VYN T0 T1 T2 VDD VSS capbank
-XC3NB OUTN VYN T0 T1 T2 VDD VSS capbank
+XC1PA SUMP VXP T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC1PB SUMP VXP T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC2P  VXP  VYP T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC3PA OUTP VYP T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC3PB OUTP VYP T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC1NA SUMN VXN T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC1NB SUMN VXN T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC2N  VXN  VYN T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC3NA OUTN VYN T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC3NB OUTN VYN T0 T1 T2 EN4 EN2 VDD VSS capbank
 
 * -----------------------------------------------------------------------------
 * Resistors, P half
