@@ -15,6 +15,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from divreso import MeasurementError  # noqa: E402
 from divreso import blockfit, model_sim  # noqa: E402
 from divreso.wrdata import read_wrdata  # noqa: E402
@@ -30,6 +32,11 @@ SWING_V = 0.6
 CUBIC_SWING_V = 0.4
 # the op-amp DC sweep closes the loop at a gain of 100
 DC_LOOP_GAIN = 100
+# inductors of the op-amp AC deck's DC loop
+DC_LOOP_HENRY = 1e6
+# Miller part of the op-amp input, fitted over this span at 4 MHz
+MILLER_FROM_HZ = 5e3
+MILLER_TO_HZ = 2e5
 COMPARATOR_DELAY_CLOCKS = 5
 DAC_FIRST_CLOCK = 2
 DAC_CLOCKS = 4
@@ -81,11 +88,28 @@ def network_run(run, code):
     return blockfit.fit_network(runs)
 
 
+def input_admittance(frequency, vin, vout, iin, inductance):
+    """Half-circuit admittance of the op-amp input in the AC deck.
+
+    The drive current iin also feeds the DC-loop inductor from the output,
+    whose current (vout - vin) / (2 j w L) is added back, so the admittance
+    holds no trace of the bench's DC loop.
+    """
+    jw = 2j * np.pi * np.asarray(frequency)
+    return (iin + (vout - vin) / (2 * jw * inductance)) / (vin / 2)
+
+
 def amp_runs(run, code, load):
-    run.deck("model_amp_ac.spice", trim_code=str(code), load=load)
+    run.deck("model_amp_ac.spice", trim_code=str(code), load=load, ldc=f"{DC_LOOP_HENRY:g}")
     ac = read_wrdata(run.folder / "amp_ac.dat", ["frequency", "vin", "vout", "iin"])
     amplifier = blockfit.fit_amplifier(ac["frequency"], ac["vout"] / ac["vin"])
-    admittance = blockfit.fit_input(ac["frequency"], ac["iin"] / (ac["vin"] / 2))
+
+    # The Miller part is fitted over the band and the resonance, which scale
+    # with the clock.
+    scale = run.fclk / trim.NOMINAL_FCLK_HZ
+    admittance = blockfit.fit_input(ac["frequency"],
+                                    input_admittance(ac["frequency"], ac["vin"], ac["vout"], ac["iin"], DC_LOOP_HENRY),
+                                    f_lo=MILLER_FROM_HZ * scale, f_mid=MILLER_TO_HZ * scale)
 
     # the closed-loop gain takes the output across 1.5 times the swing
     sweep = 1.5 * SWING_V / DC_LOOP_GAIN

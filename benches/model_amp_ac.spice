@@ -9,6 +9,7 @@ DIVRESO model op-amp AC
 .param fclk      = 4e6
 .param trim_code = 3
 .param load      = 20f
+.param ldc       = 1meg
 
 .include header.spice
 .include cells.spice
@@ -32,14 +33,15 @@ cln    outn   0      {load}
 * -----------------------------------------------------------------------------
 * Drive
 * -----------------------------------------------------------------------------
-* The op-amp input is driven through large capacitors and the 1 MH inductors
-* close its DC loop, so the gain is read as a ratio of node voltages.
+* The op-amp input is driven through large capacitors and the ldc inductors
+* close its DC loop, so the gain is read as a ratio of node voltages. The
+* bench takes the inductor current out of the input admittance.
 vacp   acp    0      dc 0 ac 0.5
 vacn   acn    0      dc 0 ac 0.5 180
 cacp   acp    ainp   1
 cacn   acn    ainn   1
-ldcp   outp   ainp   1meg
-ldcn   outn   ainn   1meg
+ldcp   outp   ainp   {ldc}
+ldcn   outn   ainn   {ldc}
 
 .control
 set wr_singlescale

@@ -20,6 +20,7 @@ from divreso.wrdata import read_wrdata  # noqa: E402
 # resonance of the nominal network at 4 MHz, which scales with the clock
 NOMINAL_FCLK_HZ = 4e6
 F0_NOMINAL_HZ = 38.73e3
+RATES_HZ = (2e6, 4e6, 8e6)
 RESET_CODE = 3
 # release on a falling edge, half a clock from any sampling edge, as the
 # search deck places it
@@ -88,8 +89,8 @@ def rate():
         fclk = float(text)
     except ValueError:
         fail(f"SIGNOFF_FCLK is {text!r}, not a number")
-    if not 1e6 <= fclk <= 16e6:
-        fail(f"SIGNOFF_FCLK is {text}, not a clock rate of the modulator")
+    if fclk not in RATES_HZ:
+        fail(f"SIGNOFF_FCLK is {text}, not one of the modulator's clock rates")
     return fclk
 
 

@@ -380,7 +380,9 @@ that rate.
        4 to 100 kHz at 4 MHz, scaled with the clock
    * - model_amp_ac.spice, model_amp_dc.spice
      - op-amp gain and input admittance in its network load, and its
-       transfer across 1.5 times the swing
+       transfer across 1.5 times the swing. The current of the deck's
+       DC-loop inductors is taken out of the admittance, and its Miller
+       part is fitted from 5 to 200 kHz at 4 MHz, scaled with the clock
    * - model_comparator.spice
      - comparator delay at +/-1 mV and offset on a slow ramp, at the
        rate's clock

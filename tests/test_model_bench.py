@@ -5,6 +5,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from divreso import MeasurementError, model_sim
@@ -59,3 +60,18 @@ def test_steps_follow_the_stability_check(binary, tmp_path):
 def test_bad_parameters_fail(binary, tmp_path, changes):
     with pytest.raises(MeasurementError):
         bench.steps_per_clock(binary, tmp_path / "params.txt", nominal(**changes), "test", 4e6)
+
+
+@pytest.mark.parametrize("inductance", [1e6, 1e3])
+def test_dc_loop_is_taken_out_of_the_admittance(inductance):
+    # an op-amp input of 9 pF with gain -2000, seen through the AC deck
+    frequency = np.logspace(2, 7, 51)
+    jw = 2j * np.pi * frequency
+    vin = np.full(frequency.size, 1e-3 + 0j)
+    vout = -2000 * vin
+    admittance = jw * 9e-12
+    iin = admittance * vin / 2 - (vout - vin) / (2 * jw * inductance)
+    found = bench.input_admittance(frequency, vin, vout, iin, inductance)
+    assert found == pytest.approx(admittance, rel=1e-9)
+    # without the inductor term the capacitance at 1 kHz is far off
+    assert abs((iin / (vin / 2))[10].imag / (2 * np.pi * frequency[10]) - 9e-12) > 9e-12

@@ -285,7 +285,7 @@ def test_rate_is_read(monkeypatch, text, fclk):
     assert load_trim_bench().rate() == fclk
 
 
-@pytest.mark.parametrize("text", ["", "fast", "4", "-4e6", "nan", "4e9"])
+@pytest.mark.parametrize("text", ["", "fast", "4", "-4e6", "nan", "4e9", "3e6", "4.1e6"])
 def test_bad_rate_fails(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_FCLK", text)
     with pytest.raises(SystemExit):
