@@ -1,6 +1,6 @@
 DIVRESO whole-circuit conversion from reset release
 * =============================================================================
-* modulator.spice  whole modulator, calibration then 2,000-clock record
+* modulator.spice  whole modulator, calibration then the conversion record
 * =============================================================================
 
 .include spice/resonator.spice
@@ -9,32 +9,42 @@ DIVRESO whole-circuit conversion from reset release
 .include spice/modulator.spice
 
 .param fclk  = 4e6
+.param nrec  = 2000
 .param tclk  = {1/fclk}
-.param fin   = 20e3
+.param fin   = {20e3*fclk/4e6}
 .param ain   = {0.5*10**(-3/20)/2}
 .param trel  = {4*tclk}
+
+* 4 clocks in reset, 120 to calibrate and settle, the record and one spare
+.param tstop = {trel + (120 + nrec + 1)*tclk}
+.csparam tstop = {tstop}
+.csparam tmax  = {tclk/10}
+
+* RATE from the clock: 00 at 2 MHz, 01 at 4 MHz, 10 at 8 MHz
+.param rate1 = {fclk > 6e6 ? vdd : 0}
+.param rate0 = {fclk > 3e6 && fclk < 6e6 ? vdd : 0}
 
 * -----------------------------------------------------------------------------
 * Supplies and references
 * -----------------------------------------------------------------------------
 * Each source sits behind its own impedance. A 0 V source at every pin
 * gives the current into the IP, positive inward.
-vsup   vsup   0 {vdd}
-rsup   vsup   vdd_s 0.5
-csup   vdd_s  0 100n
-vvdd   vdd_s  vdd_pin 0
+VSUP   vsup   0 {vdd}
+RSUP   vsup   vdd_s 0.5
+CSUP   vdd_s  0 100n
+VVDD   vdd_s  vdd_pin 0
 
-vrp    vrp_s  0 {vrefp}
-rrp    vrp_s  vrp_r 100
-vivrp  vrp_r  vrefp_pin 0
+VRP    vrp_s  0 {vrefp}
+RRP    vrp_s  vrp_r 100
+VIVRP  vrp_r  vrefp_pin 0
 
-vrn    vrn_s  0 {vrefn}
-rrn    vrn_s  vrn_r 100
-vivrn  vrn_r  vrefn_pin 0
+VRN    vrn_s  0 {vrefn}
+RRN    vrn_s  vrn_r 100
+VIVRN  vrn_r  vrefn_pin 0
 
-iiref  vdd_s  iref_s {iref}
-rirefo iref_s 0 100meg
-viiref iref_s iref_pin 0
+IIREF  vdd_s  iref_s {iref}
+RIREFO iref_s 0 100meg
+VIIREF iref_s iref_pin 0
 
 * -----------------------------------------------------------------------------
 * Clocks and reset
@@ -42,28 +52,32 @@ viiref iref_s iref_pin 0
 * 1 ns edges, 50% points on k*tclk for CLK and at 12.5% and 87.5% of the
 * period for CLK75. The breakpoints of the edges keep the time step short
 * while the StrongARM regenerates.
-vclk   clk_s  0 pulse(0 {vdd} {-0.5n+tclk} 1n 1n {tclk/2-1n} {tclk})
-rclk   clk_s  clk 50
-vck75  ck75_s 0 pulse(0 {vdd} {tclk/8-0.5n} 1n 1n {0.75*tclk-1n} {tclk})
-rck75  ck75_s ck75 50
-vrstn  rstn_s 0 pwl(0 0 {trel-0.5n} 0 {trel+0.5n} {vdd})
-rrstn  rstn_s rstn 50
+VCLK   clk_s  0 pulse(0 {vdd} {-0.5n+tclk} 1n 1n {tclk/2-1n} {tclk})
+RCLK   clk_s  clk 50
+VCK75  ck75_s 0 pulse(0 {vdd} {tclk/8-0.5n} 1n 1n {0.75*tclk-1n} {tclk})
+RCK75  ck75_s ck75 50
+VRSTN  rstn_s 0 pwl(0 0 {trel-0.5n} 0 {trel+0.5n} {vdd})
+RRSTN  rstn_s rstn 50
+VRATE1 rate1_s 0 {rate1}
+RRATE1 rate1_s rate1 50
+VRATE0 rate0_s 0 {rate0}
+RRATE0 rate0_s rate0 50
 
 * -----------------------------------------------------------------------------
-* Input tone, -3 dBFS differential around VCM
+* Input tone, -3 dBFS differential around VCM, 20 kHz at 4 MHz
 * -----------------------------------------------------------------------------
-vinp   inp_s  0 sin(0.9 {ain} {fin})
-rinp   inp_s  inp 1k
-vinn   inn_s  0 sin(0.9 {-ain} {fin})
-rinn   inn_s  inn 1k
+VINP   inp_s  0 sin(0.9 {ain} {fin})
+RINP   inp_s  inp 1k
+VINN   inn_s  0 sin(0.9 {-ain} {fin})
+RINN   inn_s  inn 1k
 
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xmod vdd_pin 0 inp inn vrefp_pin vrefn_pin iref_pin clk ck75 rstn dout ready
-+ trim2 trim1 trim0 modulator
-cdout  dout  0 10f
-cready ready 0 10f
+XMOD vdd_pin 0 inp inn vrefp_pin vrefn_pin iref_pin clk ck75 rstn rate1 rate0
++ dout ready trim2 trim1 trim0 modulator
+CDOUT  dout  0 10f
+CREADY ready 0 10f
 
 .model rctrim_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rctrim.vvp"]
 
@@ -79,10 +93,10 @@ cready ready 0 10f
 set xtrtol=14
 save v(rstn) v(ready) v(clk) v(dout) v(xmod.outp) v(xmod.outn) v(inp) v(inn)
 + v(vdd_pin) i(vvdd) v(vrefp_pin) i(vivrp) v(vrefn_pin) i(vivrn) v(iref_pin) i(viiref)
-* 1 us in reset, 30 us to settle, 2,000 clocks of record and one spare.
 * Between the clock edges the filter only integrates, so the step may grow
-* to 25 ns there. The PULSE breakpoints keep the steps short at the edges.
-tran 5n 531.25u 0 25n
+* to a tenth of the period there (25 ns at 4 MHz). The PULSE breakpoints
+* keep the steps short at the edges.
+tran 5n $&tstop 0 $&tmax
 let rstn      = v(rstn)
 let ready     = v(ready)
 let clk       = v(clk)

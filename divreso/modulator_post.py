@@ -26,22 +26,49 @@ SUPPLY_PINS = (("vdd_pin", "i_vdd"), ("vrefp_pin", "i_vrefp"),
 # DOUT is read well after the SR latch has settled on the rising edge
 SAMPLE_PHASE = 0.6
 
+# The specification's clock, to which power is normalised at other rates
+NOMINAL_FS = 4e6
+
+# A shorter record is a short run for reset release, swing and power, and
+# holds too little of the tone for a spectrum.
+SPECTRUM_MIN_CLOCKS = 1000
+
+
+def environment_number(name, default, kind=float):
+    text = os.environ.get(name, "")
+    if text == "":
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"modulator_post: {name}={text!r} is not a number")
+    if kind is int:
+        if value != round(value):
+            raise SystemExit(f"modulator_post: {name}={text!r} is not whole")
+        return int(round(value))
+    return value
+
 
 def parse_arguments(argv):
+    fs = environment_number("SIGNOFF_FCLK", NOMINAL_FS)
     parser = argparse.ArgumentParser(
         prog="python3 -m divreso.modulator_post",
         description="Print the figures of the modulator bench from "
-                    "modulator.dat in $SIGNOFF_DIR (else the current folder).")
+                    "modulator.dat in $SIGNOFF_DIR (else the current folder). "
+                    "The clock and record length default to SIGNOFF_FCLK and "
+                    "SIGNOFF_NREC, as the bench's parameters fclk and nrec.")
     parser.add_argument("file", nargs="?", default=None,
                         help="data file in place of $SIGNOFF_DIR/modulator.dat")
-    parser.add_argument("--fs", type=float, default=4e6, help="clock, Hz")
-    parser.add_argument("--fin", type=float, default=20e3, help="tone, Hz")
-    parser.add_argument("--nfft", type=int, default=2000,
+    parser.add_argument("--fs", type=float, default=fs, help="clock, Hz")
+    parser.add_argument("--fin", type=float, default=None,
+                        help="tone, Hz (default 20 kHz scaled with the clock)")
+    parser.add_argument("--nfft", type=int,
+                        default=environment_number("SIGNOFF_NREC", 2000, int),
                         help="clocks in the conversion record")
-    parser.add_argument("--settle-us", type=float, default=30,
-                        help="record start after RSTN rises, us")
-    parser.add_argument("--band", type=float, default=50e3,
-                        help="signal band, Hz")
+    parser.add_argument("--settle-clocks", type=int, default=120,
+                        help="record start after RSTN rises, clocks")
+    parser.add_argument("--band", type=float, default=None,
+                        help="signal band, Hz (default fs/80, OSR 40)")
     parser.add_argument("--window", default="hann", help="FFT window")
     parser.add_argument("--swing-max", type=float, default=0.6,
                         help="differential output bound, V")
@@ -51,7 +78,12 @@ def parse_arguments(argv):
                         help="bit density tolerance, of full scale")
     parser.add_argument("--dac-duty", type=float, default=0.75,
                         help="DAC pulse width, of a clock period")
-    return parser.parse_args(argv)
+    arguments = parser.parse_args(argv)
+    if arguments.fin is None:
+        arguments.fin = 20e3 * arguments.fs / NOMINAL_FS
+    if arguments.band is None:
+        arguments.band = arguments.fs / 80
+    return arguments
 
 
 def data_path(arguments):
@@ -85,12 +117,7 @@ class Record:
             raise MeasurementError("rstn never rises")
         self.release = releases[0]
 
-        settle_clocks = arguments.settle_us * 1e-6 * arguments.fs
-        if abs(settle_clocks - round(settle_clocks)) > 1e-6:
-            raise MeasurementError(
-                f"--settle-us {arguments.settle_us:g} is not a whole number "
-                "of clocks")
-        settle_clocks = int(round(settle_clocks))
+        settle_clocks = arguments.settle_clocks
 
         # clock phase from the CLK trace itself
         edges = rising_crossings(time, data["clk"], threshold, "clk")
@@ -221,18 +248,32 @@ def main(argv=None):
 
     # READY first: a record whose calibration never ended holds the loop in
     # reset, and every other figure of it would be meaningless.
-    figures = (
-        ("ready_us",   lambda: measure_ready(record)),
-        ("t_valid_us", lambda: measure_valid_time(record, arguments)),
-        ("vout_pk",    lambda: measure_swing(record)),
-        ("power_uw",   lambda: measure_power(record)),
-        ("sndr_db",    lambda: spectrum_figure("sndr_db")),
-        ("hd3_dbc",    lambda: spectrum_figure("hd3_dbc")),
-    )
+    # Reset release in clocks and power at the specification's clock are the
+    # forms that hold at every rate.
+    clocks_per_us = arguments.fs * 1e-6
+    figures = [
+        ("ready_us",      lambda: measure_ready(record)),
+        ("t_valid_us",    lambda: measure_valid_time(record, arguments)),
+        ("t_valid_clk",   lambda: values_by_name["t_valid_us"] * clocks_per_us),
+        ("vout_pk",       lambda: measure_swing(record)),
+        ("power_uw",      lambda: measure_power(record)),
+        ("power_norm_uw", lambda: values_by_name["power_uw"]
+                                  * NOMINAL_FS / arguments.fs),
+    ]
+    if arguments.nfft >= SPECTRUM_MIN_CLOCKS:
+        figures += [
+            ("sndr_db", lambda: spectrum_figure("sndr_db")),
+            ("hd3_dbc", lambda: spectrum_figure("hd3_dbc")),
+        ]
+    else:
+        print(f"modulator_post: note: a record of {arguments.nfft} clocks is "
+              "a short run, so no spectrum is taken", file=sys.stderr)
+    values_by_name = {}
     values = []
     for name, measure in figures:
         try:
-            values.append((name, measure()))
+            values_by_name[name] = measure()
+            values.append((name, values_by_name[name]))
         except MeasurementError as error:
             print(f"modulator_post: {name}: {error}", file=sys.stderr)
             print("modulator_post: the record fails, no figure is printed",

@@ -46,20 +46,22 @@ def second_order(level):
     return bits
 
 
-def input_voltage(t):
-    return AMPLITUDE * np.sin(2 * np.pi * 20e3 * t + 0.2)
+def input_voltage(t, fs=FS):
+    return AMPLITUDE * np.sin(2 * np.pi * 20e3 * fs / FS * t + 0.2)
 
 
 class Synthetic:
     """An ideal second-order modulator written as the bench would."""
 
     def __init__(self, stuck_until_us=13.5, excursion_end_us=20.0,
-                 stop_clock=LAST_CLOCK + 2):
+                 stop_clock=LAST_CLOCK + 2, fs=FS):
+        period = 1 / fs
+        offsets = OFFSETS * FS / fs
         clocks = np.arange(stop_clock)
-        self.t = (clocks[:, None] * PERIOD + OFFSETS[None, :]).ravel()
+        self.t = (clocks[:, None] * period + offsets[None, :]).ravel()
         t = self.t
-        t_release = RELEASE_CLOCK * PERIOD
-        clock_start = np.floor(t / PERIOD + 1e-9) * PERIOD
+        t_release = RELEASE_CLOCK * period
+        clock_start = np.floor(t / period + 1e-9) * period
         phase = t - clock_start
 
         def step(at):
@@ -67,40 +69,40 @@ class Synthetic:
 
         self.columns = {"time": t}
         self.columns["rstn"] = step(t_release)
-        self.columns["ready"] = step(READY_CLOCK * PERIOD)
+        self.columns["ready"] = step(READY_CLOCK * period)
         self.columns["clk"] = VDD * np.where(
-            phase < 0.5 * PERIOD, np.clip(phase / EDGE, 0, 1),
-            1 - np.clip((phase - 0.5 * PERIOD) / EDGE, 0, 1))
+            phase < 0.5 * period, np.clip(phase / EDGE, 0, 1),
+            1 - np.clip((phase - 0.5 * period) / EDGE, 0, 1))
 
         # bit k is latched 5 ns after edge k and held for the period
-        sample_times = (clocks + 0.6) * PERIOD + EDGE / 2
-        self.bits = second_order(input_voltage(sample_times)
+        sample_times = (clocks + 0.6) * period + EDGE / 2
+        self.bits = second_order(input_voltage(sample_times, fs)
                                  / DENSITY_FULL_SCALE)
         stuck = sample_times < t_release + stuck_until_us * 1e-6
         self.bits[stuck] = -1.0
-        latched = np.floor((t - 5e-9) / PERIOD + 1e-9).astype(int)
+        latched = np.floor((t - 5e-9) / period + 1e-9).astype(int)
         previous = self.bits[np.clip(latched, 0, None)]
         previous[latched < 0] = -1.0
         self.columns["dout"] = np.where(previous > 0, VDD, 0.0)
 
         # excursion crosses 0.6 V exactly at excursion_end_us
-        t_ready = READY_CLOCK * PERIOD
+        t_ready = READY_CLOCK * period
         t_end = t_release + excursion_end_us * 1e-6
         slope = 0.3 / (t_end - t_ready)
-        differential = 0.2 * np.sin(2 * np.pi * 20e3 * t)
+        differential = 0.2 * np.sin(2 * np.pi * 20e3 * fs / FS * t)
         ramp = (t >= t_ready) & (t <= t_end + 1e-6)
         differential[ramp] = 0.9 - slope * (t[ramp] - t_ready)
         differential[t < t_ready] = 0.0
-        differential[np.isclose(t, (RECORD_CLOCK - 20) * PERIOD)] = 0.55
-        differential[np.isclose(t, (RECORD_CLOCK + 700) * PERIOD
-                                + 0.3 * PERIOD)] = -0.5
+        differential[np.isclose(t, (RECORD_CLOCK - 20) * period)] = 0.55
+        differential[np.isclose(t, (RECORD_CLOCK + 700) * period
+                                + 0.3 * period)] = -0.5
         self.columns["outp"] = 0.9 + differential / 2
         self.columns["outn"] = 0.9 - differential / 2
-        self.columns["inp"] = 0.9 + input_voltage(t) / 2
-        self.columns["inn"] = 0.9 - input_voltage(t) / 2
+        self.columns["inp"] = 0.9 + input_voltage(t, fs) / 2
+        self.columns["inn"] = 0.9 - input_voltage(t, fs) / 2
 
         # calibration draws more before the record
-        busy = t < RECORD_CLOCK * PERIOD - 1e-6
+        busy = t < RECORD_CLOCK * period - 1e-6
         for name, (voltage, current) in PINS.items():
             self.columns[f"{name}_pin"] = np.full(t.size, voltage)
             self.columns[f"i_{name}"] = np.where(busy, 3 * current, current)
@@ -146,13 +148,16 @@ def test_figures(nominal, tmp_path, capsys, monkeypatch):
     nominal.write(tmp_path)
     code, values, errors = run(tmp_path, capsys, monkeypatch)
     assert code == 0, errors
-    assert list(values) == ["ready_us", "t_valid_us", "vout_pk", "power_uw",
+    assert list(values) == ["ready_us", "t_valid_us", "t_valid_clk",
+                            "vout_pk", "power_uw", "power_norm_uw",
                             "sndr_db", "hd3_dbc"]
     # counted from the RSTN crossing, half an edge after the clock instant
     assert values["t_valid_us"] == pytest.approx(20.0 - EDGE / 2 * 1e6,
                                                  abs=1e-5)
+    assert values["t_valid_clk"] == pytest.approx(4 * values["t_valid_us"])
     assert values["vout_pk"] == pytest.approx(0.5, abs=1e-6)
     assert values["power_uw"] == pytest.approx(POWER_UW, rel=1e-5)
+    assert values["power_norm_uw"] == pytest.approx(POWER_UW, rel=1e-5)
     assert values["ready_us"] == pytest.approx(13.5, abs=1e-5)
 
     direct = sndr(nominal.record_bits(), FS, 20e3, 50e3)
@@ -180,9 +185,51 @@ def test_file_argument_and_defaults(nominal, tmp_path, capsys, monkeypatch):
     path = nominal.write(tmp_path)
     code, values, _ = run(tmp_path / "elsewhere", capsys, monkeypatch,
                           str(path), "--fs", "4e6", "--fin", "20e3",
-                          "--nfft", "2000", "--settle-us", "30")
+                          "--nfft", "2000", "--settle-clocks", "120")
     assert code == 0
     assert values["ready_us"] == pytest.approx(13.5, abs=1e-5)
+
+
+def test_short_run_at_8mhz(tmp_path, capsys, monkeypatch):
+    # the same run in time scaled by half, with a record of 200 clocks
+    last = RECORD_CLOCK + 200
+    Synthetic(stuck_until_us=6.75, excursion_end_us=10.0, stop_clock=last + 2,
+              fs=8e6).write(tmp_path)
+    monkeypatch.setenv("SIGNOFF_FCLK", "8e6")
+    monkeypatch.setenv("SIGNOFF_NREC", "200")
+    code, values, errors = run(tmp_path, capsys, monkeypatch)
+    assert code == 0, errors
+    assert "short run" in errors
+    assert "sndr_db" not in values and "hd3_dbc" not in values
+    assert values["ready_us"] == pytest.approx(6.75, abs=1e-5)
+    assert values["t_valid_us"] == pytest.approx(10.0 - EDGE / 2 * 1e6,
+                                                 abs=1e-5)
+    assert values["t_valid_clk"] == pytest.approx(8 * values["t_valid_us"])
+    assert values["power_uw"] == pytest.approx(POWER_UW, rel=1e-5)
+    assert values["power_norm_uw"] == pytest.approx(POWER_UW / 2, rel=1e-5)
+
+
+def test_short_run_at_2mhz(tmp_path, capsys, monkeypatch):
+    last = RECORD_CLOCK + 200
+    Synthetic(stuck_until_us=27.0, excursion_end_us=40.0, stop_clock=last + 2,
+              fs=2e6).write(tmp_path)
+    monkeypatch.setenv("SIGNOFF_FCLK", "2e6")
+    monkeypatch.setenv("SIGNOFF_NREC", "200")
+    code, values, errors = run(tmp_path, capsys, monkeypatch)
+    assert code == 0, errors
+    assert values["t_valid_clk"] == pytest.approx(2 * values["t_valid_us"])
+    assert values["t_valid_clk"] == pytest.approx(80.0, abs=1e-2)
+    assert values["power_norm_uw"] == pytest.approx(2 * POWER_UW, rel=1e-5)
+
+
+def test_garbled_parameter(nominal, tmp_path, capsys, monkeypatch):
+    nominal.write(tmp_path)
+    monkeypatch.setenv("SIGNOFF_NREC", "2e3x")
+    with pytest.raises(SystemExit, match="SIGNOFF_NREC"):
+        run(tmp_path, capsys, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_NREC", "200.5")
+    with pytest.raises(SystemExit, match="not whole"):
+        run(tmp_path, capsys, monkeypatch)
 
 
 def test_command_line(nominal, tmp_path):
