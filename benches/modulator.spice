@@ -16,7 +16,7 @@ DIVRESO whole-circuit conversion from reset release
 .param trel  = {4*tclk}
 
 * 4 clocks in reset, 120 to calibrate and settle, the record and one spare
-.param tstop = {trel + (120 + nrec + 1)*tclk}
+.param tstop = {nrec*tclk + 121*tclk + trel}
 .csparam tstop = {tstop}
 .csparam tmax  = {tclk/10}
 

@@ -15,16 +15,57 @@ XCMF VDD VSS OUTP OUTN VCM CTL IB cmfb
 * -----------------------------------------------------------------------------
 * C1 and C3 are two banks each, C2 one. Switches face VX for C1 and VY for
 * C2 and C3, away from the summing node and the output.
-XC1PA SUMP VXP T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC1PB SUMP VXP T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC2P  VXP  VYP T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC3PA OUTP VYP T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC3PB OUTP VYP T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC1NA SUMN VXN T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC1NB SUMN VXN T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC2N  VXN  VYN T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC3NA OUTN VYN T0 T1 T2 EN4 EN2 VDD VSS capbank
-XC3NB OUTN VYN T0 T1 T2 EN4 EN2 VDD VSS capbank
+XC1PA SUMP VXP T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC1PB SUMP VXP T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC2P  VXP  VYP T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC3PA OUTP VYP T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC3PB OUTP VYP T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC1NA SUMN VXN T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC1NB SUMN VXN T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC2N  VXN  VYN T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC3NA OUTN VYN T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+XC3NB OUTN VYN T0B T1B T2B G40B G41B G42B EN4B G20B G21B G22B EN2B VDD capbank
+
+* -----------------------------------------------------------------------------
+* Bank gate decode
+* -----------------------------------------------------------------------------
+* One decoder serves the ten banks. Each line drives the PMOS switch gates
+* of every bank, about 0.4 pF, and moves only while the filter is held in
+* reset, so the gates are small.
+XIT0N  T0B    T0     VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ code complement, twice minimum
+XIT0P  T0B    T0     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ twice the NMOS
+XIT1N  T1B    T1     VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT1P  T1B    T1     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XIT2N  T2B    T2     VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIT2P  T2B    T2     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XIE4N  EN4B   EN4    VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIE4P  EN4B   EN4    VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XIE2N  EN2B   EN2    VSS    VSS  sky130_fd_pr__nfet_01v8       w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIE2P  EN2B   EN2    VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA40N1 G40B   EN4    M40    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ NAND of code and enable, series pair twice the inverter
+XA40N2 M40    T0     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA40P1 G40B   EN4    VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA40P2 G40B   T0     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA41N1 G41B   EN4    M41    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA41N2 M41    T1     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA41P1 G41B   EN4    VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA41P2 G41B   T1     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA42N1 G42B   EN4    M42    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA42N2 M42    T2     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA42P1 G42B   EN4    VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA42P2 G42B   T2     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA20N1 G20B   EN2    M20    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA20N2 M20    T0     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA20P1 G20B   EN2    VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA20P2 G20B   T0     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA21N1 G21B   EN2    M21    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA21N2 M21    T1     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA21P1 G21B   EN2    VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA21P2 G21B   T1     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA22N1 G22B   EN2    M22    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA22N2 M22    T2     VSS    VSS  sky130_fd_pr__nfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA22P1 G22B   EN2    VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XA22P2 G22B   T2     VDD    VDD  sky130_fd_pr__pfet_01v8       w=1.68  l=0.15  ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * -----------------------------------------------------------------------------
 * Resistors, P half
