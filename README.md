@@ -17,6 +17,13 @@ After reset a replica RC, read by a second StrongARM, is trimmed by a
 SystemVerilog state machine that binary-searches the 3-bit capacitor code,
 writes it to every bank and releases the modulator.
 
+A two-bit input RATE selects a clock of 2, 4 or 8 MHz at the same OSR of 40,
+so the band is 25, 50 or 100 kHz. The resistors keep their values and every
+capacitor bank is four identical sub-banks of half-area cells, of which one,
+two or four are switched in, so every time constant of the loop follows the
+period. The bias mirrors switch segments with the rate, and the replica
+follows the filter's sub-banks.
+
 ```
             +------------------- resonator (core) ------------------------+
  INP/INN -->| R1, R6, R7 --> SUM --+--> AIN --> op-amp + CMFB --> OUT --+--|--> StrongARM --> SR latch --> DOUT
@@ -24,8 +31,9 @@ writes it to every bank and releases the modulator.
             +-------------------------------------------------------------+        |               |
                      ^ SUMP/SUMN                                                   |               |
                      +------------- RZ switched-resistor DAC <--- CLK75 ------------+---------------+
- VREFP/VREFN ------> DAC, replica          IREF --> bias --> op-amp, CMFB
- RSTN, CLK --> rctrim state machine <-- replica RC + StrongARM;  rctrim --> TRIM[2:0] (all banks), READY
+ VREFP/VREFN ------> DAC, replica          IREF --> bias (EN2, EN8 segments) --> op-amp, CMFB
+ RSTN, CLK, RATE[1:0] --> rctrim state machine <-- replica RC + StrongARM
+                          rctrim --> TRIM[2:0], EN4, EN2 (all banks, replica), EN8 (bias), READY
 ```
 
 ## 1. Results
@@ -111,12 +119,19 @@ The top level has the ports below.
 | INP, INN | input | differential input, 1 Vpp full scale around 0.9 V |
 | VREFP, VREFN | input | DAC reference, 1.3 V and 0.5 V |
 | IREF | input | 2 uA reference current |
-| CLK | input | 4 MHz sampling clock, 50% duty |
+| CLK | input | 2, 4 or 8 MHz sampling clock as RATE selects, 50% duty |
 | CLK75 | input | DAC pulse, high from 12.5% to 87.5% of the period |
 | RSTN | input | reset, calibration starts when it rises |
+| RATE1, RATE0 | input | clock rate: 00 is 2 MHz, 01 is 4 MHz, 10 is 8 MHz, 11 is reserved (held in reset) |
 | DOUT | output | bit stream, high for a positive input |
 | READY | output | calibration done, filter released |
 | TRIM2 to TRIM0 | output | capacitor code chosen by the calibration |
+
+RATE and the clock may change only while RSTN is low, because the logic
+takes RATE then and calibrates on the clock that follows. A change of RATE
+while RSTN is high drops READY, holds the filter in reset and powers the
+replica down until RSTN has been cycled. The reserved code holds the
+modulator in the same way.
 
 ## 3. Use
 
