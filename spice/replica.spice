@@ -35,14 +35,18 @@ XSD vc hold VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * Four sub-banks of the filter's half-area cell, each ten cells fixed and 1, 2
 * and 4 switched, with the switches on the moving node and the bottom plates
 * facing them. With the same fixed part as the filter, every code boundary
-* sits at the same fraction of its step, and the threshold below the midpoint
-* moves all of them to half a step, which turns the truncating search into
-* rounding.
+* sits at the same fraction of its step, and the threshold moves all of them
+* to half a step, which turns the truncating search into rounding.
+* Sub-bank 1 holds eight fixed cells, not ten. The RC node's own capacitance
+* (comparator input and open-switch junctions, 0.31 pF at tt, about two
+* cells) is there at every rate, so only then does the replica grow in
+* proportion to the enabled sub-banks, as the filter does. With ten cells the
+* replica ran 5 % long at 8 MHz against 4 MHz and the search ended a code low.
 * Sub-banks 2 to 4 hang from the RC node through their own enable switch. A
 * disabled one is cut off whole, so the node sees only the open switches'
 * junctions at every rate. Top plates on the node would instead keep a few
 * percent of each disabled sub-bank there, which the filter does not see.
-XC1F1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ ten cells, as the filter bank
+XC1F1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ eight cells, the RC node's own 0.31 pF stands for two
 XC1F2   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XC1F3   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XC1F4   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
@@ -50,8 +54,6 @@ XC1F5   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XC1F6   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XC1F7   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XC1F8   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F9   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F10  VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XC1B0_1 VSS nb10 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ LSB
 XC1B1_1 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ two cells
 XC1B1_2 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
@@ -151,16 +153,18 @@ XI3 EN4 VSS VSS VDD VDD en4b sky130_fd_sc_hd__inv_1 $ minimum size, static gate
 XI4 EN2 VSS VSS VDD VDD en2b sky130_fd_sc_hd__inv_1 $ minimum size, static gate
 
 * -----------------------------------------------------------------------------
-* Threshold divider, 10/21 of the way from VREFN to VREFP
+* Threshold divider, midway between VREFN and VREFP
 * -----------------------------------------------------------------------------
 * The divider is the replica's own, because the filter VCM is loaded by the
 * filter reset. It settles within 8 time constants before the first compare.
 * The ratio sets the boundaries of the search, so both halves are strings of
 * one short unit, and their head resistance cancels in the ratio.
-* The ratio sits above the half-step value of 17/36, because the extracted
-* filter runs 1.5 % longer than the schematic at the same code.
+* With the replica's sub-bank 1 two cells short, the midpoint gives the
+* replica the time constant that 10/21 gave the full bank, which sat above
+* the half-step value of 17/36 because the extracted filter runs 1.5 %
+* longer than the schematic at the same code.
 XTP  dtop enb  VREFP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched in on-resistance to XTN
-XRT1  dtop rt1  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07 $ 9.0 kOhm, 22 over 20 give 94 kOhm out on 524 um2
+XRT1  dtop rt1  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07 $ 9.0 kOhm, 21 over 21 give 95 kOhm out on 524 um2
 XRT2  rt1  rt2  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRT3  rt2  rt3  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRT4  rt3  rt4  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
@@ -180,8 +184,7 @@ XRT17 rt16 rt17 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRT18 rt17 rt18 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRT19 rt18 rt19 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRT20 rt19 rt20 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
-XRT21 rt20 rt21 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
-XRT22 rt21 vth  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+XRT21 rt20 vth  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRB1  vth  rb1  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRB2  rb1  rb2  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRB3  rb2  rb3  VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
@@ -201,7 +204,8 @@ XRB16 rb15 rb16 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRB17 rb16 rb17 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRB18 rb17 rb18 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XRB19 rb18 rb19 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
-XRB20 rb19 dbot VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+XRB20 rb19 rb20 VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
+XRB21 rb20 dbot VSS sky130_fd_pr__res_high_po w=0.69 l=18.07
 XTN  dbot EN   VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 V of drive from VREFN
 
 * -----------------------------------------------------------------------------
@@ -218,8 +222,6 @@ XD1F5   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XD1F6   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XD1F7   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XD1F8   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1F9   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1F10  VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XD1B0_1 VSS db10 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XD1B1_1 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 XD1B1_2 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
