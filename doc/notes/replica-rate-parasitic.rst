@@ -1,0 +1,28 @@
+.. ============================================================================
+.. replica-rate-parasitic.rst  replica ran long at 8 MHz
+.. ============================================================================
+
+Replica runs long at 8 MHz
+==========================
+
+**Failure.** With the four-part replica built as four copies of the filter's
+sub-bank, the search at tt on the schematic ended on code 2 at 8 MHz, which
+left the filter at -7.6 %, while 4 and 2 MHz ended on code 3 (+1.7 % and
++2.3 %) and the filter at code 3 read +0.4 % at 8 MHz (trim bench, signoff
+sim at tt, 23 December 2026).
+
+**Cause.** The RC node carries 0.31 pF of its own at every rate: the
+replica comparator's input pair and the junctions of the open enable
+switches. An AC current drive of the node at code 3 read 2.854, 5.401 and
+10.494 pF at 8, 4 and 2 MHz, a slope of 2.546 pF a sub-bank and an offset
+of 0.31 pF. That offset is 5.7 % of the replica at 4 MHz and 10.8 % at
+8 MHz, so against the 4 MHz trim the replica ran 5 % long at 8 MHz, about a
+code.
+
+**Fix.** Sub-bank 1 of the replica and of its threshold copy holds eight
+fixed cells, not ten, so the replica's capacitance is 2.546 pF times the
+enabled sub-banks less 0.06 pF, in proportion to the filter's. The divider
+moved from 20/42 to 21/42, which gives the 4 MHz replica the time constant
+it had before within 0.2 %. The search then ended on code 3 at tt at every
+rate, code 0 at slow_cold (-3.5, -2.0 and -1.2 % at 8, 4 and 2 MHz) and
+code 6 at fast_hot (-4.0, -2.9 and -2.6 %), on the schematic core.
