@@ -33,3 +33,9 @@ The DC sweep is left as it is. More Newton iterations (itl2 = 300), a
 shunt to ground at every node (rshunt) and a finer step did not stop the
 steppings in hsa mode, and a slow transient ramp in place of the sweep
 (17 s) moved the fitted cubic by 1 to 2 %, which was not taken.
+
+On the bank that replaced the gated-code one (single PMOS switches, gate
+decode shared in the core) the block runs at tt took 74, 92 and 66 s at 4,
+2 and 8 MHz, the DC sweep 13 s at 4 MHz with 40 steppings, and every row of
+the model bench at tt was met on the schematic core
+(``signoff sim signoff/divreso.toml model --corner tt --schematic``).
