@@ -2,6 +2,7 @@
 # resonator.py  drawn layout of the resonator core
 # =============================================================================
 
+import math
 import sys
 
 import klayout.db as db
@@ -16,9 +17,7 @@ R3_L        = 300.0
 R2_PIECES   = 2         # R2 and R3 drawn as two series strips, so both ends
 R3_PIECES   = 2         # reach the channel above the row
 
-MIM_SIDE    = 13.62     # cap_mim_m3_1 unit cell of every bank
-BANK_CELLS  = {"B": 10, "N1": 1, "N2": 2, "N3": 4}   # fixed part, then binary parts
-MIM_ROWS    = 2         # rows of cells in each part
+MIM_SIDE    = 9.63      # cap_mim_m3_1 cell of every bank, half the area of a 13.62 um cell
 MIM_GAP     = 0.84      # capm to capm inside a part
 
 # -----------------------------------------------------------------------------
@@ -573,76 +572,311 @@ def channel(d, y_bottom, below, above, globals_first=()):
 
 
 # -----------------------------------------------------------------------------
+# Switch slices
+# -----------------------------------------------------------------------------
+# A slice is one bank switch, a PMOS whose gate line comes decoded from the
+# core, drawn like a standard cell between a VSS rail at the bottom and a
+# VDD rail at the top. The switch's plate and B buses run on met1 above the
+# diffusion, so the slice uses li and met1 only and every pin is a met1
+# point that a met2 drop from the channel above can reach.
+SLICE_H       = 10.85
+TAP_Y         = (0.0, 0.41)       # substrate tap under the VSS rail, shared with a row that abuts
+TAP_CUT_Y     = 0.24
+RAIL_W        = 0.48
+N_TOP         = 3.9               # top of the empty NMOS band, bottom of the well
+P_BOTTOM      = 5.2               # bottom of every PMOS diffusion
+P_BUS_PLATE   = 9.55
+P_BUS_B       = 10.0
+SD_STRIP      = 0.29              # switch source/drain strip
+BUS_W         = 0.29
+VERTICAL_B    = 0.25              # x where the buses start
+VERTICAL_PLATE = 0.70
+SWITCH_X      = 1.05              # left edge of the switch diffusion
+
+# switch sizes: (finger width, fingers); sub-banks 3 and 4 share twice the size
+SWITCH_SIZES = {"lsb": (2.5, 1), "mid": (2.5, 2), "msb": (2.5, 4), "fixed": (2.5, 10),
+                "lsb2": (2.5, 2), "mid2": (2.5, 4), "msb2": (2.5, 8), "fixed2": (2.5, 20)}
+SWITCH_L = 0.35
+
+
+def contact_column(d, x, y1, y2):
+    """licons up a source/drain column of diffusion y1..y2, li over them.
+    Returns the li span (bottom, top)."""
+    count = max(1, int((y2 - y1 - 0.12 - 0.17) / 0.34) + 1)
+    first = (y1 + y2) / 2 - (count - 1) * 0.17
+    for k in range(count):
+        cy = first + k * 0.34
+        d.box(LICON, x - 0.085, cy - 0.085, x + 0.085, cy + 0.085)
+    low, high = first - 0.085 - 0.08, first + (count - 1) * 0.34 + 0.085 + 0.08
+    return low, high
+
+
+def poly_contact(d, x, y):
+    """licon on a poly pad with its npc and li, centred at (x, y)."""
+    d.box(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    d.box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.box(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    d.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+
+
+def mcon(d, x, y):
+    d.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def met1_pad(d, x, y):
+    d.box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def switch_device(d, size):
+    """The switch PMOS with its buses. Returns the right edge of the
+    diffusion and the x of the gate contact."""
+    wp, fp = SWITCH_SIZES[size]
+    width = (fp + 1) * SD_STRIP + fp * SWITCH_L
+    right = SWITCH_X + width
+    contact_x = right + 0.35
+
+    d.box(DIFF, SWITCH_X, P_BOTTOM, right, P_BOTTOM + wp)
+    d.box(LVTN, SWITCH_X - 0.18, P_BOTTOM - 0.18, right + 0.18, P_BOTTOM + wp + 0.18)
+    d.box(PSDM, SWITCH_X - 0.125, P_BOTTOM - 0.125, right + 0.125, P_BOTTOM + wp + 0.125)
+
+    # gates and bar
+    for k in range(fp):
+        x = SWITCH_X + SD_STRIP + k * (SD_STRIP + SWITCH_L)
+        d.box(POLY, x, P_BOTTOM - 0.47, x + SWITCH_L, P_BOTTOM + wp + 0.13)
+    d.box(POLY, SWITCH_X + SD_STRIP, P_BOTTOM - 0.47, contact_x + 0.165, P_BOTTOM - 0.13)
+    poly_contact(d, contact_x, P_BOTTOM - 0.33)
+
+    # source/drain columns up to their buses
+    ends = {"PLATE": [], "B": []}
+    for k in range(fp + 1):
+        x = SWITCH_X + SD_STRIP / 2 + k * (SD_STRIP + SWITCH_L)
+        net = "B" if k % 2 == 0 else "PLATE"
+        bus = P_BUS_B if net == "B" else P_BUS_PLATE
+        low, _ = contact_column(d, x, P_BOTTOM, P_BOTTOM + wp)
+        d.box(LI, x - 0.085, low, x + 0.085, bus + 0.085)
+        mcon(d, x, bus)
+        ends[net].append(x)
+
+    half = BUS_W / 2
+    for net, start, bus in (("B", VERTICAL_B, P_BUS_B), ("PLATE", VERTICAL_PLATE, P_BUS_PLATE)):
+        d.box(MET1, start - 0.115, bus - half, max(ends[net]) + half, bus + half)
+    return right, contact_x
+
+
+def rails(d, width):
+    """VSS rail with its substrate tap, VDD rail with its well tap, full width."""
+    top = SLICE_H
+    d.box(TAP, 0, TAP_Y[0], width, TAP_Y[1])
+    d.box(PSDM, -0.125, TAP_Y[0] - 0.125, width + 0.125, TAP_Y[1] + 0.125)
+    d.box(TAP, 0, top - TAP_Y[1], width, top - TAP_Y[0])
+    d.box(NSDM, -0.125, top - TAP_Y[1] - 0.125, width + 0.125, top - TAP_Y[0] + 0.125)
+    for y1, y2, cut in ((TAP_Y[0], TAP_Y[1], TAP_CUT_Y), (top - TAP_Y[1], top - TAP_Y[0], top - TAP_CUT_Y)):
+        d.box(LI, 0, y1, width, y2)
+        count = int((width - 0.4) / 0.34) + 1
+        start = (width - (count - 1) * 0.34) / 2
+        for k in range(count):
+            d.box(LICON, start + k * 0.34 - 0.085, cut - 0.085, start + k * 0.34 + 0.085, cut + 0.085)
+        count = int((width - 0.4) / 0.5) + 1
+        start = (width - (count - 1) * 0.5) / 2
+        for k in range(count):
+            mcon(d, start + k * 0.5, cut)
+    d.box(MET1, 0, 0, width, RAIL_W)
+    d.box(MET1, 0, top - RAIL_W, width, top)
+    d.box(NWELL, -0.18, N_TOP + 0.40, width + 0.18, top + 0.18)
+
+
+def slice_cell(layout, size, cache={}):
+    """One switch slice. Returns the cell, its width and its pins {net: (x, y)}."""
+    if size in cache:
+        return cache[size]
+    cell = layout.create_cell("slice_%s" % size)
+    d = Drawing(layout, cell)
+    right, contact_x = switch_device(d, size)
+    gate_y = P_BOTTOM - 0.33
+    mcon(d, contact_x, gate_y)
+    met1_pad(d, contact_x, gate_y)
+    pins = {"PLATE": (VERTICAL_PLATE, P_BUS_PLATE), "B": (SWITCH_X + SD_STRIP / 2, P_BUS_B),
+            "X": (contact_x, gate_y)}
+    total = math.ceil(round((contact_x + 0.165 + 0.4) * 50, 6)) / 50     # on a 20 nm grid, so the rail taps centre on grid
+    d.box(MET1, 0, P_BUS_B - BUS_W / 2, total, P_BUS_B + BUS_W / 2)
+    rails(d, total)
+    cache[size] = (cell, total, pins)
+    return cache[size]
+
+
+# -----------------------------------------------------------------------------
 # Capacitor bank
 # -----------------------------------------------------------------------------
-PART_GAP     = 1.3      # between bottom plates of two parts, capm.2b with a margin
+# One bank is a cell with its switch block on the left and its plate field on
+# the right. The field holds two strips of two rows of cells, sub-banks 3 and
+# 4 below and 1 and 2 above, each strip with its A bus in the gap between its
+# rows. The small parts sit nearest the block, because a disabled sub-bank
+# leaves its floating plates' wiring capacitance on A through its MIM, and
+# the plate tracks are most of it. The block holds the slices of sub-banks 3 and 4 in its lower row and
+# those of 1 and 2 in its upper row, which is mirrored, so both rows face one
+# channel of met3 lanes. A plate lane leaves the channel on met2 and runs
+# under the field to a via into its part, so each strip's lanes lie at the
+# height of the strip row next to the channel.
+PART_GAP    = 1.82      # capm to capm between parts, room for a plate's via beside its cells
+CELL_PITCH  = MIM_SIDE + MIM_GAP
+ROW_Y       = [PART_GAP / 2]
+ROW_Y      += [ROW_Y[0] + CELL_PITCH]
+ROW_Y      += [ROW_Y[1] + MIM_SIDE + PART_GAP]
+ROW_Y      += [ROW_Y[2] + CELL_PITCH]
+BANK_H      = ROW_Y[3] + MIM_SIDE + PART_GAP / 2
+PARTS       = [("B0", 1), ("B1", 2), ("B2", 4), ("F", 10)]   # columns of two cells
+STRIPS      = [((3, 4), (0, 1), 1), ((1, 2), (2, 3), 2)]     # sub-banks, rows, row of a lone cell
+ROW_START   = 1.5       # first slice, after the rails' way out to the trunks
+B_DROP_X    = 0.8       # where the upper row's B line meets its lane
+LANE_GAP    = 1.6       # lane end to the field's met2, clear of the plates
+DROP_SPACE  = 0.6       # least x between two drops of different nets
+# lanes from the bottom: the lower row's own, the shared code bits, the
+# upper row's own, each strip's plate lanes at the height of its inner row
+LANES = (["F34", "N30", "N31", "N32", "EN2B", "G20B", "G21B", "G22B", "T0B", "T1B", "T2B", "EN4B"],
+         ["B", "N10", "N11", "N12", "F2", "N20", "N21", "N22", "G40B", "G41B", "G42B"])
+LANE_Y = (ROW_Y[1] + 0.39, ROW_Y[2] + 0.38)
 
-SWITCH_N = [Mos("nfet_01v8_lvt", 1, 0.15), Mos("nfet_01v8_lvt", 2, 0.15), Mos("nfet_01v8_lvt", 2, 0.15, 2)]
-SWITCH_P = [Mos("pfet_01v8_lvt", 4, 0.35), Mos("pfet_01v8_lvt", 4, 0.35, 2), Mos("pfet_01v8_lvt", 4, 0.35, 4)]
-INVERTER_N = Mos("nfet_01v8", 0.42, 0.15)
-INVERTER_P = Mos("pfet_01v8", 0.84, 0.15)
+
+TAP_OFFSET  = 0.30      # via2 centre left of its part's cells
 
 
-def switch_rows():
-    n_row = [Unit(SWITCH_N[k], "N%d" % (k + 1), "T%d" % k, "B") for k in range(3)]
-    n_row += [Unit(INVERTER_N, "T%dB" % k, "T%d" % k, "VSS") for k in range(3)]
-    p_row = [Unit(SWITCH_P[k], "N%d" % (k + 1), "T%dB" % k, "B") for k in range(3)]
-    p_row += [Unit(INVERTER_P, "T%dB" % k, "T%d" % k, "VDD") for k in range(3)]
-    return [("p", p_row), ("n", n_row)]
+def plate_via(d, x, y):
+    """via2 from a met2 track into the bottom plate whose cells start at
+    x + TAP_OFFSET. Magic grows the cut by 0.09 um a side and keeps that
+    0.1 um from the MIM, and the via's met3 stays 1.34 um from the MIM of
+    the part before, which the part gap allows."""
+    d.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    d.box(MET3, x - 0.165, y - 0.165, x + TAP_OFFSET, y + 0.165)
+
+
+def plate_net(sub_bank, part):
+    """Sub-banks 3 and 4 are always enabled together and share their nets."""
+    group = {1: "1", 2: "2", 3: "3", 4: "3"}[sub_bank]
+    if part == "F":
+        return {"1": "B", "2": "F2", "3": "F34"}[group]
+    return "N%s%s" % (group, part[1])
+
+
+def sub_bank_slices(sub_bank):
+    """(size, {pin: net}) for the switches of one sub-bank; sub-bank 3 carries
+    those of sub-bank 4 too."""
+    if sub_bank == 4:
+        return []
+    plate = {1: "N1", 2: "N2", 3: "N3"}[sub_bank]
+    gates = {1: ["T0B", "T1B", "T2B"], 2: ["G40B", "G41B", "G42B"], 3: ["G20B", "G21B", "G22B"]}[sub_bank]
+    suffix = "2" if sub_bank == 3 else ""
+    slices = []
+    if sub_bank > 1:
+        slices.append(("fixed" + suffix, {"X": "EN4B" if sub_bank == 2 else "EN2B",
+                                          "PLATE": plate_net(sub_bank, "F")}))
+    for bit, size in enumerate(("lsb", "mid", "msb")):
+        slices.append((size + suffix, {"X": gates[bit], "PLATE": "%s%d" % (plate, bit)}))
+    return slices
 
 
 class Bank:
-    """One bank in its own cell, drawn at the origin with the switch block on
-    the left, met1 tracks under block and plates joining each plate to its
-    switches, and the A bus over the plates coming down on the right. Ends
-    for the row channel are (net, x, y, layer) on the cell's bottom edge."""
+    """Ends for the trunks are (net, x, y, layer) on the cell's left edge."""
 
     def __init__(self, layout):
         self.cell = layout.create_cell("capbank")
         d = Drawing(layout, self.cell)
-        plate_nets = list(BANK_CELLS)
-        track = {net: TRACK_PITCH * (k + 1) for k, net in enumerate(plate_nets)}
-        base = TRACK_PITCH * (len(plate_nets) + 1) + 1.0
+        lane_y = {}
+        for names, start in zip(LANES, LANE_Y):
+            lane_y.update({net: start + TRACK_PITCH * k for k, net in enumerate(names)})
 
-        # switches, every spine down to the tracks and on to the row channel
-        outside = plate_nets + ["T0", "T1", "T2", "VDD", "VSS"]
-        block = placed_block(d, 0, base, switch_rows(), outside)
-        self.block_right = block.right
+        # slices, lower row upright, upper row mirrored under the bank top
+        drops = []
+        self.block_right = 0
+        for row, sub_banks in ((0, (3, 4)), (1, (1, 2))):
+            x = ROW_START
+            for sub_bank in sub_banks:
+                for size, nets in sub_bank_slices(sub_bank):
+                    cell, width, pins = slice_cell(layout, size)
+                    if row == 0:
+                        trans, place = db.Trans(um(x), 0), lambda px, py, x=x: (x + px, py)
+                    else:
+                        trans = db.Trans(db.Trans.M0, um(x), um(BANK_H))
+                        place = lambda px, py, x=x: (x + px, BANK_H - py)
+                    self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+                    for pin, net in nets.items():
+                        drops.append((net, *place(*pins[pin])))
+                    x += width
+            self.block_right = max(self.block_right, x)
+
+        # rails and B lines out to the cell's left edge
         self.ends = []
-        for net, (sx, sy) in block.terminals.items():
-            if net in plate_nets:
-                d.via(MET1, MET2, sx, track[net])
-            if net in plate_nets[1:]:
-                d.wire(MET2, [(sx, sy), (sx, track[net])], 0.3)
+        for row in (0, 1):
+            for net, y in (("VSS", RAIL_W / 2), ("VDD", SLICE_H - RAIL_W / 2), ("B", P_BUS_B)):
+                y = y if row == 0 else BANK_H - y
+                height = RAIL_W if net != "B" else BUS_W
+                d.box(MET1, 0, y - height / 2, ROW_START, y + height / 2)
+                self.ends.append((net, 0, y, MET1))
+        drops.append(("B", B_DROP_X, BANK_H - P_BUS_B))
+
+        # field, its left edge clear of the lane ends by the bottom plate rule
+        field_x = self.block_right + LANE_GAP + 0.25 + 1.2 + 0.14 + 1.5
+        lane_end = self.block_right + LANE_GAP
+        taps = self.field(d, field_x, lane_y)
+
+        # drops to the lanes, checked against each other
+        for k, (net, x, y) in enumerate(drops):
+            for other, x2, y2 in drops[k + 1:]:
+                low, high = sorted((y, lane_y[net]))
+                low2, high2 = sorted((y2, lane_y[other]))
+                assert net == other or abs(x - x2) >= DROP_SPACE or high < low2 or high2 < low, \
+                    "drops of %s and %s collide" % (net, other)
+        for net, x, y in drops:
+            d.via(MET1, MET2, x, y)
+            d.wire(MET2, [(x, y), (x, lane_y[net])], 0.2)
+            d.via(MET2, MET3, x, lane_y[net])
+
+        # lanes: globals start at the left edge, plates run on into the field
+        for net, y in lane_y.items():
+            xs = [x for name, x, _ in drops if name == net]
+            if net in taps:
+                d.wire(MET3, [(min(xs), y), (lane_end, y)], TRACK_WIDTH)
+                d.via(MET2, MET3, lane_end, y)
+                d.wire(MET2, [(lane_end, y), (max(taps[net]), y)], 0.3)
+                for tap_x in taps[net]:
+                    plate_via(d, tap_x, y)
             else:
-                d.wire(MET2, [(sx, sy), (sx, 0)], 0.3)
-                self.ends.append((net, sx, 0, MET2))
+                d.wire(MET3, [(0, y), (max(xs), y)], TRACK_WIDTH)
+                self.ends.append((net, 0, y, MET3))
 
-        # plates, bottoms aligned, each with a met3 tab down to its track
-        cursor = block.right + 2.0
-        pitch = MIM_SIDE + MIM_GAP
-        for net, cells in BANK_CELLS.items():
-            columns, rows = -(-cells // MIM_ROWS), min(cells, MIM_ROWS)
-            width = columns * pitch - MIM_GAP
-            d.box(MET3, cursor - 0.14, base - 0.14, cursor + width + 0.14, base + rows * pitch - MIM_GAP + 0.14)
-            for k in range(cells):
-                row = k % MIM_ROWS
-                mim(d, cursor + (k // MIM_ROWS) * pitch, base + row * pitch, MIM_SIDE, "top" if row == 0 else "bottom")
-            tab, spine = cursor + width / 2, block.terminals[net][0]
-            d.wire(MET3, [(tab, base), (tab, track[net])], 0.4)
-            d.via(MET1, MET3, tab, track[net])
-            d.wire(MET1, [(spine, track[net]), (tab, track[net])], 0.3)
-            cursor += width + PART_GAP + 0.28
+    def field(self, d, x0, lane_y):
+        """Cells, bottom plates and A buses. Returns the x of each plate's via."""
+        taps, buses = {}, []
+        for sub_banks, rows, lone_row in STRIPS:
+            x = x0
+            for part, cells in PARTS:
+                for sub_bank in sub_banks:
+                    columns = -(-cells // 2)
+                    used = [rows[0], rows[1]] if cells > 1 else [lone_row]
+                    for column in range(columns):
+                        for row in used:
+                            edge = "top" if row == rows[0] else "bottom"
+                            mim(d, x + column * CELL_PITCH, ROW_Y[row], MIM_SIDE, edge)
+                    width = columns * CELL_PITCH - MIM_GAP
+                    low, high = min(ROW_Y[row] for row in used), max(ROW_Y[row] for row in used) + MIM_SIDE
+                    d.box(MET3, x - 0.14, low - 0.14, x + width + 0.14, high + 0.14)
+                    taps.setdefault(plate_net(sub_bank, part), []).append(x - TAP_OFFSET)
+                    x += width + PART_GAP
+            right = x - PART_GAP
+            buses.append(ROW_Y[rows[0]] + MIM_SIDE + MIM_GAP / 2)
+            d.wire(MET4, [(x0, buses[-1]), (right, buses[-1])], MIM_GAP + 2 * 0.59)
 
-        # The A bus runs in the gap between the two rows of cells and covers
-        # the facing via bars, so no met4 crosses a cell.
-        bus = base + MIM_SIDE + MIM_GAP / 2
-        right = cursor - PART_GAP - 0.28 + 1.5
-        d.wire(MET4, [(block.right + 2.0, bus), (right, bus)], MIM_GAP + 2 * 0.59)
-        d.wire(MET4, [(right, bus), (right, 0)], 1.0)
-        self.ends.append(("A", right, 0, MET4))
-        self.top = max(base + MIM_ROWS * pitch - MIM_GAP, block.top)
-        self.right = right + 0.5
+        # the two A buses join at the field's left edge and leave on met4
+        spine = x0 - 1.5
+        d.wire(MET4, [(spine, buses[0]), (spine, buses[1])], 1.0)
+        d.wire(MET4, [(0, buses[0]), (x0, buses[0])], 1.0)
+        self.ends.append(("A", 0, buses[0], MET4))
+        self.right = right + PART_GAP / 2
+        for names, row in zip(LANES, (1, 2)):
+            for net in names:
+                assert net not in taps or ROW_Y[row] + 0.2 < lane_y[net] < ROW_Y[row] + MIM_SIDE - 0.2, \
+                    "lane %s misses its strip" % net
+        return taps
 
 
 # -----------------------------------------------------------------------------
@@ -650,7 +884,33 @@ class Bank:
 # -----------------------------------------------------------------------------
 RESET_N    = Mos("nfet_01v8_lvt", 1, 0.15)
 RESET_P    = Mos("pfet_01v8_lvt", 2, 0.35)
+INVERTER_N = Mos("nfet_01v8", 0.42, 0.15)
+INVERTER_P = Mos("pfet_01v8", 0.84, 0.15)
 RESET_NETS = [("SUM", "VX"), ("VX", "VY"), ("VY", "OUT")]
+
+
+DECODE_INV_N  = Mos("nfet_01v8", 0.84, 0.15)
+DECODE_INV_P  = Mos("pfet_01v8", 1.68, 0.15)
+DECODE_NAND_N = Mos("nfet_01v8", 1.68, 0.15)
+DECODE_NAND_P = Mos("pfet_01v8", 1.68, 0.15)
+DECODE_INPUTS = ["T0", "T1", "T2", "EN4", "EN2"]
+GATE_LINES    = ["T0B", "T1B", "T2B", "G40B", "G41B", "G42B", "EN4B", "G20B", "G21B", "G22B", "EN2B"]
+DECODE_PORTS  = DECODE_INPUTS + GATE_LINES + ["VDD", "VSS"]
+
+
+def decode_rows():
+    """Complements of the code and enables, then the NAND of each code bit
+    with each enable, one set for the ten banks."""
+    p_row, n_row = [], []
+    for net in DECODE_INPUTS:
+        p_row.append(Unit(DECODE_INV_P, net + "B", net, "VDD"))
+        n_row.append(Unit(DECODE_INV_N, net + "B", net, "VSS"))
+    for enable in ("4", "2"):
+        for bit in range(3):
+            out, middle = "G%s%dB" % (enable, bit), "M%s%d" % (enable, bit)
+            p_row += [Unit(DECODE_NAND_P, out, "EN" + enable, "VDD"), Unit(DECODE_NAND_P, out, "T%d" % bit, "VDD")]
+            n_row += [Unit(DECODE_NAND_N, out, "EN" + enable, middle), Unit(DECODE_NAND_N, middle, "T%d" % bit, "VSS")]
+    return [("p", p_row), ("n", n_row)]
 
 
 def reset_rows():
@@ -665,20 +925,22 @@ def reset_rows():
 # -----------------------------------------------------------------------------
 # Core
 # -----------------------------------------------------------------------------
-# Bank rows from the bottom up, in groups that share one channel, the lower
-# bank of a pair flipped to face it. C1 is placed nearest the main channel,
-# so the summing node, the input of the op-amp, has the shortest trunk.
-BANK_GROUPS = [("C3", "C3"), ("C2",), ("C1", "C1")]
+# Banks from the bottom up. C1 is placed nearest the main channel, so the
+# summing node, the input of the op-amp, has the shortest trunk.
+BANK_ORDER  = ["C3", "C3", "C2", "C1", "C1"]
 BANK_NETS   = {"C1": ("SUM", "VX"), "C2": ("VX", "VY"), "C3": ("OUT", "VY")}
-BANK_SPACE  = 2.0       # between the P and N plates on the axis
-MAIN_CHANNEL = 20.0     # from the resistor row to the op-amp
+BANK_SPACE  = 2.0       # between the P and N fields on the axis
+STACK_DROP  = 4.0       # top bank below the resistor row's top contacts
+MAIN_CHANNEL = 28     # from the resistor row to the op-amp
 BLOCK_GAP    = 3.0      # between the op-amp blocks
 # P nets rise on the left and N nets on the right, so their coupling does
-# not load the differential loop and both halves see the same wiring.
-TRUNK_P   = ["SUMP", "VXP", "VYP", "OUTP", "VDD", "T0", "T1", "T2", "VSS"]
-TRUNK_N   = ["SUMN", "VXN", "VYN", "OUTN"]
-MAIN      = ["INP", "SUMP", "VXP", "VYP", "OUTP", "VDD", "RST", "T0", "T1", "T2", "VCM", "VSS",
-             "OUTN", "VYN", "VXN", "SUMN", "INN"]
+# not load the differential loop and both halves see the same wiring. The
+# bank controls and supplies rise on both sides and meet in the main channel.
+GLOBALS   = ["VDD"] + GATE_LINES + ["VSS"]
+TRUNK_P   = ["SUMP", "VXP", "VYP", "OUTP"] + GLOBALS
+TRUNK_N   = ["SUMN", "VXN", "VYN", "OUTN"] + GLOBALS
+MAIN      = (["INP", "SUMP", "VXP", "VYP", "OUTP", "VDD", "RST"] + DECODE_INPUTS + GATE_LINES
+             + ["VCM", "VSS", "OUTN", "VYN", "VXN", "SUMN", "INN"])
 AMP_NETS  = ["AINP", "AINN", "OUTP", "OUTN", "VCM", "IB", "VDD", "VSS",
              "X1P", "X1N", "SO", "SR", "CTL", "TAIL1", "TAILF"]
 RESET_PORTS = ["SUMP", "SUMN", "VXP", "VXN", "VYP", "VYN", "OUTP", "OUTN", "RST", "VDD", "VSS"]
@@ -717,65 +979,63 @@ def core(layout):
     loads = placed_block(d, x, base, rows[:1], AMP_NETS)
     x -= BLOCK_GAP + width(reset_rows(), RESET_PORTS)
     reset = placed_block(d, x, base, reset_rows(), RESET_PORTS)
+    x -= BLOCK_GAP + width(decode_rows(), DECODE_PORTS)
+    decode = placed_block(d, x, base, decode_rows(), DECODE_PORTS)
     bias = placed_block(d, amp.right + BLOCK_GAP, base, rows[4:], AMP_NETS)
     compensation = placed_block(d, bias.right + BLOCK_GAP, base, rows[1:2], AMP_NETS)
-    blocks = [reset, loads, amp, bias, compensation]
+    blocks = [decode, reset, loads, amp, bias, compensation]
 
-    # Bank rows lie over the resistor row and end below its top contacts,
-    # because the two footprints are alike and side by side the core would
-    # need about 0.14 mm2. The strip bodies hold only poly, so the switch
-    # blocks, whose diffusion must stay off it, sit outside the row's ring.
-    # The P bank is left of the axis and the N bank is its mirror image.
+    # Bank fields lie over the resistor row, because the two footprints would
+    # otherwise sit side by side. The strip bodies hold only poly, so the
+    # switch blocks, whose diffusion must stay off it, sit outside the row's
+    # ring. The P bank is left of the axis and the N bank is its mirror image.
     bank = Bank(layout)
-    x_bank = min(-BANK_SPACE / 2 - bank.right, row.left - 1.5 - bank.block_right)
-    left = min(row.left, reset.left, x_bank) - 3.0
+    x_bank = -BANK_SPACE / 2 - bank.right
+    assert x_bank + bank.block_right < row.left - 1.5, "switch block over the resistor row"
+    left = min(row.left, decode.left, x_bank) - 3.0
     right = max(row.right, compensation.right, -x_bank) + 3.0
-    trunk_x = {net: left - SPINE_PITCH * k for k, net in enumerate(TRUNK_P)}
-    trunk_x.update({net: right + SPINE_PITCH * k for k, net in enumerate(TRUNK_N)})
-    channel_height = TRACK_PITCH * 10
-    heights = [channel_height + len(group) * bank.top + 2.0 for group in BANK_GROUPS]
-    y = row.top - sum(heights) + 1.0
-    all_tracks = []
-    for group, height in zip(BANK_GROUPS, heights):
-        a_net, b_net = BANK_NETS[group[0]]
-        ends = []
-        channel_y = y + bank.top if len(group) == 2 else y
-        placements = [(y + bank.top, -1)] if len(group) == 2 else []
-        placements.append((channel_y + channel_height, 1))
-        for bank_y, flip in placements:
-            for half, sign in (("P", 1), ("N", -1)):
-                turn = {(1, 1): db.Trans.R0, (-1, 1): db.Trans.M90, (1, -1): db.Trans.M0, (-1, -1): db.Trans.R180}
-                trans = db.Trans(turn[sign, flip], um(sign * x_bank), um(bank_y))
-                top.insert(db.CellInstArray(bank.cell.cell_index(), trans))
-                names = {"A": a_net + half, "B": b_net + half}
-                ends += [(names.get(net, net), sign * (x + x_bank), bank_y, layer) for net, x, _, layer in bank.ends]
-        ends += [(net, x, channel_y, None) for net, x in trunk_x.items() if any(end[0] == net for end in ends)]
-        tracks, channel_top, _ = channel(d, channel_y, [], ends, TRUNK_P + TRUNK_N)
-        assert channel_top <= channel_y + channel_height, "bank row channel overflows"
-        all_tracks.append(tracks)
-        y += height
+    trunks = {"P": {net: left - SPINE_PITCH * k for k, net in enumerate(TRUNK_P)},
+              "N": {net: right + SPINE_PITCH * k for k, net in enumerate(TRUNK_N)}}
+    reach = {(half, net): [] for half in trunks for net in trunks[half]}
+
+    y = row.top - STACK_DROP - len(BANK_ORDER) * BANK_H
+    for name in BANK_ORDER:
+        a_net, b_net = BANK_NETS[name]
+        for half, sign in (("P", 1), ("N", -1)):
+            turn = db.Trans.R0 if sign == 1 else db.Trans.M90
+            top.insert(db.CellInstArray(bank.cell.cell_index(), db.Trans(turn, um(sign * x_bank), um(y))))
+            names = {"A": a_net + half, "B": b_net + half}
+            for net, x, end_y, layer in bank.ends:
+                net = names.get(net, net)
+                trunk_x = trunks[half][net]
+                d.wire(layer, [(trunk_x, y + end_y), (sign * (x_bank + x), y + end_y)],
+                       {MET1: RAIL_W if net in ("VDD", "VSS") else BUS_W, MET3: TRACK_WIDTH, MET4: 1.0}[layer])
+                d.via(MET2, layer, trunk_x, y + end_y) if layer != MET1 else d.via(MET1, MET2, trunk_x, y + end_y)
+                reach[half, net].append(y + end_y)
+        y += BANK_H
 
     # main channel between the resistors and the op-amp
     above = [(net, x, y0, "lift") for block in blocks for net, (x, y0) in block.terminals.items()]
-    above += [(net, x, base, None) for net, x in trunk_x.items()]
+    above += [(net, x, base, None) for half in trunks for net, x in trunks[half].items()]
     tracks, main_top, spans = channel(d, row.top, row.terminals, above, MAIN)
     assert main_top <= base, "main channel overflows"
-    all_tracks.append(tracks)
 
-    # trunk
-    for net, x in trunk_x.items():
-        ys = [row_tracks[net] for row_tracks in all_tracks if net in row_tracks]
-        for ty in ys:
-            d.via(MET2, MET3, x, ty)
-        d.wire(MET2, [(x, min(ys)), (x, max(ys))], 0.3)
+    # trunks
+    for (half, net), ys in reach.items():
+        x = trunks[half][net]
+        if net in tracks:
+            d.via(MET2, MET3, x, tracks[net])
+            ys = ys + [tracks[net]]
+        if ys:
+            d.wire(MET2, [(x, min(ys)), (x, max(ys))], 0.3)
 
     # ports
     for net in MAIN:
         if net in tracks:
             d.label(MET3, net, spans[net][0], tracks[net])
     d.label(MET2, "RST", *reset.terminals["RST"])
-    for net in ("T0", "T1", "T2"):
-        d.label(MET2, net, trunk_x[net], min(row_tracks[net] for row_tracks in all_tracks if net in row_tracks))
+    for net in DECODE_INPUTS:
+        d.label(MET2, net, *decode.terminals[net])
     for net in ("AINP", "AINN"):
         d.label(MET2, net, *amp.terminals[net])
     d.label(MET2, "IB", *bias.terminals["IB"])
