@@ -103,18 +103,19 @@ XC4B2_4  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 * -----------------------------------------------------------------------------
 * B sits at the common mode near 0.9 V, where an NMOS barely conducts at
 * 1.62 V and 0 C, so each switch is a single PMOS with 0.9 V of gate drive.
-* Widths scale with the capacitor, so every branch has the RC of the MSB
-* branch, about 2 ns at slow_cold.
-XS1B0  N10    T0B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.5   l=0.35  ad=0.725 as=0.725 pd=5.58 ps=5.58   $ LSB, 1/4 of MSB
-XS1B1  N11    T1B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 1/2 of MSB
-XS1B2  N12    T2B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=10    l=0.35  ad=2.9 as=2.9 pd=20.58 ps=20.58   $ MSB, four half cells
-XS2B0  N20    G40B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.5   l=0.35  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XS2B1  N21    G41B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
-XS2B2  N22    G42B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=10    l=0.35  ad=2.9 as=2.9 pd=20.58 ps=20.58
-XS2F   F2     EN4B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=25    l=0.35  ad=7.25 as=7.25 pd=50.58 ps=50.58   $ ten cells, 2.5 of MSB
-XS34B0 N30    G20B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58   $ two sub-banks
-XS34B1 N31    G21B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=10    l=0.35  ad=2.9 as=2.9 pd=20.58 ps=20.58
-XS34B2 N32    G22B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=20    l=0.35  ad=5.8 as=5.8 pd=40.58 ps=40.58
-XS34F  F34    EN2B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=50    l=0.35  ad=14.5 as=14.5 pd=100.58 ps=100.58   $ twenty cells
+* The switches' junction and gate capacitance at VY loads the op-amp output
+* through C3 and cost more phase margin than their resistance, so they are
+* small: every branch has the RC of the MSB branch, about 8 ns at slow_cold.
+XS1B0  N10    T0B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.625 l=0.35  ad=0.1812 as=0.1812 pd=1.83 ps=1.83   $ LSB, 1/4 of MSB
+XS1B1  N11    T1B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.25  l=0.35  ad=0.3625 as=0.3625 pd=3.08 ps=3.08   $ 1/2 of MSB
+XS1B2  N12    T2B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.5   l=0.35  ad=0.725 as=0.725 pd=5.58 ps=5.58   $ MSB, four half cells
+XS2B0  N20    G40B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.625 l=0.35  ad=0.1812 as=0.1812 pd=1.83 ps=1.83
+XS2B1  N21    G41B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.25  l=0.35  ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XS2B2  N22    G42B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.5   l=0.35  ad=0.725 as=0.725 pd=5.58 ps=5.58
+XS2F   F2     EN4B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=6.25  l=0.35  ad=1.8125 as=1.8125 pd=13.08 ps=13.08   $ ten cells, 2.5 of MSB
+XS34B0 N30    G20B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.25  l=0.35  ad=0.3625 as=0.3625 pd=3.08 ps=3.08   $ two sub-banks
+XS34B1 N31    G21B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.5   l=0.35  ad=0.725 as=0.725 pd=5.58 ps=5.58
+XS34B2 N32    G22B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
+XS34F  F34    EN2B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=12.5  l=0.35  ad=3.625 as=3.625 pd=25.58 ps=25.58   $ twenty cells
 
 .ends capbank
