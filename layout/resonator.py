@@ -594,8 +594,8 @@ VERTICAL_PLATE = 0.70
 SWITCH_X      = 1.05              # left edge of the switch diffusion
 
 # switch sizes: (finger width, fingers); sub-banks 3 and 4 share twice the size
-SWITCH_SIZES = {"lsb": (0.625, 1), "mid": (0.625, 2), "msb": (0.625, 4), "fixed": (0.625, 10),
-                "lsb2": (0.625, 2), "mid2": (0.625, 4), "msb2": (0.625, 8), "fixed2": (0.625, 20)}
+SWITCH_SIZES = {"lsb": (0.63, 1), "mid": (0.63, 2), "msb": (0.63, 4), "fixed": (0.63, 10),
+                "lsb2": (0.63, 2), "mid2": (0.63, 4), "msb2": (0.63, 8), "fixed2": (0.63, 20)}
 SWITCH_L = 0.35
 
 

@@ -106,16 +106,16 @@ XC4B2_4  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
 * The switches' junction and gate capacitance at VY loads the op-amp output
 * through C3 and cost more phase margin than their resistance, so they are
 * small: every branch has the RC of the MSB branch, about 8 ns at slow_cold.
-XS1B0  N10    T0B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.625 l=0.35  ad=0.1812 as=0.1812 pd=1.83 ps=1.83   $ LSB, 1/4 of MSB
-XS1B1  N11    T1B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.25  l=0.35  ad=0.3625 as=0.3625 pd=3.08 ps=3.08   $ 1/2 of MSB
-XS1B2  N12    T2B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.5   l=0.35  ad=0.725 as=0.725 pd=5.58 ps=5.58   $ MSB, four half cells
-XS2B0  N20    G40B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.625 l=0.35  ad=0.1812 as=0.1812 pd=1.83 ps=1.83
-XS2B1  N21    G41B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.25  l=0.35  ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XS2B2  N22    G42B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.5   l=0.35  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XS2F   F2     EN4B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=6.25  l=0.35  ad=1.8125 as=1.8125 pd=13.08 ps=13.08   $ ten cells, 2.5 of MSB
-XS34B0 N30    G20B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.25  l=0.35  ad=0.3625 as=0.3625 pd=3.08 ps=3.08   $ two sub-banks
-XS34B1 N31    G21B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.5   l=0.35  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XS34B2 N32    G22B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=5     l=0.35  ad=1.45 as=1.45 pd=10.58 ps=10.58
-XS34F  F34    EN2B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=12.5  l=0.35  ad=3.625 as=3.625 pd=25.58 ps=25.58   $ twenty cells
+XS1B0  N10    T0B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.63  l=0.35  ad=0.1827 as=0.1827 pd=1.84 ps=1.84   $ LSB, 1/4 of MSB
+XS1B1  N11    T1B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.26  l=0.35  ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ 1/2 of MSB
+XS1B2  N12    T2B    B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.52  l=0.35  ad=0.7308 as=0.7308 pd=5.62 ps=5.62   $ MSB, four half cells
+XS2B0  N20    G40B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=0.63  l=0.35  ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+XS2B1  N21    G41B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.26  l=0.35  ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XS2B2  N22    G42B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.52  l=0.35  ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XS2F   F2     EN4B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=6.3   l=0.35  ad=1.827 as=1.827 pd=13.18 ps=13.18   $ ten cells, 2.5 of MSB
+XS34B0 N30    G20B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=1.26  l=0.35  ad=0.3654 as=0.3654 pd=3.1 ps=3.1   $ two sub-banks
+XS34B1 N31    G21B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=2.52  l=0.35  ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XS34B2 N32    G22B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=5.04  l=0.35  ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XS34F  F34    EN2B   B      VDD  sky130_fd_pr__pfet_01v8_lvt   w=12.6  l=0.35  ad=3.654 as=3.654 pd=25.78 ps=25.78   $ twenty cells
 
 .ends capbank
