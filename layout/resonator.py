@@ -17,7 +17,7 @@ R3_L        = 300.0
 R2_PIECES   = 2         # R2 and R3 drawn as two series strips, so both ends
 R3_PIECES   = 2         # reach the channel above the row
 
-MIM_SIDE    = 9.63      # cap_mim_m3_1 cell of every bank, half the area of a 13.62 um cell
+MIM_SIDE    = 9.48      # cap_mim_m3_1 cell of every bank, 3 % under half the area of a 13.62 um cell
 MIM_GAP     = 0.84      # capm to capm inside a part
 
 # -----------------------------------------------------------------------------

@@ -15,88 +15,88 @@
 * plate-edge term of the kit moves every part and both banks alike.
 * This sub-bank alone sets the 8 MHz filter, whose loop has the least phase
 * to spare, so its fixed part has no switch in series.
-XC1F1    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ fixed part, 10 cells
-XC1F2    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F3    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F4    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F5    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F6    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F7    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F8    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F9    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F10   A      B      sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1B0_1  A      N10    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ LSB, one cell
-XC1B1_1  A      N11    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ two cells
-XC1B1_2  A      N11    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1B2_1  A      N12    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ MSB, four cells
-XC1B2_2  A      N12    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1B2_3  A      N12    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1B2_4  A      N12    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XC1F1    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ fixed part, 10 cells
+XC1F2    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F3    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F4    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F5    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F6    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F7    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F8    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F9    A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F10   A      B      sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1B0_1  A      N10    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ LSB, one cell
+XC1B1_1  A      N11    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ two cells
+XC1B1_2  A      N11    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1B2_1  A      N12    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ MSB, four cells
+XC1B2_2  A      N12    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1B2_3  A      N12    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1B2_4  A      N12    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 
 * -----------------------------------------------------------------------------
 * Sub-bank 2, on at 4 and 2 MHz
 * -----------------------------------------------------------------------------
-XC2F1    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ fixed part, 10 cells
-XC2F2    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F3    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F4    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F5    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F6    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F7    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F8    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F9    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F10   A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B0_1  A      N20    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ LSB, one cell
-XC2B1_1  A      N21    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ two cells
-XC2B1_2  A      N21    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B2_1  A      N22    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ MSB, four cells
-XC2B2_2  A      N22    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B2_3  A      N22    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B2_4  A      N22    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XC2F1    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ fixed part, 10 cells
+XC2F2    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F3    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F4    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F5    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F6    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F7    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F8    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F9    A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F10   A      F2     sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B0_1  A      N20    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ LSB, one cell
+XC2B1_1  A      N21    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ two cells
+XC2B1_2  A      N21    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B2_1  A      N22    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ MSB, four cells
+XC2B2_2  A      N22    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B2_3  A      N22    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B2_4  A      N22    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 
 * -----------------------------------------------------------------------------
 * Sub-bank 3, on at 2 MHz
 * -----------------------------------------------------------------------------
-XC3F1    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ fixed part, 10 cells
-XC3F2    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F3    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F4    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F5    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F6    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F7    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F8    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F9    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F10   A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B0_1  A      N30    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ LSB, one cell
-XC3B1_1  A      N31    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ two cells
-XC3B1_2  A      N31    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B2_1  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ MSB, four cells
-XC3B2_2  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B2_3  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B2_4  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XC3F1    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ fixed part, 10 cells
+XC3F2    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F3    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F4    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F5    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F6    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F7    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F8    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F9    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F10   A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B0_1  A      N30    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ LSB, one cell
+XC3B1_1  A      N31    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ two cells
+XC3B1_2  A      N31    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B2_1  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ MSB, four cells
+XC3B2_2  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B2_3  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B2_4  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 
 * -----------------------------------------------------------------------------
 * Sub-bank 4, on at 2 MHz
 * -----------------------------------------------------------------------------
 * Sub-banks 3 and 4 are always enabled together, so they share their nodes
 * and switches, each switch twice the size of sub-bank 2's.
-XC4F1    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ fixed part, 10 cells
-XC4F2    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F3    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F4    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F5    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F6    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F7    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F8    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F9    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F10   A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B0_1  A      N30    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ LSB, one cell
-XC4B1_1  A      N31    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ two cells
-XC4B1_2  A      N31    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B2_1  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63   $ MSB, four cells
-XC4B2_2  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B2_3  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B2_4  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XC4F1    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ fixed part, 10 cells
+XC4F2    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F3    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F4    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F5    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F6    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F7    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F8    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F9    A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F10   A      F34    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B0_1  A      N30    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ LSB, one cell
+XC4B1_1  A      N31    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ two cells
+XC4B1_2  A      N31    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B2_1  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48   $ MSB, four cells
+XC4B2_2  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B2_3  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B2_4  A      N32    sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 
 * -----------------------------------------------------------------------------
 * Switches

@@ -46,21 +46,21 @@ XSD vc hold VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * disabled one is cut off whole, so the node sees only the open switches'
 * junctions at every rate. Top plates on the node would instead keep a few
 * percent of each disabled sub-bank there, which the filter does not see.
-XC1F1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ eight cells, the RC node's own 0.31 pF stands for two
-XC1F2   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F3   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F4   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F5   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F6   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F7   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1F8   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1B0_1 VSS nb10 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ LSB
-XC1B1_1 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ two cells
-XC1B1_2 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1B2_1 VSS nb12 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ four cells
-XC1B2_2 VSS nb12 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1B2_3 VSS nb12 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC1B2_4 VSS nb12 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XC1F1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ eight cells, the RC node's own 0.31 pF stands for two
+XC1F2   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F3   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F4   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F5   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F6   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F7   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F8   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1B0_1 VSS nb10 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ LSB
+XC1B1_1 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ two cells
+XC1B1_2 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1B2_1 VSS nb12 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ four cells
+XC1B2_2 VSS nb12 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1B2_3 VSS nb12 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1B2_4 VSS nb12 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XN1B0  nb10 T0   vc   VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ same switches as the filter bank
 XP1B0  nb10 t0b  vc   VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ carries the current near 0.9 V
 XN1B1  nb11 T1   vc   VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ twice the LSB switch
@@ -70,23 +70,23 @@ XP1B2  nb12 t2b  vc   VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2
 
 XN2E   vc2  EN4  vc   VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ conducts over the whole ramp
 XP2E   vc2  en4b vc   VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ helps above 0.9 V
-XC2F1   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F2   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F3   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F4   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F5   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F6   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F7   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F8   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F9   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2F10  VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B0_1 VSS nb20 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B1_1 VSS nb21 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B1_2 VSS nb21 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B2_1 VSS nb22 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B2_2 VSS nb22 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B2_3 VSS nb22 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC2B2_4 VSS nb22 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XC2F1   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F2   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F3   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F4   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F5   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F6   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F7   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F8   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F9   VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2F10  VSS vc2  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B0_1 VSS nb20 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B1_1 VSS nb21 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B1_2 VSS nb21 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B2_1 VSS nb22 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B2_2 VSS nb22 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B2_3 VSS nb22 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC2B2_4 VSS nb22 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XN2B0  nb20 T0   vc2  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XP2B0  nb20 t0b  vc2  VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XN2B1  nb21 T1   vc2  VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -96,23 +96,23 @@ XP2B2  nb22 t2b  vc2  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2
 
 XN3E   vc3  EN2  vc   VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XP3E   vc3  en2b vc   VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XC3F1   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F2   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F3   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F4   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F5   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F6   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F7   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F8   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F9   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3F10  VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B0_1 VSS nb30 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B1_1 VSS nb31 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B1_2 VSS nb31 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B2_1 VSS nb32 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B2_2 VSS nb32 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B2_3 VSS nb32 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC3B2_4 VSS nb32 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XC3F1   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F2   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F3   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F4   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F5   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F6   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F7   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F8   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F9   VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3F10  VSS vc3  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B0_1 VSS nb30 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B1_1 VSS nb31 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B1_2 VSS nb31 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B2_1 VSS nb32 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B2_2 VSS nb32 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B2_3 VSS nb32 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC3B2_4 VSS nb32 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XN3B0  nb30 T0   vc3  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XP3B0  nb30 t0b  vc3  VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XN3B1  nb31 T1   vc3  VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -122,23 +122,23 @@ XP3B2  nb32 t2b  vc3  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2
 
 XN4E   vc4  EN2  vc   VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XP4E   vc4  en2b vc   VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XC4F1   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F2   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F3   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F4   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F5   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F6   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F7   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F8   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F9   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4F10  VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B0_1 VSS nb40 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B1_1 VSS nb41 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B1_2 VSS nb41 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B2_1 VSS nb42 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B2_2 VSS nb42 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B2_3 VSS nb42 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XC4B2_4 VSS nb42 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XC4F1   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F2   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F3   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F4   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F5   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F6   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F7   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F8   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F9   VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4F10  VSS vc4  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B0_1 VSS nb40 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B1_1 VSS nb41 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B1_2 VSS nb41 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B2_1 VSS nb42 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B2_2 VSS nb42 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B2_3 VSS nb42 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC4B2_4 VSS nb42 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XN4B0  nb40 T0   vc4  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XP4B0  nb40 t0b  vc4  VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XN4B1  nb41 T1   vc4  VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -214,21 +214,21 @@ XTN  dbot EN   VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * A copy of the replica bank, switched by the same code and enables. The
 * comparator input pair pulls charge from each input when CLKC rises, so the
 * two nodes need equal capacitance to see the same kick.
-XD1F1   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63 $ copy of the replica bank
-XD1F2   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1F3   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1F4   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1F5   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1F6   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1F7   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1F8   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1B0_1 VSS db10 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1B1_1 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1B1_2 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1B2_1 VSS db12 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1B2_2 VSS db12 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1B2_3 VSS db12 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD1B2_4 VSS db12 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XD1F1   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ copy of the replica bank
+XD1F2   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1F3   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1F4   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1F5   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1F6   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1F7   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1F8   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1B0_1 VSS db10 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1B1_1 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1B1_2 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1B2_1 VSS db12 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1B2_2 VSS db12 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1B2_3 VSS db12 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1B2_4 VSS db12 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XDN1B0 db10 T0   vth  VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ copy of XN1B0
 XDP1B0 db10 t0b  vth  VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy of XP1B0
 XDN1B1 db11 T1   vth  VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -238,23 +238,23 @@ XDP1B2 db12 t2b  vth  VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2
 
 XDN2E  vth2 EN4  vth  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of XN2E
 XDP2E  vth2 en4b vth  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of XP2E
-XD2F1   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F2   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F3   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F4   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F5   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F6   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F7   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F8   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F9   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2F10  VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2B0_1 VSS db20 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2B1_1 VSS db21 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2B1_2 VSS db21 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2B2_1 VSS db22 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2B2_2 VSS db22 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2B2_3 VSS db22 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD2B2_4 VSS db22 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XD2F1   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F2   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F3   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F4   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F5   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F6   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F7   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F8   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F9   VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2F10  VSS vth2 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2B0_1 VSS db20 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2B1_1 VSS db21 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2B1_2 VSS db21 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2B2_1 VSS db22 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2B2_2 VSS db22 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2B2_3 VSS db22 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD2B2_4 VSS db22 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XDN2B0 db20 T0   vth2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XDP2B0 db20 t0b  vth2 VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XDN2B1 db21 T1   vth2 VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -264,23 +264,23 @@ XDP2B2 db22 t2b  vth2 VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2
 
 XDN3E  vth3 EN2  vth  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XDP3E  vth3 en2b vth  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XD3F1   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F2   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F3   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F4   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F5   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F6   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F7   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F8   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F9   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3F10  VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3B0_1 VSS db30 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3B1_1 VSS db31 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3B1_2 VSS db31 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3B2_1 VSS db32 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3B2_2 VSS db32 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3B2_3 VSS db32 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD3B2_4 VSS db32 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XD3F1   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F2   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F3   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F4   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F5   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F6   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F7   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F8   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F9   VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3F10  VSS vth3 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3B0_1 VSS db30 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3B1_1 VSS db31 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3B1_2 VSS db31 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3B2_1 VSS db32 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3B2_2 VSS db32 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3B2_3 VSS db32 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD3B2_4 VSS db32 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XDN3B0 db30 T0   vth3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XDP3B0 db30 t0b  vth3 VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XDN3B1 db31 T1   vth3 VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -290,23 +290,23 @@ XDP3B2 db32 t2b  vth3 VDD sky130_fd_pr__pfet_01v8_lvt w=8   l=0.35 ad=2.32  as=2
 
 XDN4E  vth4 EN2  vth  VSS sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58
 XDP4E  vth4 en2b vth  VDD sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58  ps=8.58
-XD4F1   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F2   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F3   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F4   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F5   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F6   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F7   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F8   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F9   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4F10  VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4B0_1 VSS db40 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4B1_1 VSS db41 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4B1_2 VSS db41 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4B2_1 VSS db42 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4B2_2 VSS db42 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4B2_3 VSS db42 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
-XD4B2_4 VSS db42 sky130_fd_pr__cap_mim_m3_1 w=9.63 l=9.63
+XD4F1   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F2   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F3   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F4   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F5   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F6   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F7   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F8   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F9   VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4F10  VSS vth4 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4B0_1 VSS db40 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4B1_1 VSS db41 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4B1_2 VSS db41 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4B2_1 VSS db42 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4B2_2 VSS db42 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4B2_3 VSS db42 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD4B2_4 VSS db42 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XDN4B0 db40 T0   vth4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XDP4B0 db40 t0b  vth4 VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XDN4B1 db41 T1   vth4 VSS sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
