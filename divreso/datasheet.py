@@ -4,6 +4,8 @@
 
 import argparse
 import csv
+import itertools
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -72,8 +74,38 @@ def limit_text(row):
 
 
 def where_corner(where):
-    """Corner of a values.csv place: "tt", "tt sample 3" or "tt, sigma of 20 samples"."""
-    return where.split(" sample ")[0].split(",")[0].strip()
+    """Corner of a values.csv place: "tt", "tt sample 3", "tt fclk=8000000.0"
+    or "tt, sigma of 20 samples"."""
+    return where.split(",")[0].split()[0]
+
+
+def where_params(where):
+    """Parameters of a values.csv place, {"fclk": 8e6} for "tt fclk=8000000.0"."""
+    params = {}
+    for word in where.split(",")[0].split()[1:]:
+        name, equals, value = word.partition("=")
+        if not equals:
+            continue
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"place {where!r}: {word!r} is not name=number") from None
+    return params
+
+
+def row_settings(row):
+    """Each combination of a row's at values, or one empty one."""
+    at = row.get("at", {})
+    names = sorted(at)
+    lists = [at[name] if isinstance(at[name], list) else [at[name]] for name in names]
+    return [dict(zip(names, (float(value) for value in values))) for values in itertools.product(*lists)]
+
+
+def setting_text(setting):
+    parts = []
+    for name, value in setting.items():
+        parts.append(f"{value / 1e6:g} MHz" if name == "fclk" else f"{name} {value:g}")
+    return ", ".join(parts)
 
 
 def cell_text(entries):
@@ -125,18 +157,87 @@ def config_table(name, corners, rows, values, drawn=()):
     header = ["Row", "Limit", "Unit"] + corner_names + ["Source"]
     body = []
     for row in rows:
-        cells = [row["name"], limit_text(row), row.get("unit", "")]
-        found = []
-        for corner in corner_names:
-            if "corners" in row and corner not in row["corners"]:
+        for setting in row_settings(row):
+            name = row["name"] + (f" ({setting_text(setting)})" if setting else "")
+            cells = [name, limit_text(row), row.get("unit", "")]
+            found = []
+            for corner in corner_names:
+                if "corners" in row and corner not in row["corners"]:
+                    cells.append("")
+                    continue
+                entries = [(value, netlist) for row_name, where, value, _, netlist in values
+                           if row_name == row["name"] and where_corner(where) == corner
+                           and where_params(where) == setting]
+                found += entries
+                cells.append(cell_text(entries))
+            cells.append(source_text(row, found, drawn))
+            body.append(cells)
+    return header, body
+
+
+# -----------------------------------------------------------------------------
+# Figures by clock rate
+# -----------------------------------------------------------------------------
+# Each line names the row that holds the figure at 4 MHz and the row that
+# holds it at 2 and 8 MHz, the worst end, and the factor to the table's unit
+# at a clock fclk.
+RATES = (2e6, 4e6, 8e6)
+RATE_LINES = (
+    ("Peak SNDR, band fclk/80 (dB)", "sndr_peak", "sndr_peak_rates", min, lambda fclk: 1),
+    ("Dynamic range (dB)", "dynamic_range", "dynamic_range_rates", min, lambda fclk: 1),
+    ("In-band noise, scaled to 50 kHz (uV rms)", "input_noise", "rate_input_noise", max, lambda fclk: 1),
+    ("Loop crossing over the clock", "opamp_ugbw", "rate_loop_crossing", min, lambda fclk: 1e6 / fclk),
+    ("Phase margin (deg)", "opamp_pm", "rate_loop_pm", min, lambda fclk: 1),
+    ("Reset release (clocks)", "reset_release", ("reset_release_2m", "reset_release_8m"), max,
+     lambda fclk: 1),
+    ("Power at tt (uW)", "power", "power_rates", max, lambda fclk: 1),
+    ("SNDR in 50 kHz at OSR 80 (dB)", None, "sndr_osr80_stretch", min, lambda fclk: 1),
+)
+
+
+def rate_values(values, row_name, fclk, pick):
+    found = [(value, netlist) for name, where, value, _, netlist in values
+             if name == row_name and where_params(where).get("fclk", 4e6) == fclk]
+    if not found:
+        return None
+    return pick(value for value, _ in found)
+
+
+def rate_table(values):
+    """Worst figure at each rate from the rows that hold it, with the Schreier
+    figure of merit from the worst SNDR and the power at tt."""
+    header = ["Figure"] + [f"{fclk / 1e6:g} MHz" for fclk in RATES]
+    body, by_rate = [], {}
+    for label, own, others, pick, factor in RATE_LINES:
+        cells = [label]
+        for fclk in RATES:
+            if fclk == 4e6 and own is None or fclk < 4e6 and label.startswith("SNDR in 50 kHz"):
                 cells.append("")
                 continue
-            entries = [(value, netlist) for row_name, where, value, _, netlist in values
-                       if row_name == row["name"] and where_corner(where) == corner]
-            found += entries
-            cells.append(cell_text(entries))
-        cells.append(source_text(row, found, drawn))
+            if fclk == 4e6:
+                name = own
+            elif isinstance(others, tuple):
+                name = others[0] if fclk < 4e6 else others[1]
+            else:
+                name = others
+            value = rate_values(values, name, fclk, pick)
+            if value is not None and name == "reset_release":
+                value *= fclk * 1e-6
+            elif value is not None and name == "power_rates":
+                value *= fclk / 4e6
+            elif value is not None:
+                value *= factor(fclk) if name == own else 1
+            by_rate[label, fclk] = value
+            cells.append("not run" if value is None else f"{value:.4g}")
         body.append(cells)
+    cells = ["Schreier figure of merit (dB)"]
+    for fclk in RATES:
+        sndr, power = by_rate[RATE_LINES[0][0], fclk], by_rate["Power at tt (uW)", fclk]
+        if sndr is None or power is None or power <= 0:
+            cells.append("not run")
+            continue
+        cells.append(f"{sndr + 10 * math.log10(fclk / 80 / (power * 1e-6)):.4g}")
+    body.append(cells)
     return header, body
 
 
@@ -202,6 +303,8 @@ def main(argv=None):
             header, body = config_table(name, corners, rows, values, drawn)
             parts += [rst_table(f"{name} ({arguments.run})", header, body), ""]
             if name == "divreso":
+                header, body = rate_table(values)
+                parts += [rst_table(f"figures by clock rate, worst corner ({arguments.run})", header, body), ""]
                 model_corners = [corner["name"] for corner in corners]
                 header, body = parameter_table(Path(arguments.signoff) / name / "spec" / "model", model_corners)
                 parts += [rst_table(f"model parameters ({arguments.run})", header, body), ""]

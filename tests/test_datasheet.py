@@ -2,6 +2,8 @@
 # test_datasheet.py  result tables of the datasheet
 # =============================================================================
 
+import math
+
 import pytest
 
 from divreso import datasheet
@@ -145,3 +147,65 @@ def test_parameter_table_faults_fail(tmp_path):
         datasheet.parameter_table(tmp_path, ["tt"])
     with pytest.raises(datasheet.MeasurementError):
         datasheet.parameter_table(tmp_path, ["slow_cold"])
+
+
+# -----------------------------------------------------------------------------
+# Rows at a parameter and figures by rate
+# -----------------------------------------------------------------------------
+
+RATE_VALUES = """row,where,value,unit,netlist
+sndr_peak,tt,68.8,dB,extracted
+sndr_peak,slow_cold,68.4,dB,extracted
+sndr_peak_rates,tt fclk=2000000.0,69.7,dB,extracted
+sndr_peak_rates,tt fclk=8000000.0,67.9,dB,extracted
+sndr_peak_rates,slow_cold fclk=8000000.0,66.5,dB,extracted
+power,tt,120.0,uW,extracted
+power_rates,tt fclk=2000000.0 nrec=200.0,180.0,uW,extracted
+power_rates,tt fclk=8000000.0 nrec=200.0,125.0,uW,extracted
+opamp_ugbw,slow_cold,7.0,MHz,extracted
+opamp_ugbw,fast_hot,6.0,MHz,extracted
+rate_loop_crossing,fast_hot fclk=8000000.0,1.3,x fclk,extracted
+reset_release,tt,16.0,us,extracted
+reset_release_8m,slow_cold fclk=8000000.0 nrec=200.0,70.0,clocks,extracted
+"""
+
+
+def test_where_params():
+    assert datasheet.where_params("tt fclk=8000000.0 nrec=200.0") == {"fclk": 8e6, "nrec": 200}
+    assert datasheet.where_params("tt sample 3") == {}
+    assert datasheet.where_params("tt, sigma of 20 samples") == {}
+    assert datasheet.where_corner("slow_cold fclk=2000000.0") == "slow_cold"
+    with pytest.raises(datasheet.MeasurementError):
+        datasheet.where_params("tt fclk=fast")
+
+
+def test_rows_at_a_parameter_split_by_setting(tmp_path):
+    rows = [{"name": "sndr_peak_rates", "figure": "model.sndr_db", "min": 64, "unit": "dB",
+             "at": {"fclk": [2e6, 8e6]}}]
+    values = [("sndr_peak_rates", "tt fclk=2000000.0", 69.7, "dB", "extracted"),
+              ("sndr_peak_rates", "tt fclk=8000000.0", 67.9, "dB", "extracted"),
+              ("sndr_peak_rates", "tt", 50.0, "dB", "extracted")]
+    _, body = datasheet.config_table("unit", [{"name": "tt"}], rows, values)
+    assert [cells[0] for cells in body] == ["sndr_peak_rates (2 MHz)", "sndr_peak_rates (8 MHz)"]
+    # each line holds its own rate only, never the value without a rate
+    assert body[0][3] == "69.7" and body[1][3] == "67.9"
+
+
+def test_rate_table(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(RATE_VALUES)
+    header, body = datasheet.rate_table(datasheet.read_values(path))
+    assert header == ["Figure", "2 MHz", "4 MHz", "8 MHz"]
+    lines = {cells[0]: cells[1:] for cells in body}
+    # the worst corner, in both orders of the corners
+    assert lines["Peak SNDR, band fclk/80 (dB)"] == ["69.7", "68.4", "66.5"]
+    # power back from its 4 MHz form: 180 uW x 2/4 and 125 uW x 8/4
+    assert lines["Power at tt (uW)"] == ["90", "120", "250"]
+    # 6 MHz at 4 MHz is 1.5 clocks; 8 MHz from its own row
+    assert lines["Loop crossing over the clock"] == ["not run", "1.5", "1.3"]
+    assert lines["Reset release (clocks)"] == ["not run", "64", "70"]
+    assert lines["SNDR in 50 kHz at OSR 80 (dB)"][:2] == ["", ""]
+    # Schreier: 68.4 + 10 log10(50 kHz / 120 uW) = 154.6 dB
+    fom = lines["Schreier figure of merit (dB)"]
+    assert float(fom[1]) == pytest.approx(154.6, abs=0.01)
+    assert float(fom[2]) == pytest.approx(66.5 + 10 * math.log10(100e3 / 250e-6), abs=0.05)
