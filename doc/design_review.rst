@@ -342,3 +342,91 @@ landing and the faults found while the model was built.
        0.92).
      - Model bench (dynamic_range), tests/test_model_sim.py.
 
+
+8. Multi-rate clocking
+======================
+
+The table below lists the findings of the review of the multi-rate plan
+(DIVRESO Architecture, section 10), the two faults found while it was
+built, and the repair of the DAC resistor found in the review of the last
+landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A disabled sub-bank leaves 1.5 to 3 % of itself on its top-plate
+       node. The filter does not see it, because that node is SUM, VX or the
+       output, but a replica with its top plates on the RC node would run
+       long and trim the filter short by as much.
+     - Blocks tau_trimmed
+     - The replica's sub-banks 2 to 4 and their threshold copies are
+       switched on the RC-node side, so a disabled one is cut off.
+     - Trim rows at 2, 4 and 8 MHz (tau_trimmed, tau_trimmed_2m,
+       tau_trimmed_8m) and the planted fault fault_replica_rate.
+   * - 17
+     - With today's op-amp current at 2 MHz the 2 MHz power row would miss.
+     - Misses a power row
+     - The bias block cuts the op-amp and CMFB current to two thirds at
+       2 MHz and doubles it at 8 MHz with switched mirror units.
+     - power_rates at 2 MHz; rate_loop_crossing and rate_loop_pm at every
+       corner.
+   * - 18
+     - A RATE change with RSTN high recalibrated on the old clock and raised
+       READY on a filter 35 % short or 54 % long.
+     - Out of range
+     - RATE is taken only while RSTN is low. A change with RSTN high, or the
+       reserved code, drops READY, resets the filter and powers the replica
+       down until RSTN has been cycled.
+     - Logic bench (logic_bench, logic_rate_codes, logic_rate_changes).
+   * - 19
+     - Full-length whole-circuit runs at 2 and 8 MHz would break the CI
+       budget, and the only 8 MHz power run stood at slow_cold.
+     - CI time, power at the wrong corner
+     - Short whole-circuit runs of 200 clocks at 8 MHz (tt, slow_cold) and
+       2 MHz (tt); conversion at those rates is judged on the model.
+     - reset_release_8m, reset_release_2m, filter_swing_8m,
+       filter_swing_2m, power_rates; CI log.
+   * - 20
+     - The core's area was budgeted without the switches.
+     - Area budget only
+     - About 0.16 mm2 is planned with the resistor rows under the banks.
+     - resonator.area_um2 of signoff/resonator.toml.
+   * - 21
+     - Rdac was built from the w = 0.35 um unit and R1 from the 0.69 um
+       unit, so the DAC full scale moved against the input by about 3.4 %
+       of R with the width corner.
+     - Full-scale drift
+     - Rdac is six units of the filter's resistor, of equal value.
+     - model.dac_current_ua at every corner (dac_current).
+   * - 22
+     - A gate decode and transmission gates in each of the ten banks made
+       the whole-circuit run 2.8 times slower (design note on the cost of
+       the bank's gates).
+     - CI time
+     - One decode in the core; single PMOS switches; sub-banks 3 and 4
+       share their switches.
+     - CI log (whole-circuit seconds per clock).
+   * - 23
+     - The replica's own 0.31 pF is 5.7 % of the replica at 4 MHz and
+       10.8 % at 8 MHz, so the 8 MHz search ended a code low at -7.6 %.
+     - Blocks tau_trimmed_8m
+     - The replica's sub-bank 1 is two cells short and the threshold is at
+       the midpoint (design note on the replica's own capacitance).
+     - tau_trimmed_8m, tau_trimmed_2m.
+   * - 24
+     - Bank switches sized for 2 ns of RC loaded VY with their junction and
+       gate capacitance, and the phase margin of the extracted loop fell to
+       55.0 degrees at slow_cold.
+     - Thin margin on opamp_pm
+     - Switches at a quarter of that width (about 8 ns of RC at
+       slow_cold), which gave 60.0 degrees. The plan's 2 ns aim for the
+       switched branches is not kept, because the loop rows judge the
+       trade directly.
+     - opamp_pm, opamp_pm_mismatch, rate_loop_pm on the extracted core.
