@@ -164,18 +164,26 @@ are run by
     make test
 
 The logic bench (`benches/logic.py`) runs `rtl/rctrim.sv` against the
-replica model in Icarus. It searches at the centre of every code and on
-both sides of every code boundary, then releases and asserts reset 400
-times at moments drawn from a fixed seed. It prints `failures` and
-`unknown_outputs`, the figures of the rows logic_bench and logic_reset,
-and is run alone by
+replica model in Icarus. At every RATE code it searches at the centre of
+every code and on both sides of every code boundary, holds on the reserved
+code, changes RATE with RSTN high and checks that READY stays low until
+RSTN has been cycled, then releases and asserts reset 400 times at moments
+drawn from a fixed seed. It prints `failures`, `unknown_outputs`,
+`rate_codes` and `rate_changes`, the figures of the rows logic_bench,
+logic_reset, logic_rate_codes and logic_rate_changes, and is run alone by
 
     make logic
 
 `make logic-verilator` builds and runs the same testbench in Verilator.
 
-The calibration logic is laid out by the stock OpenROAD flow, which
-`make flow` runs in `build/flow` (`doc/calibration_logic.rst`).
+The calibration logic is laid out by the stock OpenROAD flow at the 8 MHz
+clock (125 ns), which `make flow` runs in `build/flow`
+(`doc/calibration_logic.rst`).
+
+Every bench takes the clock as the parameter `fclk` (4 MHz by default), and
+one bench is run at another rate by, for example,
+
+    signoff sim signoff/divreso.toml loopgain --corner tt --at fclk=8e6
 
 The Makefile builds its own Python environment in `build/venv` from the
 pinned versions in `requirements.txt`, and every target runs in it.
