@@ -86,15 +86,15 @@ The circuit is written as one hand-written SPICE subcircuit per block.
 |---|---|---|
 | opamp | spice/opamp.spice | two-stage op-amp, feedforward compensation, NMOS input |
 | cmfb | spice/cmfb.spice | continuous-time common-mode feedback |
-| capbank | spice/capbank.spice | ten fixed MIM unit cells and 1, 2 and 4 switched cells, transmission gates |
-| resonator | spice/resonator.spice, layout/resonator.py | core: op-amp, CMFB, R1 to R7, ten banks, reset switches; drawn and extracted |
-| bias | spice/bias.spice | mirrors from IREF, VCM divider |
+| capbank | spice/capbank.spice | four sub-banks of half-area MIM cells (ten fixed, 1, 2 and 4 switched), single PMOS switches, sub-banks 2 to 4 enabled by RATE |
+| resonator | spice/resonator.spice, layout/resonator.py | core: op-amp, CMFB, R1 to R7, ten banks, their shared gate decode, reset switches; drawn and extracted |
+| bias | spice/bias.spice | mirrors from IREF with rate segments (two thirds at 2 MHz, double at 8 MHz), VCM divider |
 | strongarm | spice/strongarm.spice | StrongARM latch |
 | srlatch | spice/srlatch.spice | NAND SR latch |
-| dac | spice/dac.spice | return-to-zero switched-resistor DAC |
-| replica | spice/replica.spice | replica RC from the filter's unit cells, own threshold divider |
+| dac | spice/dac.spice | return-to-zero switched-resistor DAC, Rdac from the filter's resistor unit |
+| replica | spice/replica.spice | replica RC from the filter's resistor unit and cells, four sub-banks switched on the RC-node side, own threshold divider |
 | strongarm_replica | spice/strongarm_replica.spice | StrongARM of the replica, larger input pair |
-| rctrim | rtl/rctrim.sv | calibration state machine |
+| rctrim | rtl/rctrim.sv | calibration state machine, RATE register and enables |
 | replica_model | model/replica_model.sv | real-number model of the replica RC and its comparator |
 | rctrim_cosim | spice/rctrim_cosim.spice | d_cosim bridges and kit buffers around rctrim |
 | modulator | spice/modulator.spice | top level |
