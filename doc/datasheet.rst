@@ -11,7 +11,8 @@ DIVRESO single-bit third-order continuous-time modulator
 
 DIVRESO is a single-bit, third-order continuous-time delta-sigma modulator
 on SKY130 for the sensor ADC of a wearable health patch. It samples at
-4 MHz and converts a 50 kHz band (OSR 40). The loop filter is one fully
+4 MHz and converts a 50 kHz band (OSR 40), and a two-bit input RATE selects
+2 or 8 MHz as well, at the same OSR (section 4). The loop filter is one fully
 differential two-stage op-amp with feedforward compensation and an RC
 network that forms a resonator, so the third order costs a single active
 stage. Positive feedback through the cross-coupled R5 cancels the s^2 term
@@ -65,13 +66,17 @@ The top level (spice/modulator.spice) has the ports listed below.
      - bias current, 2 uA into the chip
    * - CLK
      - input
-     - 4 MHz clock, 50 % duty; the comparator samples on its rising edge
+     - 2, 4 or 8 MHz clock as RATE selects, 50 % duty; the comparator
+       samples on its rising edge
    * - CLK75
      - input
      - DAC pulse clock, high from 12.5 % to 87.5 % of each period
    * - RSTN
      - input
      - reset, low active; calibration starts when it rises
+   * - RATE1, RATE0
+     - input
+     - clock rate: 00 is 2 MHz, 01 is 4 MHz, 10 is 8 MHz, 11 is reserved
    * - DOUT
      - output
      - bitstream, one bit a clock
@@ -81,6 +86,12 @@ The top level (spice/modulator.spice) has the ports listed below.
    * - TRIM2 to TRIM0
      - output
      - capacitor code chosen by the calibration
+
+RATE and the clock may change only while RSTN is low, and RATE must be
+steady over at least one clock edge before RSTN rises. A change of RATE
+while RSTN is high drops READY, holds the filter in reset and powers the
+replica down until RSTN has been cycled, and the reserved code holds the
+modulator in the same way.
 
 3. Operating conditions
 =======================
@@ -100,7 +111,7 @@ through a source impedance with 1 ns edges.
    * - Temperature
      - 0 to 70 C
    * - Clock
-     - 4 MHz, CLK and CLK75 through 50 ohm
+     - 4 MHz (2 and 8 MHz in section 4), CLK and CLK75 through 50 ohm
    * - References
      - VREFP 1.3 V and VREFN 0.5 V through 100 ohm, IREF 2 uA
    * - Input
