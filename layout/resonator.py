@@ -593,9 +593,11 @@ VERTICAL_B    = 0.25              # x where the buses start
 VERTICAL_PLATE = 0.70
 SWITCH_X      = 1.05              # left edge of the switch diffusion
 
-# switch sizes: (finger width, fingers); sub-banks 3 and 4 share twice the size
-SWITCH_SIZES = {"lsb": (0.63, 1), "mid": (0.63, 2), "msb": (0.63, 4), "fixed": (0.63, 10),
-                "lsb2": (0.63, 2), "mid2": (0.63, 4), "msb2": (0.63, 8), "fixed2": (0.63, 20)}
+# switch sizes: (finger width, fingers); sub-banks 3 and 4 share twice the
+# size. Fingers are few and wide, because the extraction gives every finger
+# its own device and the whole-circuit run pays for each one.
+SWITCH_SIZES = {"lsb": (0.63, 1), "mid": (1.26, 1), "msb": (2.52, 1), "fixed": (3.15, 2),
+                "lsb2": (1.26, 1), "mid2": (2.52, 1), "msb2": (2.52, 2), "fixed2": (3.15, 4)}
 SWITCH_L = 0.35
 
 
