@@ -19,6 +19,12 @@ CODES = 8
 MIM_LINE = re.compile(r"^(.*\bsky130_fd_pr__cap_mim_m3_1\b)([^$;\n]*)", re.M | re.I)
 MIM_SIDE = re.compile(r"\b([wl]=)([0-9.]+)", re.I)
 
+TRIM_BENCH = Path("benches") / "trim.py"
+LINKED = ("divreso", "rtl")
+DECK_NAME = re.compile(r"""["']([\w.-]+\.spice)["']""")
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.I | re.M)
+SIGNOFF_FILES = {"header.spice", "cells.spice"}
+
 # =============================================================================
 # Scaled copies
 # =============================================================================
@@ -28,6 +34,9 @@ MIM_SIDE = re.compile(r"\b([wl]=)([0-9.]+)", re.I)
 # banks is scaled instead, by the square root of the scale on each side, and
 # the unchanged trim bench runs on a copy of the project that holds them.
 # The extracted netlist gives l before w, so each side is found by its name.
+# The copy takes the bench, the decks named in its source and every file
+# that they include, so a deck added to the bench is copied with it. An
+# absolute include is read in place.
 
 
 def fail(message):
@@ -50,20 +59,48 @@ def scale_plates(text, scale):
     return MIM_LINE.sub(scaled_line, text)
 
 
-def scaled_copy(folder, netlist, scale):
-    copy = folder / "project"
-    (copy / "benches").mkdir(parents=True, exist_ok=True)
-    shutil.copy(ROOT / "benches" / "trim.py", copy / "benches" / "trim.py")
-    for name in ("divreso", "rtl"):
-        if not (copy / name).exists():
-            (copy / name).symlink_to(ROOT / name)
+def bench_files(root):
+    """Project files that the trim bench reads, relative to root: the decks
+    of benches/ named in its source and every file that they include."""
+    bench = root / TRIM_BENCH
+    try:
+        decks = set(DECK_NAME.findall(bench.read_text())) - SIGNOFF_FILES
+    except OSError as error:
+        fail(f"cannot read the trim bench: {error}")
+    if not decks:
+        fail(f"{TRIM_BENCH} names no deck")
 
-    (copy / "spice").mkdir(exist_ok=True)
-    for source in (ROOT / "spice").glob("*.spice"):
-        text = source.read_text()
-        if source.name == "replica.spice":
+    found = set()
+    pending = [bench.parent / name for name in sorted(decks)]
+    while pending:
+        path = pending.pop()
+        try:
+            relative = path.resolve().relative_to(root.resolve())
+        except ValueError:
+            fail(f"the trim bench reads {path}, outside the project")
+        if relative in found:
+            continue
+        try:
+            text = path.read_text()
+        except OSError as error:
+            fail(f"the trim bench reads {relative}, which cannot be read: {error}")
+        found.add(relative)
+        pending += [path.parent / name for name in INCLUDE.findall(text)
+                    if name not in SIGNOFF_FILES and not Path(name).is_absolute()]
+    return sorted(found)
+
+
+def scaled_copy(folder, netlist, scale, root=ROOT):
+    copy = folder / "project"
+    for relative in [TRIM_BENCH, *bench_files(root)]:
+        text = (root / relative).read_text()
+        if relative.suffix == ".spice":
             text = scale_plates(text, scale)
-        (copy / "spice" / source.name).write_text(text)
+        (copy / relative).parent.mkdir(parents=True, exist_ok=True)
+        (copy / relative).write_text(text)
+    for name in LINKED:
+        if not (copy / name).exists():
+            (copy / name).symlink_to(root / name)
 
     cells = folder / "cells.spice"
     text = netlist.read_text()

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_trim_boundaries.py  tests of the plate scaling for the boundary sweep
+# test_trim_boundaries.py  tests of the boundary sweep's scaled copies
 # =============================================================================
 
 import importlib.util
@@ -58,8 +58,95 @@ def test_unit_scale_keeps_values():
 
 
 # -----------------------------------------------------------------------------
+# Files of the trim bench
+# -----------------------------------------------------------------------------
+
+BENCH_SOURCE = """DECKS = ("search.spice", 'ac.spice')
+GIVEN = {"header.spice": 1, "cells.spice": 2}
+"""
+
+REPLICA = """* replica
+XC1 VSS vc sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ cell
+.include parts.spice
+"""
+
+
+@pytest.fixture
+def project(tmp_path):
+    root = tmp_path / "project"
+    for folder in ("benches", "spice", "divreso", "rtl"):
+        (root / folder).mkdir(parents=True)
+    (root / "benches" / "trim.py").write_text(BENCH_SOURCE)
+    (root / "benches" / "search.spice").write_text(
+        "search\n.include header.spice\n.include cells.spice\n"
+        ".include ../spice/replica.spice\n.include sources.spice\n")
+    (root / "benches" / "ac.spice").write_text(
+        "ac\n.include header.spice\n.include \"sources.spice\"\n.include /abs/kit.spice\n")
+    (root / "benches" / "sources.spice").write_text("vsup vdd 0 1.8\n")
+    (root / "benches" / "unused.spice").write_text("XC9 a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n")
+    (root / "spice" / "replica.spice").write_text(REPLICA)
+    (root / "spice" / "parts.spice").write_text(".include replica.spice\n")
+    return root
+
+
+def test_bench_files_follow_the_includes(project):
+    assert trim_boundaries.bench_files(project) == [
+        Path("benches/ac.spice"), Path("benches/search.spice"), Path("benches/sources.spice"),
+        Path("spice/parts.spice"), Path("spice/replica.spice")]
+
+
+def test_real_trim_bench_reads_its_decks():
+    files = trim_boundaries.bench_files(trim_boundaries.ROOT)
+    for name in ("benches/trim_search.spice", "benches/trim_ac.spice", "spice/replica.spice"):
+        assert Path(name) in files
+    assert all((trim_boundaries.ROOT / name).is_file() for name in files)
+
+
+def test_copy_scales_plates_and_keeps_decks(project, tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("X5 SUMN vxn sky130_fd_pr__cap_mim_m3_1 l=10 w=10\n")
+    folder = tmp_path / "run"
+    copy, cells = trim_boundaries.scaled_copy(folder, netlist, 4.0, root=project)
+
+    assert "w=18.9600 l=18.9600 $ cell" in (copy / "spice" / "replica.spice").read_text()
+    assert "l=20.0000 w=20.0000" in cells.read_text()
+    for name in ("benches/trim.py", "benches/search.spice", "benches/ac.spice",
+                 "benches/sources.spice", "spice/parts.spice"):
+        assert (copy / name).read_text() == (project / name).read_text()
+    assert not (copy / "benches" / "unused.spice").exists()
+    assert (copy / "divreso").resolve() == (project / "divreso").resolve()
+    assert (copy / "rtl").is_symlink()
+
+
+# -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
+
+def test_missing_include_fails(project):
+    (project / "benches" / "sources.spice").unlink()
+    with pytest.raises(SystemExit):
+        trim_boundaries.bench_files(project)
+
+
+def test_include_outside_the_project_fails(project):
+    (project / "benches" / "sources.spice").write_text(".include ../../outside.spice\n")
+    (project.parent / "outside.spice").write_text("* outside\n")
+    with pytest.raises(SystemExit):
+        trim_boundaries.bench_files(project)
+
+
+def test_bench_without_decks_fails(project):
+    (project / "benches" / "trim.py").write_text('GIVEN = ("header.spice", "cells.spice")\n')
+    with pytest.raises(SystemExit):
+        trim_boundaries.bench_files(project)
+
+
+def test_copy_without_plates_in_netlist_fails(project, tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("R1 a b 1k\n")
+    with pytest.raises(SystemExit):
+        trim_boundaries.scaled_copy(tmp_path / "run", netlist, 1.2, root=project)
+
 
 def test_plate_without_length_fails():
     with pytest.raises(SystemExit):
