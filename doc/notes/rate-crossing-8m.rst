@@ -18,4 +18,5 @@ half the schematic one, against 0.57 of it at 4 MHz.
 
 **Fix.** The bias row has a seventh unit on EN8, so the core gets 7/3 of
 IREF at 8 MHz. The same run then read 10.47 MHz (1.31 times the clock) and
-66.6 degrees, with 137 uA in the op-amp and CMFB against 118 uA.
+66.6 degrees, with 137 uA in the op-amp and CMFB against 118 uA. Over 20
+mismatch samples at fast_hot it read 1.25 to 1.36 times the clock.
