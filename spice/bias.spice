@@ -19,23 +19,20 @@ XS0C   SN0C   VDD    VSS    VSS  sky130_fd_pr__nfet_01v8   w=1     l=0.15  ad=0.
 * -----------------------------------------------------------------------------
 * Rate segments
 * -----------------------------------------------------------------------------
-* Two units always, a third unless EN2, four more with EN8: 2/3, 1 and 7/3
-* of IREF at 2, 4 and 8 MHz. The seventh unit holds the 8 MHz crossing at
-* fast_hot on the drawn core, where twice IREF left 2 % to spare.
+* Two units always, a third unless EN2, three more with EN8: 2/3, 1 and 2 of
+* IREF at 2, 4 and 8 MHz.
 XN1A   PD     IREF   SN1A   VSS  sky130_fd_pr__nfet_01v8   w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58   $ base
 XN1B   PD     IREF   SN1B   VSS  sky130_fd_pr__nfet_01v8   w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58   $ base
 XN1C   PD     IREF   SN1C   VSS  sky130_fd_pr__nfet_01v8   w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58   $ off at 2 MHz
 XN1D   PD     IREF   SN1D   VSS  sky130_fd_pr__nfet_01v8   w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58   $ on at 8 MHz
 XN1E   PD     IREF   SN1E   VSS  sky130_fd_pr__nfet_01v8   w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58   $ on at 8 MHz
 XN1F   PD     IREF   SN1F   VSS  sky130_fd_pr__nfet_01v8   w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58   $ on at 8 MHz
-XN1G   PD     IREF   SN1G   VSS  sky130_fd_pr__nfet_01v8   w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58   $ on at 8 MHz
 XS1A   SN1A   VDD    VSS    VSS  sky130_fd_pr__nfet_01v8   w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ about 0.5 mV drop, under 1 % of the ratio
 XS1B   SN1B   VDD    VSS    VSS  sky130_fd_pr__nfet_01v8   w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1C   SN1C   EN2B   VSS    VSS  sky130_fd_pr__nfet_01v8   w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1D   SN1D   EN8    VSS    VSS  sky130_fd_pr__nfet_01v8   w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1E   SN1E   EN8    VSS    VSS  sky130_fd_pr__nfet_01v8   w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS1F   SN1F   EN8    VSS    VSS  sky130_fd_pr__nfet_01v8   w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS1G   SN1G   EN8    VSS    VSS  sky130_fd_pr__nfet_01v8   w=1     l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XI2N   EN2B   EN2    VSS    VSS  sky130_fd_pr__nfet_01v8   w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, static load
 XI2P   EN2B   EN2    VDD    VDD  sky130_fd_pr__pfet_01v8   w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ twice the NMOS
@@ -43,8 +40,8 @@ XI2P   EN2B   EN2    VDD    VDD  sky130_fd_pr__pfet_01v8   w=0.84  l=0.15  ad=0.
 * -----------------------------------------------------------------------------
 * PMOS mirror to the resonator
 * -----------------------------------------------------------------------------
-XP0    PD     PD     VDD    VDD  sky130_fd_pr__pfet_01v8   w=8     l=4     ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1.3 to 4.7 uA, VSG under 1 V at ss and 0 C
-XP1    IBRES  PD     VDD    VDD  sky130_fd_pr__pfet_01v8   w=8     l=4     ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1:1, 0.6 V headroom at 1.62 V and 4.7 uA
+XP0    PD     PD     VDD    VDD  sky130_fd_pr__pfet_01v8   w=8     l=4     ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1.3 to 4 uA, VSG under 1 V at ss and 0 C
+XP1    IBRES  PD     VDD    VDD  sky130_fd_pr__pfet_01v8   w=8     l=4     ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 1:1, 0.6 V headroom at 1.62 V and 4 uA
 
 * -----------------------------------------------------------------------------
 * VCM divider, 4 units a side
