@@ -145,11 +145,68 @@ capacitor corners are those of the kit's combined models.
      - 70
      - low
 
-4. Performance
+4. Clock rates
+==============
+
+RATE selects the clock at a fixed OSR of 40. The resistors keep their
+values and every capacitor bank switches in one, two or four of its
+sub-banks, so every time constant of the loop scales with the period. The
+bias block switches mirror units with the rate, and the replica follows
+the filter's sub-banks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 20 20 20
+
+   * - RATE
+     - Clock
+     - Band
+     - Sub-banks on
+     - C1 (nominal)
+     - Op-amp and CMFB current
+   * - 00
+     - 2 MHz
+     - 25 kHz
+     - four
+     - 20 pF
+     - two thirds
+   * - 01
+     - 4 MHz
+     - 50 kHz
+     - two
+     - 10 pF
+     - nominal
+   * - 10
+     - 8 MHz
+     - 100 kHz
+     - one
+     - 5 pF
+     - double
+   * - 11
+     - reserved
+     -
+     -
+     -
+     - held in reset
+
+The figures at each rate are in the generated table "figures by clock
+rate" of section 6, which gives the worst of the three corners. Peak SNDR,
+dynamic range and the figure at OSR 80 come from the model, whose block
+runs are made at the rate's bias and bank on the extracted core. Noise is
+the .noise estimate of the extracted filter over fclk/80, scaled by the
+square root of 50 kHz over the band so that one limit of 70 uV holds at
+every rate. Reset release, the 200-clock swing and power come from short
+whole-circuit runs of 200 clocks after the calibration at 8 MHz (tt and
+slow_cold) and 2 MHz (tt), because a 2,000-clock run at every rate would
+not fit the CI time. The Schreier figure of merit is the worst peak SNDR
+plus 10 log10 of the band over the power at tt. At 8 MHz the same model
+records are also read in 50 kHz, at OSR 80.
+
+5. Performance
 ==============
 
 The table below gives every binding row of the specification at the worst
-of the three corners, from the clean-clone CI run named in section 5.
+of the three corners, from the clean-clone CI run named in section 6.
 Rows over mismatch give the worst of 20 samples a corner.
 
 .. list-table::
@@ -224,9 +281,9 @@ Rows over mismatch give the worst of 20 samples a corner.
 
 The dynamic range misses its stretch goal at fast_hot by 0.09 dB and
 meets it at the other two corners. A stretch row gates nothing, and the
-miss is listed with the open items (section 12).
+miss is listed with the open items (section 13).
 
-5. Results at every corner
+6. Results at every corner
 ==========================
 
 The tables below hold every row of the three sign-off configurations at
@@ -242,7 +299,7 @@ rows on the extracted netlist.
 
 .. include:: datasheet_results.rst
 
-6. Model and transistors
+7. Model and transistors
 ========================
 
 The model runs the same 2,000-clock condition as the whole-circuit
@@ -326,7 +383,7 @@ every record that failed.
 The model takes its parameters from block runs that its bench makes at the
 same corner on the same netlist, the extracted core included. The table of
 the parameters at each corner is part of the generated tables of
-section 5. The blocks and their fits are listed below.
+section 6. The blocks and their fits are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +420,7 @@ planted fault that makes R4 equal to R5 in the schematic and the layout
 run agreed within 0.1 %, and its SNDR to 57.9 to 58.1 dB, so sndr_peak
 catches it.
 
-7. Calibration
+8. Calibration
 ==============
 
 The calibration searches the 3-bit code in 54 clocks (13.25 us after RSTN)
@@ -403,7 +460,7 @@ code boundaries and the crossings are worked out in
 
 .. image:: tau_histogram.png
 
-8. Calibration logic
+9. Calibration logic
 ====================
 
 The state machine (rtl/rctrim.sv) runs in the whole-circuit transient
@@ -440,14 +497,14 @@ gives the figures of run of commit 4bfe1be on 2026-12-22.
 The planted fault that keeps the trial bit on the opposite decision is
 caught by the testbench.
 
-9. Power
-========
+10. Power
+=========
 
 The whole circuit draws 117.4 uW in conversion at tt (1.8 V, 27 C), from
 all supplies and references, averaged over the 2,000-clock record of run
 of commit 4bfe1be on 2026-12-22 (extracted), against 220 uW.
 
-10. Layout
+11. Layout
 ==========
 
 The resonator core is drawn by ``layout/resonator.py`` (KLayout's Python
@@ -461,7 +518,7 @@ the MIM banks. The picture below is drawn from the GDS by
 
 .. image:: layout_resonator.png
 
-11. Run time
+12. Run time
 ============
 
 The CI run of commit 4bfe1be on 2026-12-22 took 30.2 minutes on the eight cores of the
@@ -471,9 +528,9 @@ of this kind run ngspice up to three times slower, and on two cores that
 comes to about 165 minutes, over CI's two hours. Held to two cores with
 taskset, the clean-clone runs of commits d3e97c0 and 3a9bf84 took 48.6 and
 48.8 minutes (86.9 and 86.0 core-minutes), about 146 minutes three times
-slower. This stands open (section 12).
+slower. This stands open (section 13).
 
-12. Open items
+13. Open items
 ==============
 
 The items below are not met and stand in ``signoff/pending``, which CI
@@ -485,4 +542,4 @@ prints.
   at every corner and crossing.
 - The model's dynamic range at fast_hot, 71.91 dB against the stretch goal of
   72 dB.
-- The CI time on a host three times slower with two cores (section 11).
+- The CI time on a host three times slower with two cores (section 12).
