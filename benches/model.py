@@ -34,6 +34,7 @@ CUBIC_SWING_V = 0.4
 DC_LOOP_GAIN = 100
 # inductors of the op-amp AC deck's DC loop
 DC_LOOP_HENRY = 1e6
+AMP_FIT_TOP_HZ = 50e6
 # Miller part of the op-amp input, fitted over this span at 4 MHz
 MILLER_FROM_HZ = 5e3
 MILLER_TO_HZ = 2e5
@@ -102,7 +103,11 @@ def input_admittance(frequency, vin, vout, iin, inductance):
 def amp_runs(run, code, load):
     run.deck("model_amp_ac.spice", trim_code=str(code), load=load, ldc=f"{DC_LOOP_HENRY:g}")
     ac = read_wrdata(run.folder / "amp_ac.dat", ["frequency", "vin", "vout", "iin"])
-    amplifier = blockfit.fit_amplifier(ac["frequency"], ac["vout"] / ac["vin"])
+    # The bank switches add a pole-zero doublet on the output some tens of
+    # megahertz up, which three poles and two zeros cannot follow together
+    # with the band and which the model's step would not resolve. The fit
+    # stops at 50 MHz, four times the loop crossing at 8 MHz.
+    amplifier = blockfit.fit_amplifier(ac["frequency"], ac["vout"] / ac["vin"], f_hi=AMP_FIT_TOP_HZ)
 
     # The Miller part is fitted over the band and the resonance, which scale
     # with the clock.

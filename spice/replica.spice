@@ -54,6 +54,7 @@ XC1F5   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XC1F6   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XC1F7   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XC1F8   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XC1F9   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ 0.29 of a cell, so eight and this stand for ten less the node's 0.31 pF
 XC1B0_1 VSS nb10 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ LSB
 XC1B1_1 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ two cells
 XC1B1_2 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
@@ -222,6 +223,7 @@ XD1F5   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1F6   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1F7   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1F8   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
+XD1F9   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
 XD1B0_1 VSS db10 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1B1_1 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1B1_2 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
