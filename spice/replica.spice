@@ -37,16 +37,17 @@ XSD vc hold VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * facing them. With the same fixed part as the filter, every code boundary
 * sits at the same fraction of its step, and the threshold moves all of them
 * to half a step, which turns the truncating search into rounding.
-* Sub-bank 1 holds eight fixed cells, not ten. The RC node's own capacitance
-* (comparator input and open-switch junctions, 0.31 pF at tt, about two
-* cells) is there at every rate, so only then does the replica grow in
-* proportion to the enabled sub-banks, as the filter does. With ten cells the
-* replica ran 5 % long at 8 MHz against 4 MHz and the search ended a code low.
+* Sub-bank 1 holds eight fixed cells and a 0.29-cell plate, not ten. The RC
+* node's own capacitance (comparator input and open-switch junctions,
+* 0.31 pF at tt) is there at every rate and stands for the rest, so the
+* replica grows in proportion to the enabled sub-banks, as the filter does.
+* With ten cells the replica ran 5 % long at 8 MHz against 4 MHz and the
+* search ended a code low.
 * Sub-banks 2 to 4 hang from the RC node through their own enable switch. A
 * disabled one is cut off whole, so the node sees only the open switches'
 * junctions at every rate. Top plates on the node would instead keep a few
 * percent of each disabled sub-bank there, which the filter does not see.
-XC1F1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ eight cells, the RC node's own 0.31 pF stands for two
+XC1F1   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ eight cells and a small plate, the RC node's own 0.31 pF stands for the rest
 XC1F2   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XC1F3   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XC1F4   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48

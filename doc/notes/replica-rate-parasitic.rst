@@ -26,3 +26,16 @@ moved from 20/42 to 21/42, which gives the 4 MHz replica the time constant
 it had before within 0.2 %. The search then ended on code 3 at tt at every
 rate, code 0 at slow_cold (-3.5, -2.0 and -1.2 % at 8, 4 and 2 MHz) and
 code 6 at fast_hot (-4.0, -2.9 and -2.6 %), on the schematic core.
+
+**Second failure.** Two cells are 0.37 pF, more than the node's 0.31 pF,
+so the 8 MHz replica ran 2.4 % short of its 4 MHz self. In the clean-clone
+run of commit aa94e4c two of five mismatch samples at slow_cold, 8 MHz,
+ended on code 1 at +6.8 % (the others on code 0 at -2.7 to -3.1 %).
+
+**Second fix.** Sub-bank 1 of the replica and of its threshold copy holds
+eight cells and one plate of 5.1 um, 0.29 of a cell, so the two missing
+cells less the plate match the node's capacitance. The same five samples
+then ended on code 0 at -3.02 to -2.81 % (``signoff sim
+signoff/divreso.toml trim --corner slow_cold --at fclk=8e6 --samples 5``,
+23 December 2026). The small plate tracks the cells' plate-edge term less
+well, which moves the replica by a small part of its 0.05 pF.
