@@ -40,41 +40,42 @@ follows the filter's sub-banks.
 
 The datasheet, `doc/datasheet.rst`, holds every figure at every corner,
 over mismatch and at the crossings of the ranges, each marked model,
-schematic or extracted and named by the run that made it. The table below
-gives the binding rows of the specification at their worst corner, from
-the clean-clone run of `.ci/run` of commit 4bfe1be on 2026-12-22 (30.2 minutes on eight cores, every configuration SIGNOFF PASS except the crossings, which stand open on the replica offset row). "Extracted" means the resonator
-core is the netlist extracted from its drawn layout while the other blocks
-are transistor-level schematics, and "model" means the real-number model
-with parameters from block runs on that netlist at the same corner. The
-noise figure is an estimate from .noise, because ngspice has no periodic
-noise analysis.
+schematic or extracted and named by the run that made it. The core was
+redrawn for the four-part banks on 23 December 2026, and the table below
+gives the figures measured on it so far, each with its run. "Extracted"
+means the resonator core is the netlist extracted from its drawn layout
+while the other blocks are transistor-level schematics, and "model" means
+the real-number model with parameters from block runs on that netlist at
+the same corner. Noise figures are estimates from .noise, because ngspice
+has no periodic noise analysis.
 
-| Row | Limit | Worst | Corner | Source |
+| Row | Limit | Measured | Corner | Source, run |
 |---|---|---|---|---|
-| Peak SNDR in 50 kHz, -3 dBFS, after calibration (dB) | >= 64 | 68.43 | fast_hot | model |
-| Dynamic range, stretch (dB) | >= 72 | 71.91 | fast_hot | model, stretch goal not met |
-| Model resonance against the AC run of the core (%) | -3 to 3 | 1.17 | fast_hot | model against extracted |
-| In-band input-referred noise (uV rms, .noise estimate) | <= 70 | 50.8 | slow_cold | extracted |
-| Op-amp loop UGBW, 20 mismatch samples (MHz) | >= 4.6 | 6.97 | fast_hot | extracted |
-| Op-amp loop phase margin, 20 mismatch samples (deg) | >= 55 | 65.4 | slow_cold | extracted |
-| Time constant after calibration, 20 samples (%) | -6 to 6 | 4.24 | fast_hot | extracted |
-| Reset release to a valid bitstream (us) | <= 30 | 16.9 | fast_hot | extracted |
-| Peak differential filter output (V) | <= 0.6 | 0.246 | slow_cold | extracted |
-| Power in conversion (uW) | <= 220 | 117.4 | tt | extracted |
-| Whole-circuit SNDR, 2,000 clocks (dB) | >= 56, >= 60 at tt | 66.51 | fast_hot | extracted |
-| Calibration logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL |
-| Flow violations, worst slack (ns) | 0, >= 0 | 0, 0.254 | | routed logic |
+| Peak SNDR in 50 kHz, -3 dBFS, after calibration (dB) | >= 64 | 69.33, 68.76 | tt, slow_cold | model, signoff sim of 0aa4cd8 (tt) and CI of aa94e4c (slow_cold) |
+| Dynamic range, stretch (dB) | >= 72 | 73.31, 72.44 | tt, slow_cold | model, as above |
+| Model resonance against the AC run (%) | -3 to 3 | 1.23, 1.12 | tt, slow_cold | model against extracted, as above |
+| Op-amp loop UGBW, worst of tt, slow_cold, fast_hot (MHz) | >= 4.6 | 6.82 | fast_hot | extracted, signoff sim of cb307cd |
+| Op-amp loop phase margin, worst (deg) | >= 55 | 60.7 | slow_cold | extracted, as above |
+| In-band input-referred noise, worst (uV rms) | <= 70 | 50.7 | slow_cold | extracted, as above |
+| Time constant after calibration, crossings, 20 samples (%) | -6 to 6 | -5.13 to 4.62 | ss_cold_rc_low, ff_hot_rc_high | extracted, CI of aa94e4c |
+| Reset release at 8 and 2 MHz (clocks) | <= 120 | 67.6, 64.6 | slow_cold, tt | extracted, CI of aa94e4c |
+| Filter swing over 200 clocks at 8 and 2 MHz (V) | <= 0.6 | 0.242, 0.223 | slow_cold, tt | extracted, CI of aa94e4c |
+| Power at 8 and 2 MHz, times 4 MHz over the clock (uW) | <= 220 | 116.1, 156.0 | tt | extracted, CI of aa94e4c (232.2 and 78.0 uW as drawn) |
+| Loop crossing over the clock at 2 and 8 MHz, worst | >= 1.15 | 2.50, 1.32 | fast_hot | extracted, signoff sim of cb307cd |
 
-The model and the transistors meet on one figure, the SNDR of the
-whole-circuit condition (20 kHz, -3 dBFS, 2,000 clocks), which reads
-68.4, 67.7 and 66.5 dB on transistors at tt, slow_cold and fast_hot, and 67.9, 68.4 and 68.9 dB on the model. Figures not met stand in `signoff/pending`, which CI
-prints: the replica comparator's offset at the crossings (unmet after three
-recorded attempts), the model's dynamic range at fast_hot against its
-stretch goal, and the CI time on a host three times slower with two cores.
+The whole-circuit rows at 4 MHz, the 20-sample calibration rows at the
+three corners and the planted faults are judged by the CI run of each
+landing; their figures on the redrawn core are in the log of that run
+and in the datasheet once generated from it. The model rows at 2 and
+8 MHz stand open in `signoff/pending`, because two of the model bench's
+block fits fail on the redrawn core, and so do the whole-circuit run
+time, the CI time, the replica comparator's offset at the crossings and
+the stretch dynamic range.
 
 The spectrum below was written by `python3 -m divreso.spectrum_plot` from
-the tt record of that run. `make spectrum` makes it anew from a run of its
-own.
+the tt record of the CI run of commit 4bfe1be on 2026-12-22, on the core
+before the four-part banks. `make spectrum` makes it anew from a run of
+its own.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -104,10 +105,12 @@ The resonator core is drawn by `layout/resonator.py`. The R4 and R5 units
 of both halves form one common-centroid row with dummies at its ends, the
 op-amp input pair is common-centroid and its loads interdigitated, the P and
 N halves mirror each other, and the resistor row lies under the capacitor
-banks. The core measures 99,096 um2 (resonator.area_um2 of
-`signoff run signoff/resonator.toml`, 2026-12-22), against the 0.1 mm2 of
-the plan. It is clean in KLayout's and Magic's DRC and matches its
-schematic in LVS.
+banks. Each bank is a field of four sub-banks of 9.48 um cells beside a
+block of single-PMOS switch slices, and one gate decode beside the reset
+switches serves the ten banks. The core measures 144,510 um2
+(resonator.area_um2 of `signoff run signoff/resonator.toml --only drc,lvs`
+on commit cb307cd, 23 December 2026), against about 0.16 mm2 planned. It is
+clean in KLayout's and Magic's DRC and matches its schematic in LVS.
 
 ![Resonator core layout](doc/layout_resonator.png)
 
