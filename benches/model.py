@@ -279,11 +279,20 @@ def main():
         parameters["steps_per_clock"] = steps_per_clock(binary, parameter_file, parameters, where, fclk)
         write_parameters(parameter_file, parameters, where)
         figures = model_sim.peak_figures(binary, parameter_file, MODEL_SEED, fclk, band, other_bands)
-        if nominal:
-            figures += model_sim.range_figures(binary, parameter_file, MODEL_SEED + 2)
-            figures += model_sim.bench_figures(binary, parameter_file, MODEL_SEED + 1, fclk, band)
     except MeasurementError as error:
         fail(f"model: {error}")
+    # A loop that overloads at low levels has no dynamic range, and one that
+    # overloads in the whole-circuit condition no SNDR there. Either leaves
+    # its own row unmeasured, which fails it, while the peak SNDR stands.
+    if nominal:
+        for name, figure_of in (("dynamic range", lambda: model_sim.range_figures(
+                                    binary, parameter_file, MODEL_SEED + 2)),
+                                ("whole-circuit condition", lambda: model_sim.bench_figures(
+                                    binary, parameter_file, MODEL_SEED + 1, fclk, band))):
+            try:
+                figures += figure_of()
+            except MeasurementError as error:
+                print(f"model bench: no {name}: {error}", file=sys.stderr)
     figures = dict(figures)
 
     # The resonance of the model comes from its own impulse response, and the
@@ -298,11 +307,14 @@ def main():
     print(f"sndr_spread_db = {figures['sndr_spread_db']:.4f}")
     if other_bands:
         print(f"sndr_osr80_db = {figures[model_sim.band_name(OSR80_BAND_HZ)]:.4f}")
-    if nominal:
-        print(f"dr_db = {figures['dr_db']:.4f}")
-        print(f"sndr_wc_db = {figures['sndr_wc_db']:.4f}")
+    for name in ("dr_db", "sndr_wc_db"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
     print(f"hd3_dbc = {figures['hd3_dbc']:.4f}")
     print(f"vout_pk = {figures['vout_pk']:.5g}")
+    # -1 when the -3 dBFS records never overload; otherwise their SNDR above
+    # was read with the op-amp output held at its rails
+    print(f"overload_clock = {figures['overload_clock']:.0f}")
     if resonance:
         print(f"f0_khz = {resonance.f0_hz / 1e3:.4f}")
         print(f"q = {resonance.q:.4g}")

@@ -17,7 +17,7 @@ import numpy as np
 
 from divreso import MeasurementError
 from divreso.polefit import Resonance
-from divreso.spectrum import WINDOWS, bipolar, power_spectrum, sndr
+from divreso.spectrum import TONE_MARGIN, WINDOWS, bipolar, power_spectrum, sndr
 
 ROOT         = Path(__file__).resolve().parent.parent
 SOURCE       = ROOT / "model" / "divreso_model.sv"
@@ -189,17 +189,23 @@ def model_parameters(binary, params):
 
 
 def tone_record(binary, params, clocks, seed, amplitude_v=0.0, fin_hz=0.0,
-                offset_v=0.0, settle=SETTLE_CLOCKS):
-    """Bits of one closed-loop record. Amplitude and offset are differential."""
+                offset_v=0.0, settle=SETTLE_CLOCKS, rails=False):
+    """Bits of one closed-loop record. Amplitude and offset are differential.
+
+    An overloaded record stops at its overload and holds no bits, unless
+    rails is set: then the op-amp output is held at its rails and the record
+    runs to its end, as the circuit would.
+    """
     with tempfile.TemporaryDirectory(prefix="divreso_model_") as folder:
         run = run_model(binary, params, "tone", folder, clocks=int(clocks),
                         settle=int(settle), amplitude=float(amplitude_v),
-                        fin=float(fin_hz), offset=float(offset_v), seed=int(seed))
+                        fin=float(fin_hz), offset=float(offset_v), seed=int(seed),
+                        rails=int(bool(rails)))
         for name in ("vout_pk", "overload_clock"):
             if name not in run.values:
                 raise MeasurementError(f"model: no {name} line")
         overload_clock = int(run.values["overload_clock"])
-        if overload_clock >= 0:
+        if overload_clock >= 0 and not rails:
             bits = np.zeros(0)
         else:
             bits = read_column(run.output, clocks, "bits")
@@ -479,29 +485,38 @@ def peak_figures(binary, params, seed, fs, band, other_bands=()):
     seeds are run and their SNDR and HD3 averaged in dB. The tone lies at
     TONE_OF_BAND of the band. The same records give the mean SNDR in each of
     other_bands, which must be narrower than the band and hold the tone.
+
+    A loop that overloads at this level is still measured: its records run on
+    with the op-amp output held at its rails, as the circuit's would, and
+    their SNDR is read however low, with no tone or window-leakage margin.
+    overload_clock gives the first clock of overload over the records, or -1.
     """
     fin = coherent_tone(TONE_OF_BAND * band, RECORD_CLOCKS, fs)
     for other in other_bands:
         if not fin < other < band:
             raise MeasurementError(f"a band of {other:g} Hz does not lie between the tone "
                                    f"({fin:g} Hz) and the band ({band:g} Hz)")
-    sndrs, hd3s, margins, peaks = [], [], [], []
+    sndrs, hd3s, margins, peaks, overloads = [], [], [], [], []
     others = {other: [] for other in other_bands}
     for index in range(PEAK_RECORDS):
         record = tone_record(binary, params, 2 * RECORD_CLOCKS, seed + 100 * index,
-                             amplitude_v=level_amplitude(PEAK_LEVEL_DBFS), fin_hz=fin)
-        if record.overload_clock >= 0:
-            raise MeasurementError(
-                f"the loop overloads at {PEAK_LEVEL_DBFS:g} dBFS (clock "
-                f"{record.overload_clock})")
+                             amplitude_v=level_amplitude(PEAK_LEVEL_DBFS), fin_hz=fin,
+                             rails=True)
+        overloaded = record.overload_clock >= 0
+        if overloaded:
+            overloads.append(record.overload_clock)
         for width in (band, *other_bands):
-            result = sndr(record.bits[:RECORD_CLOCKS], fs, fin, width, window=WINDOW)
-            margin = leakage_margin_db(record.bits, RECORD_CLOCKS, fs, width, result)
-            if margin < LEAKAGE_MARGIN_DB:
-                raise MeasurementError(
-                    f"{WINDOW} window leakage is only {margin:.1f} dB under the in-band "
-                    f"noise in {width:g} Hz, {LEAKAGE_MARGIN_DB:g} dB needed")
-            margins.append(margin)
+            result = sndr(record.bits[:RECORD_CLOCKS], fs, fin, width, window=WINDOW,
+                          tone_margin=0 if overloaded else TONE_MARGIN)
+            if overloaded:
+                margins.append(np.nan)
+            else:
+                margin = leakage_margin_db(record.bits, RECORD_CLOCKS, fs, width, result)
+                if margin < LEAKAGE_MARGIN_DB:
+                    raise MeasurementError(
+                        f"{WINDOW} window leakage is only {margin:.1f} dB under the in-band "
+                        f"noise in {width:g} Hz, {LEAKAGE_MARGIN_DB:g} dB needed")
+                margins.append(margin)
             if width == band:
                 sndrs.append(result.sndr_db)
                 hd3s.append(result.hd3_dbc)
@@ -510,7 +525,9 @@ def peak_figures(binary, params, seed, fs, band, other_bands=()):
         peaks.append(record.vout_pk)
     return [("sndr_db", float(np.mean(sndrs))), ("sndr_spread_db", float(np.ptp(sndrs))),
             ("hd3_dbc", float(np.mean(hd3s))), ("tone_hz", fin),
-            ("leakage_margin_db", float(min(margins))), ("vout_pk", float(max(peaks)))] + \
+            ("leakage_margin_db", float(np.nanmin(margins)) if overloads == [] else np.nan),
+            ("vout_pk", float(max(peaks))),
+            ("overload_clock", float(min(overloads)) if overloads else -1.0)] + \
         [(band_name(other), float(np.mean(values))) for other, values in others.items()]
 
 

@@ -64,7 +64,7 @@ def power_spectrum(samples, window="hann"):
     return spectrum
 
 
-def sndr(bits, fs, fin, band, window="hann", full_scale=1.0):
+def sndr(bits, fs, fin, band, window="hann", full_scale=1.0, tone_margin=TONE_MARGIN):
     """SNDR in band, tone level against full scale, and HD3 of a coherent record.
 
     The tone must sit exactly on a bin. With the main-lobe half width L of the
@@ -83,6 +83,11 @@ def sndr(bits, fs, fin, band, window="hann", full_scale=1.0):
 
     signal_dbfs is relative to a sine of amplitude full_scale (1 for +/-1
     bits). A plain real-valued record can be passed in place of bits.
+
+    The tone must stand tone_margin (a power ratio) over the noise of its own
+    bins, so that a figure is never read off a tone that is not there. A
+    record of an overloaded loop, whose SNDR is wanted however low, passes
+    tone_margin=0.
     """
     samples = np.asarray(bits, dtype=float)
     if samples.ndim == 1 and set(np.unique(samples)) <= {0.0, 1.0, -1.0}:
@@ -144,12 +149,12 @@ def sndr(bits, fs, fin, band, window="hann", full_scale=1.0):
     signal = np.sum(power[signal_bins])
     noise_per_bin = np.mean(power[noise_bins])
     floor = noise_per_bin * signal_bins.size
-    if not signal > TONE_MARGIN * floor:
+    if tone_margin > 0 and not signal > tone_margin * floor:
         raise MeasurementError(
             f"sndr: no tone above the noise floor at bin {tone_bin} "
             f"({_decibels(signal / floor) if floor > 0 else 0:.1f} dB over the "
             f"noise of its {signal_bins.size} bins, "
-            f"{10 * np.log10(TONE_MARGIN):.0f} dB needed)")
+            f"{10 * np.log10(tone_margin):.0f} dB needed)")
     distortion = np.sum(power[harmonic])
     noise_and_distortion = (distortion
                             + noise_per_bin * (band_bin - np.count_nonzero(harmonic)))

@@ -61,6 +61,7 @@ module divreso_model;
     // Run settings
     string parameter_file, output_file, mode;
     int    clocks, settle, seed;
+    bit    rails;
     real   amplitude, tone_hz, offset;
 
     // Network and integration
@@ -316,6 +317,32 @@ module divreso_model;
         return y_lin - cubic * y_lin * y_lin * y_lin;
     endfunction
 
+    // With +rails=1 an overloaded record goes on as the op-amp would: past
+    // the peak of the cubic its output stays at that peak, and it stops at
+    // half the swing limit on either side. Below both the output is the
+    // compressed one, so a record that never overloads is unchanged.
+    function automatic real knee_input();
+        return cubic > 0 ? 1 / $sqrt(3 * cubic) : 1e30;
+    endfunction
+
+    function automatic real railed(input real y_lin);
+        real y_in, y;
+        y_in = y_lin > knee_input() ? knee_input() : (y_lin < -knee_input() ? -knee_input() : y_lin);
+        y    = compressed(y_in);
+        if (y > SWING_LIMIT_V / 2) y = SWING_LIMIT_V / 2;
+        if (y < -SWING_LIMIT_V / 2) y = -SWING_LIMIT_V / 2;
+        return y;
+    endfunction
+
+    // d(output)/d(y_lin): the compressed slope, zero where the output is held
+    function automatic real railed_slope(input real y_lin);
+        real y;
+        if (y_lin > knee_input() || y_lin < -knee_input()) return 0;
+        y = compressed(y_lin);
+        if (y > SWING_LIMIT_V / 2 || y < -SWING_LIMIT_V / 2) return 0;
+        return 1 - 3 * cubic * y_lin * y_lin;
+    endfunction
+
     // d/dt of probe into rate, for input u and DAC current i_dac
     task automatic slope(input real u, input real i_dac);
         real s, x, v, w, y_lin, dy_lin, y, dy, i_s, i_x, i_v, i_r4;
@@ -332,9 +359,14 @@ module divreso_model;
             dy_lin -= rate[FIRST_AMP + k];
         end
 
-        // output compression
-        y  = compressed(y_lin);
-        dy = (1 - 3 * cubic * y_lin * y_lin) * dy_lin;
+        // output compression, and the rails of an overloaded record
+        if (rails) begin
+            y  = railed(y_lin);
+            dy = railed_slope(y_lin) * dy_lin;
+        end else begin
+            y  = compressed(y_lin);
+            dy = (1 - 3 * cubic * y_lin * y_lin) * dy_lin;
+        end
 
         // R4 as two halves with the substrate capacitance of the string
         // between them
@@ -651,6 +683,7 @@ module divreso_model;
         if (!$value$plusargs("amplitude=%f", amplitude)) amplitude = 0;
         if (!$value$plusargs("fin=%f", tone_hz)) tone_hz = 0;
         if (!$value$plusargs("offset=%f", offset)) offset = 0;
+        if (!$value$plusargs("rails=%d", rails)) rails = 0;
         if (mode != "check" && clocks < 1) fail("+clocks must be positive");
         if (settle < 0) fail("+settle must not be negative");
     endtask
@@ -683,11 +716,11 @@ module divreso_model;
         peak = 0;
         overload_clock = -1;
 
-        for (int n = 0; n < settle + clocks && overload_clock < 0; n++) begin
+        for (int n = 0; n < settle + clocks && (rails || overload_clock < 0); n++) begin
             real clock_sin, clock_cos, amplitude_half, noise;
 
             // quantizer at the clock edge
-            y = compressed(linear_of_state());
+            y = rails ? railed(linear_of_state()) : compressed(linear_of_state());
             for (int lag = lags - 1; lag > 0; lag--) history[lag] = history[lag - 1];
             if (open_loop) begin
                 history[0] = (!with_input && n == 0) ? 1 : 0;
@@ -741,9 +774,10 @@ module divreso_model;
                 y     = compressed(y_lin);
                 if (!open_loop && (!(2 * y <= SWING_LIMIT_V && 2 * y >= -SWING_LIMIT_V)
                                    || 3 * cubic * y_lin * y_lin > 1)) begin
-                    overload_clock = n;
-                    break;
+                    if (overload_clock < 0) overload_clock = n;
+                    if (!rails) break;
                 end
+                if (rails) y = railed(y_lin);
                 if (n >= settle && (2 * y > peak || -2 * y > peak)) peak = 2 * y > 0 ? 2 * y : -2 * y;
             end
         end

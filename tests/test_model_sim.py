@@ -371,6 +371,33 @@ def test_missing_build(tmp_path):
         model_sim.build(tmp_path, verilator=str(tmp_path / "no-verilator"))
 
 
+def test_rails_leave_a_stable_record_alone(binary):
+    """Held rails act only past an overload, so a stable record keeps its bits."""
+    fin = model_sim.coherent_tone(10e3, model_sim.RECORD_CLOCKS, FS)
+    plain, railed = (model_sim.tone_record(binary, NOMINAL, 4096, 1,
+                                           amplitude_v=model_sim.level_amplitude(-3),
+                                           fin_hz=fin, rails=rails)
+                     for rails in (False, True))
+    assert plain.overload_clock == railed.overload_clock == -1
+    assert np.array_equal(plain.bits, railed.bits)
+    assert plain.vout_pk == railed.vout_pk
+
+
+def test_overloaded_loop_is_measured(binary, tmp_path):
+    """An op-amp whose output compresses past its peak at 41 mV overloads at
+    -3 dBFS. A plain record stops there with no bits; the peak figures run
+    on with the output held, and read an SNDR under the 64 dB bar."""
+    params = variant(tmp_path, {"amp_cubic_per_v2": "200"})
+    plain = model_sim.tone_record(binary, params, 4096, 1,
+                                  amplitude_v=model_sim.level_amplitude(-3),
+                                  fin_hz=model_sim.coherent_tone(10e3, 4096, FS))
+    assert plain.overload_clock >= 0 and plain.bits.size == 0
+    figures = dict(model_sim.peak_figures(binary, params, 1, FS, BAND))
+    assert figures["overload_clock"] >= 0
+    assert np.isfinite(figures["sndr_db"]) and figures["sndr_db"] < 64
+    assert figures["vout_pk"] <= 1.8  # the model's differential swing limit
+
+
 def test_failed_run_prints_no_figure(tmp_path, capsys):
     params = variant(tmp_path, {"r1_ohm": "567k"})
     assert model_sim.main([str(params)]) == 1
