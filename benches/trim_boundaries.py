@@ -13,7 +13,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-COARSE_SCALES = [0.66 + 0.04 * step for step in range(20)]
+COARSE_STEP = 0.04
+COARSE_SCALES = [0.66 + COARSE_STEP * step for step in range(20)]
 BISECTIONS = 6
 CODES = 8
 MIM_LINE = re.compile(r"^(.*\bsky130_fd_pr__cap_mim_m3_1\b)([^$;\n]*)", re.M | re.I)
@@ -146,6 +147,29 @@ def trim_at(scale, base, netlist, results):
 # as the scale rises. Each step between two coarse scales is bisected until
 # the two sides lie 1/64 of a coarse step apart, and the last run on each side
 # gives the residual of its code at the boundary.
+# At typical passives the plates alone carry the RC out to the end
+# boundaries, about 30 % from their drawn size, while the kit moves the MIM
+# by about 14 % and leaves the rest to the resistors. The replica's own
+# capacitance does not scale with the plates, so the sweep weighs it wrongly
+# there. A corner of passives high or low narrows the sweep with the
+# parameters scale_low and scale_high, and crosses the boundaries at that end
+# of the bank with plates near their drawn size.
+
+
+def coarse_scales(environment):
+    """Coarse plate scales, and whether they must cross the whole bank."""
+    given = [environment.get(name) for name in ("SIGNOFF_SCALE_LOW", "SIGNOFF_SCALE_HIGH")]
+    if given == [None, None]:
+        return COARSE_SCALES, True
+    try:
+        low, high = (float(text) for text in given)
+    except (TypeError, ValueError):
+        fail(f"scale_low and scale_high must both be numbers, not {given[0]!r} and {given[1]!r}")
+    if not 0 < low < high:
+        fail(f"the scale range {low:g} to {high:g} is empty or not positive")
+    steps = math.ceil((high - low) / COARSE_STEP - 1e-9)
+    return [low + (high - low) * step / steps for step in range(steps + 1)], False
+
 
 def main():
     try:
@@ -156,10 +180,11 @@ def main():
     except KeyError as error:
         fail(f"run it through signoff, which sets {error}")
 
+    scales, whole_bank = coarse_scales(os.environ)
     results = {}
-    coarse = [(scale, trim_at(scale, base, netlist, results)[0]) for scale in COARSE_SCALES]
+    coarse = [(scale, trim_at(scale, base, netlist, results)[0]) for scale in scales]
     codes = [code for _, code in coarse]
-    if codes[0] != CODES - 1 or codes[-1] != 0:
+    if whole_bank and (codes[0] != CODES - 1 or codes[-1] != 0):
         fail(f"the coarse sweep does not reach both ends of the bank: codes {codes}")
     if any(later > earlier for earlier, later in zip(codes, codes[1:])):
         fail(f"the code rises with the RC in the coarse sweep: codes {codes}")
@@ -180,8 +205,10 @@ def main():
             boundaries.append((left, right))
             low, low_code = right, right_code
 
-    if len(boundaries) != CODES - 1:
+    if whole_bank and len(boundaries) != CODES - 1:
         fail(f"found {len(boundaries)} code boundaries, not {CODES - 1}")
+    if not boundaries:
+        fail(f"no code boundary between plate scales {scales[0]:g} and {scales[-1]:g}")
 
     # report
     highest, lowest = [], []

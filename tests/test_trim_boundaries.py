@@ -58,6 +58,29 @@ def test_unit_scale_keeps_values():
 
 
 # -----------------------------------------------------------------------------
+# Coarse scales
+# -----------------------------------------------------------------------------
+
+def test_whole_bank_by_default():
+    scales, whole_bank = trim_boundaries.coarse_scales({})
+    assert whole_bank
+    assert scales[0] == pytest.approx(0.66) and scales[-1] == pytest.approx(1.42)
+    assert len(scales) == 20
+
+
+def test_narrowed_range_keeps_the_step():
+    scales, whole_bank = trim_boundaries.coarse_scales(
+        {"SIGNOFF_SCALE_LOW": "0.86", "SIGNOFF_SCALE_HIGH": "1.14"})
+    assert not whole_bank
+    assert scales == pytest.approx([0.86 + 0.04 * step for step in range(8)])
+
+
+def test_uneven_range_takes_a_smaller_step():
+    scales, _ = trim_boundaries.coarse_scales({"SIGNOFF_SCALE_LOW": "1.0", "SIGNOFF_SCALE_HIGH": "1.1"})
+    assert scales == pytest.approx([1.0, 1.0 + 0.1 / 3, 1.0 + 0.2 / 3, 1.1])
+
+
+# -----------------------------------------------------------------------------
 # Files of the trim bench
 # -----------------------------------------------------------------------------
 
@@ -121,6 +144,17 @@ def test_copy_scales_plates_and_keeps_decks(project, tmp_path):
 # -----------------------------------------------------------------------------
 # Bad input
 # -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("given", [
+    {"SIGNOFF_SCALE_LOW": "0.9"},
+    {"SIGNOFF_SCALE_LOW": "0.9", "SIGNOFF_SCALE_HIGH": "1,1"},
+    {"SIGNOFF_SCALE_LOW": "1.1", "SIGNOFF_SCALE_HIGH": "0.9"},
+    {"SIGNOFF_SCALE_LOW": "0", "SIGNOFF_SCALE_HIGH": "1.2"},
+])
+def test_garbled_range_fails(given):
+    with pytest.raises(SystemExit):
+        trim_boundaries.coarse_scales(given)
+
 
 def test_missing_include_fails(project):
     (project / "benches" / "sources.spice").unlink()
