@@ -1,5 +1,5 @@
 .. ============================================================================
-.. calibration_range.rst  RC calibration range, bank fit and code boundaries
+.. calibration_range.rst  RC calibration range, bank and code boundaries
 .. ============================================================================
 
 ==========================
@@ -10,28 +10,57 @@ DIVRESO calibration range
 =========
 
 The filter time constant is trimmed by a 3-bit code that switches binary
-parts of 1, 2 and 4 unit cells beside a fixed part of ten cells in each of
-the ten filter banks. Every cell is one cap_mim_m3_1 plate of
-13.62 x 13.62 um, and every resistor of the filter and the replica is the
-res_high_po unit of w = 0.69 um and l = 199.5 um (about 94 kOhm). The replica
-charges a bank of the same cells, ten fixed and 1, 2 and 4 switched, through
-nine units from VREFP, and its comparator reads it against a threshold after
-12 clocks (3 us). The search keeps a trial bit while the replica is still
-short, so it ends on the largest code whose replica crosses in time.
+parts of 1, 2 and 4 cells beside a fixed part of ten cells. Each of the ten
+filter banks (two for C1 and C3 on each side, one for C2) is four identical
+sub-banks of this kind, and the clock rate decides how many of them are
+switched in. Every cell of the filter and of the replica is one
+cap_mim_m3_1 plate of 9.48 x 9.48 um (185.5 fF at nominal), and every
+resistor of both is the res_high_po unit of w = 0.69 um and l = 199.5 um.
+The code drives the binary parts of every enabled sub-bank alike, so a code
+step is the same share of the bank at every rate.
 
-With the same fixed part in both banks, every code boundary falls at the
-same share of its filter step. On the schematic filter a threshold 17/36 of
-the way from VREFN to VREFP moves that share to one half, so the truncating
-search rounds to the nearest code. The extracted filter runs about 1.5 %
-longer than the schematic at the same code, because the replica is not
-drawn and the filter carries the wiring of the drawn core. The threshold
-therefore sits at 10/21, which lengthens the replica crossing by about
-1.2 % and centres the boundaries of the extracted filter about zero. The
-replica design values are listed below.
+The sub-banks and their switches are listed below. Every switch is a
+low-threshold PMOS of l = 0.35 um on the bottom-plate side of the bank, and
+its gate line comes from one decode in the core that serves all ten banks.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 35 35
+   :widths: 18 26 26 30
+
+   * - Sub-bank
+     - Enabled at
+     - Fixed part
+     - Binary switches (1, 2, 4 cells)
+   * - 1
+     - 8, 4 and 2 MHz
+     - wired to B, no switch
+     - 0.63, 1.26, 2.52 um
+   * - 2
+     - 4 and 2 MHz (EN4)
+     - 6.3 um switch
+     - 0.63, 1.26, 2.52 um, gated by EN4
+   * - 3 and 4
+     - 2 MHz (EN2)
+     - one 12.6 um switch for both
+     - 1.26, 2.52, 5.04 um, shared, gated by EN2
+
+The replica charges its own bank from VREFP through nine filter units for
+12 clocks and compares it with a divider at the midpoint of VREFP and
+VREFN. It crosses at 12 clocks when its time constant is 12/ln 2 clocks
+(4.33 us at 4 MHz). The search keeps a trial bit while the replica is still
+short, so it ends on the largest code whose replica crosses in time. The
+replica bank is four sub-banks of the filter's cell, switched on the RC
+node, and sub-banks 2 to 4 hang from the node through their own enable
+switches, so a disabled one is cut off whole. The node carries 0.31 pF of
+its own at every rate (design note on the replica at the rates), which
+stands for two cells of sub-bank 1. The replica then grows in proportion
+to the enabled sub-banks, as the filter does, and the midpoint threshold
+gives it the time constant that centred the boundaries of the extracted
+filter on the former bank. The replica design values are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
 
    * - Part
      - Value
@@ -40,28 +69,40 @@ replica design values are listed below.
      - 9 filter units in series
      - same unit, width and CD as the filter network
    * - Replica bank
-     - 10 fixed cells, 1, 2 and 4 switched, filter cell and switches
-     - the plate edge and the switch parasitics track the filter banks
+     - four sub-banks of 10 fixed cells and 1, 2 and 4 switched cells,
+       sub-bank 1 with 8 fixed cells
+     - the plate edge moves both banks alike, and the node's own 0.31 pF
+       takes the place of two cells
+   * - Binary switches
+     - transmission gates, NMOS 0.5/0.15 um and PMOS 2/0.35 um for one
+       cell, doubled for each bit
+     - the node swings from VREFN to VREFP
+   * - Enable switches
+     - NMOS 4/0.15 um and PMOS 4/0.35 um, sub-banks 2 to 4
+     - a disabled sub-bank leaves only the open junctions on the node
    * - Threshold divider
-     - 22 over 20 units of w = 0.69 um, l = 18.07 um (9.0 kOhm), 94 kOhm
+     - 21 over 21 units of w = 0.69 um, l = 18.07 um (9.0 kOhm), 95 kOhm
        out, 524 um2
-     - ratio 10/21 centres the boundaries of the extracted filter, and the
-       area is four times that of the landed 2 + 2 units of w = 0.35 um at
-       the same output resistance
+     - midpoint, both halves of one unit so the ratio tracks
    * - Threshold bank
      - copy of the replica bank on the divider output
      - equal kickback on both comparator inputs
    * - Replica comparator
      - StrongARM, 64/2 um input pair (128 um2)
-     - 0.83 mV sigma measured, section 6
+     - 0.83 mV sigma measured, section 5
+
+The replica and its comparator are not drawn, so the replica is simulated
+from its schematic with estimated wire loads, and the filter from the
+extracted core.
 
 2. Spread of the time constant
 ==============================
 
 The spread is bounded by the crossings of passives against transistors.
-The table below decomposes it into the kit's corner terms, each computed
-from the parameters of the combined SKY130 models that signoff includes,
-against the untrimmed error that the trim bench measured at code 3.
+The table below decomposes it into the kit's corner terms, computed from
+the parameters of the combined SKY130 models that signoff includes, and
+sets it against the untrimmed error that the trim bench measured at code 3
+on the extracted core (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -83,64 +124,38 @@ against the untrimmed error that the trim bench measured at code 3.
      - -1.6 %
      - +1.6 %
      - sw_polycd
-   * - MIM plate edge (0.095 um a side on 13.77 um)
-     - -1.4 %
-     - +1.4 %
+   * - MIM plate edge (0.095 um a side on 9.63 um)
+     - -2.0 %
+     - +2.0 %
      - sw_cap_mim_dw
    * - Resistor temperature coefficient, against 27 C
      - -1.3 %
      - +2.4 %
      - tc1, tc2 of the poly body
    * - Product of the terms above
-     - -27.3 %
-     - +33.9 %
+     - -27.8 %
+     - +34.6 %
      -
    * - Measured before trim, code 3
-     - -26.8 %
-     - +35.1 %
+     - -26.7 %
+     - +36.0 %
      - trim bench
-   * - Rest: op-amp gain in the network, switches, resistor substrate
-       capacitance
-     - +0.7 %
-     - +0.9 %
-     - difference of the two rows above
+   * - Rest: op-amp in the network, switches, wiring of the drawn core
+     - +1.5 %
+     - +1.0 %
+     - ratio of the two rows above
 
-The decomposition and the measured line above come from the schematic
-core, where the measured ratio is 1.846. On the extracted core the trim
-bench reads -25.6 % and +36.8 % at code 3 (ratio 1.839), from ``signoff run
-signoff/crossings.toml -j 2`` on 2026-12-22. After the trim, the terms
-below remain. The replica comparator and the divider do not move the
-trimmed error unless a part lies near a code boundary, so they are taken
-from the offset bench and from the kit's mismatch coefficients, and the
-last line is the spread of 20 samples at a fixed code. The replica and its
-comparator are not drawn, so their terms are schematic figures.
+The rest is close to the +1.22 % that the extracted core reads at tt on
+code 3. The needed range is the ratio of the two crossings, 1.855.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 45 25 30
-
-   * - Term
-     - Size
-     - Source
-   * - Rounding error of the 3-bit bank
-     - half a step, 4.8 % at the 1|0 boundary to 2.9 % at 7|6, centres
-       from -0.5 % to +1.1 %
-     - boundary bench, section 3
-   * - Replica comparator offset
-     - 0.83 mV sigma at ss, 1.62 V, 0 C and 1.01 mV at ff, 1.62 V, 70 C,
-       0.31 % and 0.37 % at 2.69 mV a percent
-     - offset bench, 20 samples
-   * - Threshold divider mismatch
-     - 0.35 mV sigma, 0.13 %
-     - kit coefficient 2.06 % um for res_high_po, 22 and 20 units of
-       12.5 um2
-   * - Replica resistor and bank cells against the filter
-     - 0.06 % and 0.01 % sigma
-     - kit coefficients, 9 units and 17 cells
-   * - Filter at a fixed code
-     - 0.09 to 0.12 % sigma
-     - trim bench on the extracted core, 20 samples at each passive
-       crossing
+Code 0 gives 0.769 of the code 3 time constant and code 7 gives 1.300,
+measured at the two crossings. The end codes therefore hold the filter within
++/-6 % for untrimmed errors from -27.7 % to +37.8 %, a ratio of 1.907.
+Each end of the range keeps about 1.4 % of time constant beyond its
+crossing at 4 MHz. With cells of 9.63 um, 3.1 % more capacitance, the same
+crossings read -1.67 % on code 7 and +7.83 % on code 0 (commit f72b9c5).
+The cut to 9.48 um moved both ends down by about 3 % and left the ratio
+unchanged.
 
 3. Code boundaries
 ==================
@@ -149,132 +164,173 @@ The boundaries are found by benches/trim_boundaries.py, which runs the
 unchanged trim bench on a copy of the project whose filter and replica
 plates are scaled together, bisects each step of a 4 % sweep to 1/64, and
 prints the filter error on both sides of each boundary. The plates stand
-in for the RC factor because the kit gives its sheet resistance and MIM
-area capacitance a random term, and ngspice keeps the first definition of
-such a parameter. The sweep takes about 62 trim runs, 11 to 13 minutes on
-one core, so it runs from its own configuration, benches/boundaries.toml,
-and not in CI. The table below gives the seven boundaries on the extracted
-core at the two transistor crossings, without mismatch.
+in for the RC because the kit gives its sheet resistance and MIM area
+capacitance a random term, and ngspice keeps the first definition of such
+a parameter. A trim run on the extracted core takes about 38 s at ss and
+42 s at ff, so the 62 runs of a corner take 35 to 43 minutes on one core.
+The sweep runs from its own configuration, benches/boundaries.toml, and
+not in CI.
+
+At typical passives the plates alone carry the RC out to the end
+boundaries, about 30 % from their drawn size, while the replica's own
+0.31 pF does not scale with them (design note on the boundary sweep's
+tilt). The end figures of those two corners are therefore bounds. The
+corners with passives high or low cross the end boundaries with plates
+within about 11 % of their drawn size, and their figures stand for a part.
+
+The table below gives the seven boundaries on the extracted core at the two
+transistor crossings at 4 MHz, without mismatch. Each cell holds the
+untrimmed error at the boundary, then the upper code's and the lower
+code's trimmed error.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 16 42 42
 
    * - Boundary
-     - ss, 1.62 V, 0 C: untrimmed
-     - ss, 1.62 V, 0 C: upper code, lower code
-     - ff, 1.62 V, 70 C: untrimmed
-     - ff, 1.62 V, 70 C: upper code, lower code
+     - ss, 1.62 V, 0 C, typical passives
+     - ff, 1.62 V, 70 C, typical passives
    * - 7|6
-     - -20.7 %
-     - +3.70 %, -2.10 %
-     - -21.7 %
-     - +2.30 %, -3.38 %
+     - -21.5 %: +2.10 %, -3.49 %
+     - -22.7 %: +0.41 %, -5.04 %
    * - 6|5
-     - -15.5 %
-     - +4.20 %, -2.21 %
-     - -16.5 %
-     - +2.94 %, -3.37 %
+     - -16.1 %: +3.09 %, -3.21 %
+     - -17.2 %: +1.67 %, -4.52 %
    * - 5|4
-     - -9.7 %
-     - +4.41 %, -2.54 %
-     - -10.7 %
-     - +3.32 %, -3.54 %
+     - -10.0 %: +3.78 %, -3.00 %
+     - -11.0 %: +2.51 %, -4.17 %
    * - 4|3
-     - -2.8 %
-     - +4.89 %, -2.71 %
-     - -3.6 %
-     - +3.97 %, -3.56 %
+     - -2.5 %: +4.94 %, -2.48 %
+     - -3.7 %: +3.70 %, -3.62 %
    * - 3|2
-     - +4.6 %
-     - +4.55 %, -3.21 %
-     - +3.8 %
-     - +3.80 %, -3.87 %
+     - +5.3 %: +5.30 %, -2.47 %
+     - +4.3 %: +4.32 %, -3.35 %
    * - 2|1
-     - +13.5 %
-     - +5.02 %, -4.00 %
-     - +12.9 %
-     - +4.50 %, -4.48 %
+     - +15.2 %: +6.59 %, -2.45 %
+     - +14.2 %: +5.75 %, -3.22 %
    * - 1|0
-     - +24.1 %
-     - +4.90 %, -4.69 %
-     - +23.6 %
-     - +4.47 %, -5.07 %
+     - +26.9 %: +7.37 %, -2.39 %
+     - +26.0 %: +6.68 %, -3.01 %
 
-The worst residuals are +5.02 % on code 2 at the 2|1 boundary at ss,
-1.62 V and 0 C, and -5.07 % on code 0 at the 1|0 boundary at ff, 1.62 V
-and 70 C. The boundary centres lie between -0.5 % and +1.1 %, and they
-move by about 0.9 % of time constant between the two transistor corners.
-Runs: ``signoff sim benches/boundaries.toml boundaries --corner ss_cold``
-and ``--corner ff_hot_low_supply``, 2026-12-22, extracted core, threshold
-10/21.
+The table below gives the end boundaries at the corners with passives high
+or low, at 4 and 8 MHz, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 29 29
+
+   * - Boundary
+     - Corner
+     - 4 MHz
+     - 8 MHz
+   * - 7|6
+     - ff, 1.62 V, 70 C, res and cap low
+     - -21.2 %: +2.40 %, -3.23 %
+     - -20.9 %: +3.42 %, -2.39 %
+   * - 6|5
+     - ff, 1.62 V, 70 C, res and cap low
+     - -15.7 %: +3.45 %, -2.87 %
+     - -15.0 %: +4.82 %, -1.60 %
+   * - 2|1
+     - ss, 1.62 V, 0 C, res and cap high
+     - +13.5 %: +5.04 %, -3.89 %
+     - +14.0 %: +5.43 %, -3.52 %
+   * - 1|0
+     - ss, 1.62 V, 0 C, res and cap high
+     - +25.0 %: +5.80 %, -3.82 %
+     - +26.8 %: +7.23 %, -2.51 %
+
+At 4 MHz the worst residuals that stand for a part are +5.80 % on code 1
+at the 1|0 boundary at ss, 1.62 V, 0 C with the passives high, and
+-4.17 % on code 4 at the 5|4 boundary at ff, 1.62 V, 70 C, which the sweep
+at typical passives reaches with plates 16 % small, so that figure is a
+bound. The boundaries at ss lie about 1.2 % above the half step at 4|3,
+where the plates are at their drawn size, and at cap high the replica's
+own capacitance adds about 0.7 %, so the upper codes carry the larger
+residuals at ss.
+
+At 8 MHz the 1|0 boundary at ss, 1.62 V, 0 C with the passives high lies at
+a plate scale of 0.998 and leaves code 1 at +7.23 %, outside the +/-6 % of
+the specification without mismatch. The slow_cold corner itself is 0.2 %
+of capacitance on the code 0 side, and over the five mismatch samples of
+the tau_trimmed_8m row two of them end on code 1 at +7.56 % and +7.38 %
+(``signoff sim signoff/divreso.toml trim --corner slow_cold --samples 5
+--at fclk=8e6``), so that row fails. The replica's own capacitance is
+10.9 % of the replica at 8 MHz against 5.7 % at 4 MHz, which doubles its
+shift at cap high (design note on the 8 MHz boundary).
+
+Runs: ``signoff sim benches/boundaries.toml boundaries --corner C
+--samples 0`` at ss_cold, ff_hot_low_supply, ss_cold_rc_high and
+ff_hot_rc_low, with ``--at fclk=8e6`` for the 8 MHz figures, 23 December
+2026, extracted core.
 
 4. Trimmed time constant at the corners
 =======================================
 
 The table below gives the trim bench on the extracted core at the three
-corners of the specification and at the two passive crossings, each over
-the 20 mismatch samples of the tau_trimmed row, with the 10/21 threshold.
+corners of the specification and at the two passive crossings, without
+mismatch, at each rate. Each cell holds the code, the trimmed error and
+the untrimmed error at code 3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 10 28 28
+   :widths: 28 24 24 24
 
    * - Corner
-     - Code
-     - Trimmed error, 20 samples
-     - Untrimmed error, code 3
+     - 4 MHz
+     - 8 MHz
+     - 2 MHz
    * - tt, 1.8 V, 27 C
-     - 3
-     - +2.06 to +2.46 %
-     - +2.06 to +2.46 %
+     - 3: +1.22 %, +1.22 %
+     - 3: +1.37 %, +1.37 %
+     - 3: +0.92 %, +0.92 %
    * - slow_cold: ss, 1.62 V, 0 C, res and cap high
-     - 0
-     - -2.20 to -1.77 %
-     - +27.5 to +28.0 %
+     - 0: -2.34 %, +27.0 %
+     - 0: -2.40 %, +27.0 %
+     - 0: -2.48 %, +26.8 %
    * - fast_hot: ff, 1.98 V, 70 C, res and cap low
-     - 7 (18), 6 (2)
-     - +3.90 to +4.24 % on 7, -1.73 to -1.64 % on 6
-     - -20.5 to -20.2 %
+     - 7: +2.08 %, -21.5 %
+     - 7: +2.95 %, -21.2 %
+     - 7: +1.65 %, -21.9 %
    * - ss, 1.62 V, 0 C, res and cap low
-     - 7
-     - -3.03 to -2.59 %
-     - -25.8 to -25.5 %
+     - 7: -4.69 %, -26.7 %
+     - 7: -3.89 %, -26.5 %
+     - 7: -5.05 %, -27.1 %
    * - ff, 1.98 V, 70 C, res and cap high
-     - 0
-     - +4.78 to +5.13 %
-     - +36.6 to +37.0 %
+     - 0: +4.58 %, +36.0 %
+     - 0: +4.49 %, +36.0 %
+     - 0: +4.40 %, +35.7 %
 
-The first three lines come from ``signoff sim -j 2 signoff/divreso.toml
-trim --corner C`` and the last two from ``signoff run
-signoff/crossings.toml -j 2``, all on 2026-12-22. The untrimmed fast_hot
-error of -20.3 % lies close to the 7|6 boundary (-20.7 % at ss_cold and
--21.7 % at ff_hot_low_supply in section 3), so its samples split between
-the two codes.
-The passive crossings sit at the ends of the bank, where the replica cannot
-move the code, so their errors follow the extracted filter alone. The ff
-crossing with res and cap high keeps 0.9 % of margin and the ss crossing
-with res and cap low about 3 %.
+The figures come from ``signoff sim signoff/divreso.toml trim --corner C
+--samples 0`` for the first three lines and ``signoff sim
+signoff/crossings.toml trim --corner C --samples 0`` for the last two,
+with ``--at fclk=8e6`` or ``--at fclk=2e6`` for the other rates, all on
+23 December 2026. The passive crossings sit at the ends of the bank, where
+the replica cannot move the code, so their errors follow the extracted
+filter alone. The ss crossing with the passives low keeps the least
+margin at 2 MHz, -5.05 % on code 7.
 
 5. Attempts
 ===========
 
-Two cases were worked: the position of the code boundaries and the replica
-comparator offset. Attempts 3 and 4 on the boundaries recentre them on the
-extracted core. Attempt 3 corrected the whole 1.5 % shift seen at code 3
-and left the worst residuals at +4.68 % and -5.37 %, so attempt 4 took the
-ratio back by 0.3 % of time constant to balance them. The landed design
-is listed first in each table and is not counted as an attempt.
+The attempts below were made on the former bank, one sub-bank of 13.62 um
+cells with a replica of ten fixed cells, before the four-part bank. They
+are kept because they record the replica comparator's three attempts and
+the choice of the threshold, which the present replica inherits through
+its time constant. Attempts 3 and 4 on the boundaries recentred them on
+the extracted core. Attempt 3 corrected the whole 1.5 % shift seen at
+code 3 and left the worst residuals at +4.68 % and -5.37 %, so attempt 4
+took the ratio back by 0.3 % of time constant to balance them. The design
+of that time is listed first in each table and is not counted as an
+attempt.
 
-The table below lists the boundary attempts. The landed design and
+The table below lists the boundary attempts. The first design and
 attempts 1 and 2 ran on the schematic core, when the sweep was a bench of
 the crossings configuration (``signoff sim signoff/crossings.toml
 boundaries --corner ss_cold``, and attempt 2 also at ``--corner
 ff_hot_low_supply``). Attempts 3 and 4 ran on the extracted core by
 ``signoff sim benches/boundaries.toml boundaries --corner C`` at ss_cold
-and ff_hot_low_supply. All ran on 2026-12-22. The 17/36 divider was not
-swept on the extracted core. With the filter 1.5 % longer, its worst
-residual is expected near +6.3 % on code 1 at ss, 1.62 V and 0 C.
+and ff_hot_low_supply. All ran on 2026-12-22.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +339,7 @@ residual is expected near +6.3 % on code 1 at ss, 1.62 V and 0 C.
    * - Attempt
      - Change
      - Worst residual
-   * - landed
+   * - first
      - replica bank with 9 fixed cells, threshold at the midpoint (2 + 2
        units)
      - +5.96 % at 1|0, -5.03 % at 7|6
@@ -316,7 +372,7 @@ bench at ss_cold.
    * - Attempt
      - Change
      - Offset sigma
-   * - landed
+   * - first
      - 64/2 um pair, tail 8 um
      - 0.84 mV
    * - 1
@@ -344,11 +400,53 @@ boundary run again. The landed pair stays.
 
 The comparator stays at 0.83 mV sigma (1.01 mV at ff, 1.62 V and 70 C)
 against the 0.5 mV it is sized for, and the row replica_offset_sigma of
-the crossings configuration is unmet. Added at 2.5 sigma to the worst
-boundary of section 3, the random terms of section 2 (0.36 % sigma
-together at ss, 1.62 V, 0 C and 0.41 % at ff, 1.62 V, 70 C) give +5.93 %
-at the 2|1 boundary and -6.11 % at the 1|0 boundary, against the +/-6 % of
-the specification. No mismatch sample in the runs of section 4 lies that
-close to a boundary, so these figures are estimates from the two tables
-and have not been simulated. With the comparator at 0.5 mV the same sums
-are +5.68 % and -5.73 %.
+the crossings configuration is unmet. The random terms of the trimmed
+error are listed below. The comparator and divider figures apply to the
+present replica, whose comparator and divider unit are unchanged, at the
+midpoint slope of 2.77 mV for each 1 % of time constant. The last two
+lines were taken on the former bank and have not been run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term
+     - Sigma
+     - Source
+   * - Replica comparator offset
+     - 0.30 % at ss, 1.62 V, 0 C and 0.36 % at ff, 1.62 V, 70 C
+     - offset bench, 20 samples
+   * - Threshold divider mismatch
+     - 0.36 mV, 0.13 %
+     - kit coefficient 2.06 % um for res_high_po, 21 and 21 units of
+       12.5 um2
+   * - Replica resistor and bank cells against the filter
+     - 0.06 % and 0.01 %
+     - kit coefficients, former bank
+   * - Filter at a fixed code
+     - 0.09 to 0.12 %
+     - trim bench, 20 samples at each passive crossing, former bank
+   * - Combined
+     - 0.35 % at ss and 0.41 % at ff
+     - root sum of squares
+
+Added at 2.5 sigma to the worst boundaries of section 3 that stand for a
+part at 4 MHz, these give +6.68 % at the 1|0 boundary at ss, 1.62 V, 0 C
+with the passives high and -5.20 % at the 5|4 boundary at ff, 1.62 V,
+70 C, against the +/-6 % of the specification. These two figures are
+estimates from the tables, because no mismatch sample has been run beside
+a 4 MHz boundary. At 8 MHz the 1|0 boundary misses without mismatch, and
+the five samples at slow_cold show it (section 3).
+
+7. Runs not made
+================
+
+The following were not run on the four-part bank:
+
+- the trim bench over its mismatch samples at any corner or rate, except
+  the five samples of tau_trimmed_8m at slow_cold;
+- the boundary sweep at 2 MHz, at ss with the passives low and at ff with
+  the passives high;
+- the replica offset bench, whose comparator is unchanged;
+- the decomposition of section 2 at 8 and 2 MHz;
+- the whole-circuit bench.
