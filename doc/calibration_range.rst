@@ -53,7 +53,8 @@ replica bank is four sub-banks of the filter's cell, switched on the RC
 node, and sub-banks 2 to 4 hang from the node through their own enable
 switches, so a disabled one is cut off whole. The node carries 0.31 pF of
 its own at every rate (design note on the replica at the rates), which
-stands for two cells of sub-bank 1. The replica then grows in proportion
+stands for two cells of sub-bank 1 less one plate of 5.1 um (0.29 of a
+cell). The replica then grows in proportion
 to the enabled sub-banks, as the filter does, and the midpoint threshold
 gives it the time constant that centred the boundaries of the extracted
 filter on the former bank. The replica design values are listed below.
@@ -70,9 +71,9 @@ filter on the former bank. The replica design values are listed below.
      - same unit, width and CD as the filter network
    * - Replica bank
      - four sub-banks of 10 fixed cells and 1, 2 and 4 switched cells,
-       sub-bank 1 with 8 fixed cells
+       sub-bank 1 with 8 fixed cells and a 5.1 um plate
      - the plate edge moves both banks alike, and the node's own 0.31 pF
-       takes the place of two cells
+       with the small plate takes the place of two cells
    * - Binary switches
      - transmission gates, NMOS 0.5/0.15 um and PMOS 2/0.35 um for one
        cell, doubled for each bit
@@ -137,22 +138,22 @@ on the extracted core (section 4).
      - +34.6 %
      -
    * - Measured before trim, code 3
-     - -26.7 %
-     - +36.0 %
+     - -26.9 %
+     - +35.8 %
      - trim bench
    * - Rest: op-amp in the network, switches, wiring of the drawn core
-     - +1.5 %
-     - +1.0 %
+     - +1.3 %
+     - +0.9 %
      - ratio of the two rows above
 
-The rest is close to the +1.22 % that the extracted core reads at tt on
-code 3. The needed range is the ratio of the two crossings, 1.855.
+The rest is close to the +1.01 % that the extracted core reads at tt on
+code 3. The needed range is the ratio of the two crossings, 1.857.
 
 Code 0 gives 0.769 of the code 3 time constant and code 7 gives 1.300,
 measured at the two crossings. The end codes therefore hold the filter within
 +/-6 % for untrimmed errors from -27.7 % to +37.8 %, a ratio of 1.907.
-Each end of the range keeps about 1.4 % of time constant beyond its
-crossing at 4 MHz. With cells of 9.63 um, 3.1 % more capacitance, the same
+The ends of the range keep 1.1 % (code 7) and 1.5 % (code 0) of time
+constant beyond the crossings at 4 MHz. With cells of 9.63 um, 3.1 % more capacitance, the same
 crossings read -1.67 % on code 7 and +7.83 % on code 0 (commit f72b9c5).
 The cut to 9.48 um moved both ends down by about 3 % and left the ratio
 unchanged.
@@ -281,34 +282,35 @@ the untrimmed error at code 3.
      - 8 MHz
      - 2 MHz
    * - tt, 1.8 V, 27 C
-     - 3: +1.22 %, +1.22 %
-     - 3: +1.37 %, +1.37 %
-     - 3: +0.92 %, +0.92 %
+     - 3: +1.01 %, +1.01 %
+     - 3: +0.90 %, +0.90 %
+     - 3: +0.86 %, +0.86 %
    * - slow_cold: ss, 1.62 V, 0 C, res and cap high
-     - 0: -2.34 %, +27.0 %
-     - 0: -2.40 %, +27.0 %
-     - 0: -2.48 %, +26.8 %
+     - 0: -2.58 %, +26.8 %
+     - 0: -2.92 %, +26.5 %
+     - 0: -2.55 %, +26.8 %
    * - fast_hot: ff, 1.98 V, 70 C, res and cap low
-     - 7: +2.08 %, -21.5 %
-     - 7: +2.95 %, -21.2 %
-     - 7: +1.65 %, -21.9 %
+     - 7: +1.95 %, -21.6 %
+     - 6: -3.33 %, -21.6 %
+     - 7: +1.64 %, -21.9 %
    * - ss, 1.62 V, 0 C, res and cap low
-     - 7: -4.69 %, -26.7 %
-     - 7: -3.89 %, -26.5 %
-     - 7: -5.05 %, -27.1 %
+     - 7: -4.81 %, -26.9 %
+     - 7: -4.25 %, -26.8 %
+     - 7: -5.06 %, -27.1 %
    * - ff, 1.98 V, 70 C, res and cap high
-     - 0: +4.58 %, +36.0 %
-     - 0: +4.49 %, +36.0 %
-     - 0: +4.40 %, +35.7 %
+     - 0: +4.33 %, +35.8 %
+     - 0: +3.94 %, +35.5 %
+     - 0: +4.32 %, +35.7 %
 
 The figures come from ``signoff sim signoff/divreso.toml trim --corner C
 --samples 0`` for the first three lines and ``signoff sim
 signoff/crossings.toml trim --corner C --samples 0`` for the last two,
-with ``--at fclk=8e6`` or ``--at fclk=2e6`` for the other rates, all on
-23 December 2026. The passive crossings sit at the ends of the bank, where
-the replica cannot move the code, so their errors follow the extracted
-filter alone. The ss crossing with the passives low keeps the least
-margin at 2 MHz, -5.05 % on code 7.
+with ``--at fclk=4e6``, ``8e6`` or ``2e6``, all on 23 December 2026 with
+the replica's 5.1 um plate in place. The passive crossings sit at the ends
+of the bank, where the replica cannot move the code, so their errors follow
+the extracted filter alone. The ss crossing with the passives low keeps the
+least margin at 2 MHz, -5.06 % on code 7. At fast_hot and 8 MHz the corner
+lies close to the 7|6 boundary, and the search ends on code 6 at -3.33 %.
 
 5. Attempts
 ===========
