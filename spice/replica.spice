@@ -37,12 +37,12 @@ XSD vc hold VREFN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * facing them. With the same fixed part as the filter, every code boundary
 * sits at the same fraction of its step, and the threshold moves all of them
 * to half a step, which turns the truncating search into rounding.
-* Sub-bank 1 holds eight fixed cells and a 0.29-cell plate, not ten. The RC
+* Sub-bank 1 holds eight fixed cells and a 3.6 um plate, not ten. The RC
 * node's own capacitance (comparator input and open-switch junctions,
-* 0.31 pF at tt) is there at every rate and stands for the rest, so the
-* replica grows in proportion to the enabled sub-banks, as the filter does.
-* With ten cells the replica ran 5 % long at 8 MHz against 4 MHz and the
-* search ended a code low.
+* 0.31 pF at tt) is there at every rate and stands for most of the rest.
+* The plate, 0.145 of a cell, centres the code boundaries at ss and ff at
+* 4 and 8 MHz. With ten cells the replica ran 5 % long at 8 MHz against
+* 4 MHz and the search ended a code low.
 * Sub-banks 2 to 4 hang from the RC node through their own enable switch. A
 * disabled one is cut off whole, so the node sees only the open switches'
 * junctions at every rate. Top plates on the node would instead keep a few
@@ -55,7 +55,7 @@ XC1F5   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XC1F6   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XC1F7   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XC1F8   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
-XC1F9   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1 $ 0.29 of a cell, so eight and this stand for ten less the node's 0.31 pF
+XC1F9   VSS vc   sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ 0.145 of a cell, boundaries centred at ss and ff
 XC1B0_1 VSS nb10 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ LSB
 XC1B1_1 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48 $ two cells
 XC1B1_2 VSS nb11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
@@ -224,7 +224,7 @@ XD1F5   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1F6   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1F7   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1F8   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
-XD1F9   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+XD1F9   VSS vth  sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6
 XD1B0_1 VSS db10 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1B1_1 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
 XD1B1_2 VSS db11 sky130_fd_pr__cap_mim_m3_1 w=9.48 l=9.48
