@@ -35,9 +35,8 @@ DC_LOOP_GAIN = 100
 # inductors of the op-amp AC deck's DC loop
 DC_LOOP_HENRY = 1e6
 AMP_FIT_TOP_HZ = 50e6
-# Miller part of the op-amp input, fitted over this span at 4 MHz
-MILLER_FROM_HZ = 5e3
-MILLER_TO_HZ = 2e5
+# op-amp input admittance, fitted from here at 4 MHz
+INPUT_FIT_FROM_HZ = 5e3
 COMPARATOR_DELAY_CLOCKS = 5
 DAC_FIRST_CLOCK = 2
 DAC_CLOCKS = 4
@@ -103,18 +102,18 @@ def input_admittance(frequency, vin, vout, iin, inductance):
 def amp_runs(run, code, load):
     run.deck("model_amp_ac.spice", trim_code=str(code), load=load, ldc=f"{DC_LOOP_HENRY:g}")
     ac = read_wrdata(run.folder / "amp_ac.dat", ["frequency", "vin", "vout", "iin"])
-    # The bank switches add a pole-zero doublet on the output some tens of
-    # megahertz up, which three poles and two zeros cannot follow together
-    # with the band and which the model's step would not resolve. The fit
-    # stops at 50 MHz, four times the loop crossing at 8 MHz.
-    amplifier = blockfit.fit_amplifier(ac["frequency"], ac["vout"] / ac["vin"], f_hi=AMP_FIT_TOP_HZ)
+    # The fit stops at 50 MHz, four times the loop crossing at 8 MHz, because
+    # the model's step would not resolve what lies above.
+    gain = ac["vout"] / ac["vin"]
+    amplifier = blockfit.fit_amplifier(ac["frequency"], gain, f_hi=AMP_FIT_TOP_HZ)
 
-    # The Miller part is fitted over the band and the resonance, which scale
-    # with the clock.
+    # Below a few kHz the current of the bench's DC loop outweighs that of
+    # the input, so the fit starts above, at a frequency that scales with
+    # the band.
     scale = run.fclk / trim.NOMINAL_FCLK_HZ
     admittance = blockfit.fit_input(ac["frequency"],
                                     input_admittance(ac["frequency"], ac["vin"], ac["vout"], ac["iin"], DC_LOOP_HENRY),
-                                    f_lo=MILLER_FROM_HZ * scale, f_mid=MILLER_TO_HZ * scale)
+                                    gain, f_lo=INPUT_FIT_FROM_HZ * scale, f_hi=AMP_FIT_TOP_HZ)
 
     # the closed-loop gain takes the output across 1.5 times the swing
     sweep = 1.5 * SWING_V / DC_LOOP_GAIN
@@ -183,6 +182,7 @@ def model_parameters(network, amplifier, admittance, transfer, comparator, pulse
         "cx_f":               network.cx,
         "cy_f":               network.cy,
         "c4mid_f":            network.c4mid,
+        "cin_out_f":          admittance.c_output,
         "cmiller_f":          admittance.c_miller,
         "miller_pole_hz":     admittance.miller_pole_hz,
         "rdac_ohm":           (vrefp - vrefn) / 2 / pulse.current_a,
@@ -190,9 +190,10 @@ def model_parameters(network, amplifier, admittance, transfer, comparator, pulse
         "amp_pole1_hz":       poles[0],
         "amp_pole2_hz":       poles[1] if len(poles) > 1 else 0,
         "amp_pole3_hz":       poles[2] if len(poles) > 2 else 0,
-        "amp_pole4_hz":       0,
+        "amp_pole4_hz":       poles[3] if len(poles) > 3 else 0,
         "amp_zero_hz":        zeros[0] if zeros else 0,
         "amp_zero2_hz":       zeros[1] if len(zeros) > 1 else 0,
+        "amp_zero3_hz":       zeros[2] if len(zeros) > 2 else 0,
         "amp_cubic_per_v2":   transfer.cubic_per_v2,
         "cmp_delay_s":        comparator.delay_s,
         "cmp_offset_v":       comparator.offset_v,
@@ -270,8 +271,8 @@ def main():
     parameter_file = folder / "model_parameters.txt"
     where = f"{corner}, {fclk / 1e6:g} MHz"
 
-    # The dynamic range and the whole-circuit condition are rows at 4 MHz
-    # only, so the other rates leave out their records to keep the run short.
+    # The whole-circuit condition is a row at 4 MHz only, so the other rates
+    # leave out its record to keep the run short.
     model_started = time.time()
     other_bands = [OSR80_BAND_HZ] if fclk == OSR80_RATE_HZ else []
     try:
@@ -284,15 +285,15 @@ def main():
     # A loop that overloads at low levels has no dynamic range, and one that
     # overloads in the whole-circuit condition no SNDR there. Either leaves
     # its own row unmeasured, which fails it, while the peak SNDR stands.
+    extra = [("dynamic range", lambda: model_sim.range_figures(binary, parameter_file, MODEL_SEED + 2))]
     if nominal:
-        for name, figure_of in (("dynamic range", lambda: model_sim.range_figures(
-                                    binary, parameter_file, MODEL_SEED + 2)),
-                                ("whole-circuit condition", lambda: model_sim.bench_figures(
-                                    binary, parameter_file, MODEL_SEED + 1, fclk, band))):
-            try:
-                figures += figure_of()
-            except MeasurementError as error:
-                print(f"model bench: no {name}: {error}", file=sys.stderr)
+        extra.append(("whole-circuit condition", lambda: model_sim.bench_figures(
+            binary, parameter_file, MODEL_SEED + 1, fclk, band)))
+    for name, figure_of in extra:
+        try:
+            figures += figure_of()
+        except MeasurementError as error:
+            print(f"model bench: no {name}: {error}", file=sys.stderr)
     figures = dict(figures)
 
     # The resonance of the model comes from its own impulse response, and the
@@ -328,6 +329,8 @@ def main():
             print(f"model bench: no resonance from the {source}: {error}", file=sys.stderr)
     print(f"trim_code = {code}")
     print(f"amp_gain = {amplifier.gain:.5g}")
+    print(f"amp_misfit_pct = {100 * amplifier.misfit:.3g}")
+    print(f"input_misfit_pct = {100 * admittance.misfit:.3g}")
     print(f"r4_over_r5 = {network.r4 / network.r5:.5f}")
     print(f"cmp_delay_ns = {comparator.delay_s * 1e9:.4g}")
     print(f"dac_current_ua = {pulse.current_a * 1e6:.5g}")

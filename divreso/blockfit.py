@@ -37,6 +37,7 @@ class Amplifier(NamedTuple):
 
 class InputAdmittance(NamedTuple):
     c_hf: float
+    c_output: float
     c_miller: float
     miller_pole_hz: float
     misfit: float
@@ -225,10 +226,9 @@ def fit_amplifier(freq, gain, f_lo=100.0, f_hi=1e8, max_misfit=0.08):
     """Gain, poles and zeros of the op-amp from its AC response.
 
     gain is the inverting response OUT/AIN, negative at DC. It is fitted on
-    log magnitude and phase between f_lo and f_hi with three real poles and
-    two left-half-plane zeros (the feedforward path and a doublet of the
-    load). The poles above f_hi are left out, because the model would have
-    to step finer than they matter for.
+    log magnitude and phase between f_lo and f_hi with four real poles and
+    three left-half-plane zeros: the two stages, the feedforward path and
+    the doublets that the switched bank branches add on the output.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -246,68 +246,95 @@ def fit_amplifier(freq, gain, f_lo=100.0, f_hi=1e8, max_misfit=0.08):
         raise MeasurementError("fit_amplifier: the gain never falls 3 dB")
     first = freq[below[0]]
     unity = freq[np.nonzero(np.abs(response) < 1)[0][0]] if np.any(np.abs(response) < 1) else freq[-1]
-    start = [a0, first, 10 * first, unity / 5, unity / 50, unity / 3]
+
+    # The upper doublet starts a few times above the unity-gain frequency,
+    # where the switched bank branches lift the phase back toward -90 degrees.
+    start = [a0, first, 10 * first, unity / 5, 10 * unity, unity / 50, unity / 3, 3 * unity]
 
     def residual(theta):
         with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
-            error = np.log(_rational(np.exp(theta), freq, 3, 2) / response)
+            error = np.log(_rational(np.exp(theta), freq, 4, 3) / response)
         error = np.where(np.isfinite(error), error, 1e3)
         return np.concatenate([error.real, error.imag])
 
     values = _levenberg(residual, start)
 
-    # A pole or zero that the fit sends above f_hi has nothing to fit there,
-    # so it is dropped, and the rest must still explain the response.
-    poles = sorted(float(pole) for pole in values[1:4] if pole <= f_hi)
-    zeros = sorted(float(zero) for zero in values[4:6] if zero <= f_hi)
+    # A pole or zero more than a decade above f_hi moves the response inside
+    # by a few degrees at most, so it is dropped, and the rest must still
+    # explain the response. One just above f_hi shapes the top of the band and
+    # stays.
+    limit = 10 * f_hi
+    poles = sorted(float(pole) for pole in values[1:5] if pole <= limit)
+    zeros = sorted(float(zero) for zero in values[5:8] if zero <= limit)
     if len(zeros) >= len(poles):
-        raise MeasurementError(f"fit_amplifier: {len(poles)} poles and {len(zeros)} zeros below {f_hi:g} Hz, "
+        raise MeasurementError(f"fit_amplifier: {len(poles)} poles and {len(zeros)} zeros below {limit:g} Hz, "
                                "so the gain does not fall")
+    if len(set(poles)) < len(poles):
+        raise MeasurementError("fit_amplifier: two poles coincide")
     model = _rational([values[0], *poles, *zeros], freq, len(poles), len(zeros))
     misfit = float(np.sqrt(np.mean(np.abs(model / response - 1) ** 2)))
     if not misfit <= max_misfit:
-        raise MeasurementError(f"fit_amplifier: the response does not fit three poles and two zeros ({100 * misfit:.3g}% rms)")
+        raise MeasurementError(f"fit_amplifier: the response does not fit four poles and three zeros ({100 * misfit:.3g}% rms)")
     return Amplifier(gain=float(values[0]), poles_hz=tuple(poles), zeros_hz=tuple(zeros), misfit=misfit)
 
 
-def fit_input(freq, admittance, f_lo=5e3, f_mid=2e5, f_hf=3e6, max_misfit=0.1):
-    """Op-amp input admittance as a capacitance and a Miller capacitance.
+def _input_capacitances(freq, admittance, gain, pole):
+    """Least-squares c_hf, c_output and c_miller for one Miller pole, with
+    the residual relative to the admittance."""
+    s = 2j * np.pi * freq
+    columns = np.column_stack([s, s * gain, s / (1 + s / (2 * np.pi * pole))]) / np.abs(admittance)[:, None]
+    target = admittance / np.abs(admittance)
+    matrix = np.vstack([columns.real, columns.imag])
+    solution = np.linalg.lstsq(matrix, np.concatenate([target.real, target.imag]), rcond=None)[0]
+    error = columns @ solution - target
+    return solution, float(np.sqrt(np.mean(np.abs(error) ** 2)))
 
-    Y = p c_hf + p c_miller / (1 + p / w_miller), half circuit. c_hf is the
-    mean capacitance above f_hf, and the Miller part is fitted from f_lo to
-    f_mid, where it carries a few percent of the summing-node current. The
-    DC loop of the bench bends the admittance below a few kHz, so f_lo stays
-    above it. The second stage bends it again near f_mid, which one Miller
-    pole follows to about 8 %, a few tenths of a percent of the node current.
+
+def fit_input(freq, admittance, gain, f_lo=5e3, f_hi=5e7, max_misfit=0.1):
+    """Op-amp input admittance as a capacitance, a capacitance to the output
+    and a Miller capacitance behind one pole.
+
+    Y = p c_hf + p c_output A(p) + p c_miller / (1 + p / w_miller), half
+    circuit, with A = -gain the measured op-amp response of the same run.
+    c_output is the gate-drain capacitance of the feedforward pair, whose
+    drains are the outputs, so its Miller current follows the whole op-amp
+    gain with both its poles. c_miller is that of the first-stage pair,
+    behind the first-stage pole. Fitted between f_lo and f_hi. f_lo stays
+    above the few kHz where the bench's DC-loop current outweighs that of
+    the input.
     """
     freq = np.asarray(freq, dtype=float)
     admittance = np.asarray(admittance, dtype=complex)
-    _finite("fit_input", freq, admittance)
-    high = freq >= f_hf
-    inside = (freq >= f_lo) & (freq <= f_mid)
-    if np.count_nonzero(inside) < 10 or np.count_nonzero(high) < 5:
-        raise MeasurementError(f"fit_input: too few points between {f_lo:g} and {f_mid:g} Hz or above {f_hf:g} Hz")
-    c_hf = float(np.mean(admittance[high].imag / (2 * np.pi * freq[high])))
-    freq, admittance = freq[inside], admittance[inside]
-    capacitance = admittance.imag / (2 * np.pi * freq)
-    if not (c_hf > 0 and capacitance[0] > c_hf):
+    gain = np.asarray(gain, dtype=complex)
+    _finite("fit_input", freq, admittance, gain)
+    if not freq.shape == admittance.shape == gain.shape:
+        raise MeasurementError("fit_input: frequency, admittance and gain differ in length")
+    inside = (freq >= f_lo) & (freq <= f_hi)
+    if np.count_nonzero(inside) < 20:
+        raise MeasurementError(f"fit_input: {np.count_nonzero(inside)} points between {f_lo:g} and {f_hi:g} Hz")
+    freq, admittance, response = freq[inside], admittance[inside], -gain[inside]
+    if not response[0].real > 10:
+        raise MeasurementError(f"fit_input: low-frequency gain {response[0]:.3g} is not that of an inverting amplifier")
+    if not np.all(admittance.imag > 0):
         raise MeasurementError("fit_input: the input admittance is not capacitive")
-    c_low = capacitance[0]
-    half = np.nonzero(capacitance < (c_low + c_hf) / 2)[0]
-    pole = freq[half[0]] if half.size else freq[-1]
 
-    def residual(theta):
-        c_miller, pole = np.exp(theta)
-        s = 2j * np.pi * freq
-        error = (s * c_hf + s * c_miller / (1 + s / (2 * np.pi * pole)) - admittance) / np.abs(admittance)
-        return np.concatenate([error.real, error.imag])
+    # The Miller pole is searched on a grid over the span, then refined on a
+    # finer grid about the best point, with the capacitances solved linearly
+    # at each.
+    grid = np.geomspace(f_lo, f_hi, 241)
+    misfits = [_input_capacitances(freq, admittance, response, pole)[1] for pole in grid]
+    best = int(np.argmin(misfits))
+    fine = np.geomspace(grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)], 101)
+    misfits = [_input_capacitances(freq, admittance, response, pole)[1] for pole in fine]
+    pole = float(fine[int(np.argmin(misfits))])
+    (c_hf, c_output, c_miller), misfit = _input_capacitances(freq, admittance, response, pole)
 
-    values = _levenberg(residual, [c_low - c_hf, pole])
-    r = residual(np.log(values))
-    misfit = float(np.sqrt(np.mean(r ** 2) * 2))
+    if not (c_hf > 0 and c_output >= 0 and c_miller >= 0):
+        raise MeasurementError(f"fit_input: a capacitance fits as negative (c_hf {c_hf:.3g} F, "
+                               f"c_output {c_output:.3g} F, c_miller {c_miller:.3g} F)")
     if not misfit <= max_misfit:
         raise MeasurementError(f"fit_input: the input admittance does not fit ({100 * misfit:.3g}% rms)")
-    return InputAdmittance(c_hf, float(values[0]), float(values[1]), misfit=misfit)
+    return InputAdmittance(float(c_hf), float(c_output), float(c_miller), pole, misfit=misfit)
 
 
 def fit_cubic(vin, vout, swing):

@@ -26,7 +26,7 @@ with the node capacitances csum, cx and cy to ground:
 
 .. code-block:: text
 
-   csum ds/dt + C1 d(s-x)/dt                = (u - s)/R1 - s/Rdac + i_dac - cm wm (s - m)
+   csum ds/dt + C1 d(s-x)/dt                = (u - s)/R1 - s/Rdac + i_dac - cm wm (s - m) + cio dy/dt
    cx dx/dt + C1 d(x-s)/dt + C2 d(x-v)/dt   = (-u - x)/R6 + 2 (w - x)/R4 - x/R2
    cy dv/dt + C2 d(v-x)/dt + C3 d(v-y)/dt   = (u - v)/R7 + (-y - v)/R5 - v/R3
    c4mid dw/dt                              = 2 (y - w)/R4 + 2 (x - w)/R4
@@ -37,12 +37,16 @@ c4mid, between them. The string is 36 units long, and at the resonance its
 distributed capacitance shifts the phase of the R4 path enough to move f0
 by about 1.5 % and Q from tens to several hundred, which a lumped resistor
 does not show. The op-amp input adds p cm / (1 + p/wm) to the summing
-node, the Miller capacitance of the input pair behind the first-stage
-pole. It carries about 3 % of the summing-node current in band and moves
-f0 by about 1 %.
+node, the Miller capacitance of the first-stage pair behind the
+first-stage pole, and p cio A(p), the gate-drain capacitance of the
+feedforward pair, whose drains are the outputs. The second part follows
+the whole op-amp gain, so past the second op-amp pole it turns negative
+and the input capacitance dips below its high-frequency value. Together
+they carry about 3 % of the summing-node current in band and move f0 by
+about 1 %. The part of cio that the input itself drives is in csum.
 
 The op-amp output is y_lin = -A(p) s with
-A(p) = a0 (1 + p/wz1)(1 + p/wz2) / ((1 + p/wp1)(1 + p/wp2)(1 + p/wp3)(1 + p/wp4)),
+A(p) = a0 (1 + p/wz1)(1 + p/wz2)(1 + p/wz3) / ((1 + p/wp1)(1 + p/wp2)(1 + p/wp3)(1 + p/wp4)),
 followed by the memoryless compression y = y_lin - k3 y_lin^3. A(p) is
 split into one first-order section for each pole, weighted by its residue,
 so the zeros need no derivative and y_lin is minus the sum of the section
@@ -105,6 +109,9 @@ estimates, not measured values.
    * - c4mid_f
      - 0.4 pF
      - capacitance at the middle of R4, 0 for a lumped R4
+   * - cin_out_f
+     - 0
+     - capacitance from the op-amp input to its output, 0 for none
    * - cmiller_f, miller_pole_hz
      - 10 pF, 38e3
      - Miller part of the op-amp input and its pole, 0 for none
@@ -114,8 +121,8 @@ estimates, not measured values.
    * - amp_pole1_hz to amp_pole4_hz
      - 3e3, 40e6, 0, 0
      - op-amp poles, 0 for absent
-   * - amp_zero_hz, amp_zero2_hz
-     - 15e6, 0
+   * - amp_zero_hz to amp_zero3_hz
+     - 15e6, 0, 0
      - op-amp zeros, 0 for absent
    * - amp_cubic_per_v2
      - 0.05
@@ -380,9 +387,7 @@ that rate.
        4 to 100 kHz at 4 MHz, scaled with the clock
    * - model_amp_ac.spice, model_amp_dc.spice
      - op-amp gain and input admittance in its network load, and its
-       transfer across 1.5 times the swing. The current of the deck's
-       DC-loop inductors is taken out of the admittance, and its Miller
-       part is fitted from 5 to 200 kHz at 4 MHz, scaled with the clock
+       transfer across 1.5 times the swing (section 6.1)
    * - model_comparator.spice
      - comparator delay at +/-1 mV and offset on a slow ramp, at the
        rate's clock
@@ -401,14 +406,81 @@ that it fills, which must each appear exactly once. fclk is set before the
 header is included, so a header of a row at another rate overrides it.
 
 At 4 MHz the bench prints every figure of section 4. At 2 and 8 MHz it
-leaves out the level sweep and the whole-circuit record, whose rows are at
-4 MHz only, so a run at those rates takes the peak records and the
-impulse run. At 8 MHz it prints sndr_osr80_db as well, the mean SNDR of
-the same four records in 50 kHz (OSR 80), each record's window leakage
-checked against that band too. Its tone lies at 19.78 kHz, so the third
-harmonic falls out of that band. The bench also prints the DAC current of
-the DAC run (dac_current_ua), which follows the res corner because Rdac is
-built from the filter's resistor unit.
+leaves out the whole-circuit record, whose row is at 4 MHz only. At 8 MHz
+it prints sndr_osr80_db as well, the mean SNDR of the same four records in
+50 kHz (OSR 80), each record's window leakage checked against that band
+too. Its tone lies at 19.78 kHz, so the third harmonic falls out of that
+band. The bench also prints the DAC current of the DAC run
+(dac_current_ua), which follows the res corner because Rdac is built from
+the filter's resistor unit, and the rms misfits of the op-amp and input
+fits (amp_misfit_pct, input_misfit_pct).
+
+6.1 Op-amp fits
+---------------
+
+The op-amp response OUT/AIN of model_amp_ac.spice is fitted on log
+magnitude and phase from 100 Hz to 50 MHz with four real poles and three
+zeros: the two stages, the feedforward path and the doublets of the bank
+load. Every switched bank branch puts a few nanoseconds of RC on the
+output, so above the crossing the phase climbs back from about -150
+degrees to -70 degrees at 50 MHz. At 2 MHz, with all four sub-banks on the
+output, that rise starts just above the loop crossing (fitted zeros at 6.4
+and 31.7 MHz at tt, crossing near 3 MHz). A pole or zero more than a decade
+above 50 MHz is dropped, and the misfit must stay under 8 % rms. The fit
+stops at 50 MHz, four times the loop crossing at 8 MHz, because the
+model's step does not resolve what lies above.
+
+The input admittance is fitted over the same span, from 5 kHz at 4 MHz
+(scaled with the clock) to 50 MHz, as
+
+.. code-block:: text
+
+   Y = p c_hf + p cio A(p) + p cm / (1 + p/wm)
+
+with A the measured op-amp response of the same run, and the misfit must
+stay under 10 % rms. The current of the deck's DC-loop inductors is added
+back first, because below a few kHz it outweighs the input current.
+c_hf goes into csum, cio is the gate-drain capacitance of the feedforward
+pair and cm the Miller capacitance of the first-stage pair. Because cio
+carries the whole op-amp gain, cio A(p) turns negative past the second
+op-amp pole, and the input capacitance dips to about half of c_hf near
+1 MHz at 8 MHz. A single Miller pole cannot follow that dip.
+
+The table below gives the fits of the model bench at tt on the extracted
+core (``signoff sim signoff/divreso.toml model --corner tt --samples 0``,
+23 December 2026).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Fit
+     - 2 MHz
+     - 4 MHz
+     - 8 MHz
+   * - Op-amp misfit
+     - 0.51 %
+     - 1.06 %
+     - 0.22 %
+   * - Highest zero and pole
+     - 31.7, 85.3 MHz
+     - 28.4, 50.7 MHz
+     - 25.6, 29.7 MHz
+   * - Input misfit
+     - 0.75 %
+     - 0.81 %
+     - 0.90 %
+   * - c_hf, cio
+     - 0.483 pF, 5.20 fF
+     - 0.496 pF, 5.26 fF
+     - 0.516 pF, 5.16 fF
+   * - cm, Miller pole
+     - 0.68 pF, 93 kHz
+     - 0.68 pF, 120 kHz
+     - 0.91 pF, 146 kHz
+
+6.2 Rows
+--------
 
 The rows of the model bench at 2 and 8 MHz are those of signoff/divreso.toml
 below, at tt, slow_cold and fast_hot.
@@ -426,6 +498,9 @@ below, at tt, slow_cold and fast_hot.
    * - resonance_agreement_rates
      - model.f0_error_pct
      - -3 to 3 %
+   * - dynamic_range_rates
+     - model.dr_db
+     - >= 72 dB, stretch
    * - sndr_osr80_stretch
      - model.sndr_osr80_db, 8 MHz only
      - >= 68 dB, stretch
@@ -449,9 +524,11 @@ without it. The resonance of the impulse run must match the pole pair of
 the nodal equations solved in the Laplace domain, to 10^-6 in f0 and
 10^-5 in 1/Q, for the nominal file, for a third pole with more
 summing-node capacitance, for an op-amp of three poles and two zeros, for
-a lumped R4 with no Miller part, and for R4 = R5. The open-loop response to an input tone must
+the four poles and three zeros fitted at tt on the extracted core, for a
+lumped R4 with no Miller part, for a capacitance from the op-amp input to
+its output, and for R4 = R5. The open-loop response to an input tone must
 match the same equations with the input sources, which covers the signs of
-R1, R6 and R7. With a near-ideal op-amp and R4 = 3 R5 the resonance must
+R1, R6 and R7 and of that capacitance. With a near-ideal op-amp and R4 = 3 R5 the resonance must
 give w0^2 = 2/(3 C^2 R5 RY) within 0.5 %, and a DC input of +/-0.2 V must
 give a bit density equal to the input current over the mean DAC current
 within 1 %, also with a comparator delay that shortens the pulse. The

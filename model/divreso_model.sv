@@ -9,7 +9,7 @@
 module divreso_model;
 
     localparam real PI           = 3.14159265358979323846;
-    localparam int  PARAMETERS   = 36;
+    localparam int  PARAMETERS   = 38;
     localparam int  AMP_POLES    = 4;
     localparam int  FIRST_AMP    = 5;
     localparam int  STATES       = FIRST_AMP + AMP_POLES;
@@ -35,9 +35,9 @@ module divreso_model;
         "fs_hz", "band_hz",
         "r1_ohm", "r2_ohm", "r3_ohm", "r4_ohm", "r5_ohm", "r6_ohm", "r7_ohm",
         "c1_f", "c2_f", "c3_f", "csum_f", "cx_f", "cy_f", "c4mid_f", "rdac_ohm",
-        "cmiller_f", "miller_pole_hz",
+        "cin_out_f", "cmiller_f", "miller_pole_hz",
         "amp_gain", "amp_pole1_hz", "amp_pole2_hz", "amp_pole3_hz", "amp_pole4_hz",
-        "amp_zero_hz", "amp_zero2_hz", "amp_cubic_per_v2",
+        "amp_zero_hz", "amp_zero2_hz", "amp_zero3_hz", "amp_cubic_per_v2",
         "cmp_delay_s", "cmp_offset_v",
         "dac_current_a", "dac_on_s", "dac_off_s", "dac_tau_on_s", "dac_tau_off_s",
         "noise_vrms", "steps_per_clock"
@@ -47,11 +47,12 @@ module divreso_model;
 
     real fs, band, period;
     real r1, r2, r3, r4, r5, r6, r7, r_dac;
-    real c1, c2, c3, c_sum, c_x, c_y, c_mid, c_miller, miller_w;
+    real c1, c2, c3, c_sum, c_x, c_y, c_mid, c_in_out, c_miller, miller_w;
     real amp_gain, cubic;
     real pole_w [AMP_POLES];
     real residue [AMP_POLES];
-    real zero_w [2];
+    real zero_w [3];
+    string zero_names [3] = '{"amp_zero_hz", "amp_zero2_hz", "amp_zero3_hz"};
     int  poles, zeros;
     real cmp_delay, cmp_offset;
     real dac_current, dac_on, dac_off, tau_on, tau_off;
@@ -216,6 +217,7 @@ module divreso_model;
         c_y   = not_negative("cy_f");
 
         c_mid    = not_negative("c4mid_f");
+        c_in_out = not_negative("cin_out_f");
         c_miller = not_negative("cmiller_f");
         miller_w = 2 * PI * not_negative("miller_pole_hz");
         if (c_miller > 0 && !(miller_w > 0)) fail("cmiller_f needs a positive miller_pole_hz");
@@ -232,7 +234,7 @@ module divreso_model;
         end
         zeros = 0;
         foreach (zero_w[k]) begin
-            pole_hz = not_negative(k == 0 ? "amp_zero_hz" : "amp_zero2_hz");
+            pole_hz = not_negative(zero_names[k]);
             if (pole_hz > 0) begin
                 zero_w[zeros] = 2 * PI * pole_hz;
                 zeros++;
@@ -382,8 +384,8 @@ module divreso_model;
         // Miller part of the op-amp input, behind its first-stage pole
         rate[4] = miller_w * (s - probe[4]);
 
-        // node currents
-        i_s = (u - s) / r1 - s / r_dac + i_dac - c_miller * rate[4];
+        // node currents, cin_out carrying the output slope into s
+        i_s = (u - s) / r1 - s / r_dac + i_dac - c_miller * rate[4] + c_in_out * dy;
         i_x = (-u - x) / r6 + i_r4 - x / r2;
         i_v = (u - v) / r7 + (-y - v) / r5 - v / r3 + c3 * dy;
 

@@ -95,6 +95,33 @@ def test_amplifier_values_are_found():
     assert found.misfit < 1e-3
 
 
+# op-amp at 2 MHz on the extracted core, tt: the bank load lifts the phase
+# from -150 degrees near 2 MHz back to -70 degrees at 50 MHz
+LOADED = dict(gain=1668.0, poles=(14.4e3, 64.5e3, 331e3, 85.3e6), zeros=(38.9e3, 6.44e6, 31.7e6))
+
+
+def test_amplifier_with_load_doublet_is_found():
+    freq = np.logspace(1, 9, 161)
+    found = blockfit.fit_amplifier(freq, amplifier_response(freq, **LOADED), f_hi=50e6)
+    assert found.gain == pytest.approx(LOADED["gain"], rel=1e-3)
+    for fitted, expected in zip(found.poles_hz, LOADED["poles"]):
+        assert fitted == pytest.approx(expected, rel=2e-2)
+    for fitted, expected in zip(found.zeros_hz, LOADED["zeros"]):
+        assert fitted == pytest.approx(expected, rel=2e-2)
+    assert found.misfit < 1e-3
+
+
+def test_amplifier_with_a_resonance_fails():
+    # a pole pair of Q 3 at 5 MHz, as a ringing output stage would give, is
+    # no sum of real poles
+    freq = np.logspace(1, 9, 161)
+    s = 2j * np.pi * freq
+    w = 2 * np.pi * 5e6
+    response = amplifier_response(freq, **LOADED) / (1 + s / (3 * w) + (s / w) ** 2)
+    with pytest.raises(MeasurementError, match="does not fit"):
+        blockfit.fit_amplifier(freq, response, f_hi=50e6)
+
+
 def test_amplifier_of_the_wrong_sign_fails():
     freq = np.logspace(1, 9, 161)
     with pytest.raises(MeasurementError):
@@ -111,14 +138,52 @@ def test_amplifier_faults_fail():
         blockfit.fit_amplifier(freq, response)
 
 
-def test_input_admittance_is_found():
-    freq = np.logspace(3, 8, 101)
+# input of the op-amp at 8 MHz on the extracted core, tt
+INPUT = dict(c_hf=0.516e-12, c_output=5.16e-15, c_miller=0.91e-12, miller_pole_hz=146e3)
+
+
+def input_admittance(freq, gain, c_hf, c_output, c_miller, miller_pole_hz):
     s = 2j * np.pi * freq
-    admittance = s * 0.5e-12 + s * 10e-12 / (1 + s / (2 * np.pi * 38e3))
-    found = blockfit.fit_input(freq, admittance)
-    assert found.c_hf == pytest.approx(0.5e-12, rel=2e-2)
-    assert found.c_miller == pytest.approx(10e-12, rel=2e-2)
-    assert found.miller_pole_hz == pytest.approx(38e3, rel=2e-2)
+    return s * c_hf - s * c_output * gain + s * c_miller / (1 + s / (2 * np.pi * miller_pole_hz))
+
+
+def test_input_admittance_is_found():
+    freq = np.logspace(3, 9, 121)
+    gain = amplifier_response(freq, **LOADED)
+    found = blockfit.fit_input(freq, input_admittance(freq, gain, **INPUT), gain)
+    for name, value in INPUT.items():
+        assert getattr(found, name) == pytest.approx(value, rel=1e-2), name
+    assert found.misfit < 1e-3
+
+
+def test_input_admittance_needs_the_output_part():
+    # the capacitance dips below c_hf past the second op-amp pole, which no
+    # Miller pole alone follows: with the output swapped in sign it must fail
+    freq = np.logspace(3, 9, 121)
+    gain = amplifier_response(freq, **LOADED)
+    admittance = input_admittance(freq, gain, **INPUT)
+    found = blockfit.fit_input(freq, admittance, gain)
+    assert found.c_output == pytest.approx(INPUT["c_output"], rel=1e-2)
+    with pytest.raises(MeasurementError):
+        blockfit.fit_input(freq, admittance, np.conj(gain))
+
+
+def test_input_admittance_faults_fail():
+    freq = np.logspace(3, 9, 121)
+    gain = amplifier_response(freq, **LOADED)
+    admittance = input_admittance(freq, gain, **INPUT)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        blockfit.fit_input(freq, admittance, gain[:-1])
+    with pytest.raises(MeasurementError, match="not capacitive"):
+        blockfit.fit_input(freq, -admittance, gain)
+    with pytest.raises(MeasurementError, match="inverting"):
+        blockfit.fit_input(freq, admittance, -gain)
+    broken = admittance.copy()
+    broken[50] = np.nan
+    with pytest.raises(MeasurementError, match="nan"):
+        blockfit.fit_input(freq, broken, gain)
+    with pytest.raises(MeasurementError, match="points between"):
+        blockfit.fit_input(freq[:10], admittance[:10], gain[:10])
 
 
 def test_cubic_is_found_in_both_senses():

@@ -23,7 +23,7 @@ BAND = 50e3
 # R4 = 3 R5 exactly.
 IDEAL = {"amp_gain": "1e6", "amp_pole1_hz": "1e3", "amp_pole2_hz": "0",
          "amp_zero_hz": "0", "csum_f": "0", "cx_f": "0", "cy_f": "0",
-         "c4mid_f": "0", "cmiller_f": "0",
+         "c4mid_f": "0", "cmiller_f": "0", "cin_out_f": "0",
          "r4_ohm": "3.402e6", "steps_per_clock": "768"}
 
 
@@ -96,7 +96,7 @@ def amplifier_polynomials(values, p):
     for k in (1, 2, 3, 4):
         if values[f"amp_pole{k}_hz"]:
             denominator *= 1 + p / (2 * np.pi * values[f"amp_pole{k}_hz"])
-    for name in ("amp_zero_hz", "amp_zero2_hz"):
+    for name in ("amp_zero_hz", "amp_zero2_hz", "amp_zero3_hz"):
         if values[name]:
             numerator *= 1 + p / (2 * np.pi * values[name])
     return numerator, denominator
@@ -106,7 +106,8 @@ def network_resonance(values):
     """f0 and Q of the filter pole pair from the nodal equations in the
     Laplace domain, with y = -A(p) s, as a check on the model's own
     time-domain equations. R4 is a T of two halves around c4mid, and the
-    op-amp input adds p cmiller / (1 + p / w_miller) to the summing node."""
+    op-amp input adds p cmiller / (1 + p / w_miller) and p cin_out A(p) to
+    the summing node."""
     scale = 2 * np.pi * 1e6
     p = Polynomial([0, scale])
     g1, g2, g3, g4, g5, g6, g7, g_dac = (1 / values[name] for name in (
@@ -114,7 +115,7 @@ def network_resonance(values):
         "rdac_ohm"))
     c1, c2, c3 = values["c1_f"], values["c2_f"], values["c3_f"]
     c_sum, c_x, c_y = values["csum_f"], values["cx_f"], values["cy_f"]
-    c_mid, c_miller = values["c4mid_f"], values["cmiller_f"]
+    c_mid, c_miller, c_in_out = values["c4mid_f"], values["cmiller_f"], values["cin_out_f"]
     w_miller = 2 * np.pi * values["miller_pole_hz"]
     numerator, denominator = amplifier_polynomials(values, p)
     g_half = 2 * g4
@@ -123,7 +124,8 @@ def network_resonance(values):
 
     # rows s, x, v cleared of their denominators; the s column carries the
     # op-amp's, because y = -N/D s
-    m = [[((g1 + g_dac + p * (c_sum + c1)) * miller_den + p * c_miller) * denominator,
+    m = [[((g1 + g_dac + p * (c_sum + c1)) * miller_den + p * c_miller) * denominator
+          + p * c_in_out * numerator * miller_den,
           -p * c1 * miller_den, Polynomial([0])],
          [-p * c1 * t_den * denominator + g_half ** 2 * numerator,
           (g2 + g6 + p * (c_x + c1 + c2)) * t_den + g_half * (g_half + p * c_mid), -p * c2 * t_den],
@@ -151,7 +153,7 @@ def network_input_response(values, frequency):
     t_den = 2 * g_half + p * values["c4mid_f"]
     y_xx = g_half * (g_half + p * values["c4mid_f"]) / t_den
     y_xy = g_half ** 2 / t_den
-    miller = p * values["cmiller_f"] / (1 + p / (2 * np.pi * values["miller_pole_hz"]))
+    miller = p * values["cmiller_f"] / (1 + p / (2 * np.pi * values["miller_pole_hz"])) + p * values["cin_out_f"] * gain
     m = np.array([
         [g1 + g_dac + p * (values["csum_f"] + c1) + miller, -p * c1, 0],
         [-p * c1 + y_xy * gain, g2 + y_xx + g6 + p * (values["cx_f"] + c1 + c2), -p * c2],
@@ -160,16 +162,17 @@ def network_input_response(values, frequency):
     return -gain * s
 
 
-@pytest.mark.parametrize("frequency", [5e3, 40e3])
-def test_input_paths_against_network(binary, frequency):
+@pytest.mark.parametrize("frequency, changes", [(5e3, {}), (40e3, {}), (40e3, {"cin_out_f": "5.2e-15"})])
+def test_input_paths_against_network(binary, tmp_path, frequency, changes):
     settle, clocks, amplitude = 8000, 2000, 0.01
-    response = model_sim.open_loop_response(binary, NOMINAL, clocks, amplitude,
+    response = model_sim.open_loop_response(binary, variant(tmp_path, changes), clocks, amplitude,
                                             frequency, settle=settle)
     t = (settle + np.arange(clocks)) / FS
     basis = np.column_stack([np.sin(2 * np.pi * frequency * t),
                              np.cos(2 * np.pi * frequency * t), np.ones(clocks)])
     a, b, _ = np.linalg.lstsq(basis, response, rcond=None)[0]
-    expected = network_input_response(nominal_values(), frequency)
+    values = dict(nominal_values(), **{name: float(text) for name, text in changes.items()})
+    expected = network_input_response(values, frequency)
     assert complex(a, b) / (amplitude / 2) == pytest.approx(expected, rel=1e-4)
 
 
@@ -179,6 +182,10 @@ def test_input_paths_against_network(binary, frequency):
     {"amp_pole2_hz": "560e3", "amp_pole3_hz": "1.3e6", "amp_zero_hz": "1.2e6", "amp_zero2_hz": "7.5e6",
      "amp_gain": "1850", "amp_pole1_hz": "36e3"},
     {"c4mid_f": "0", "cmiller_f": "0"},
+    {"cin_out_f": "5.2e-15"},
+    {"amp_gain": "1864", "amp_pole1_hz": "36.3e3", "amp_pole2_hz": "537e3", "amp_pole3_hz": "1.45e6",
+     "amp_pole4_hz": "50.7e6", "amp_zero_hz": "1.30e6", "amp_zero2_hz": "7.91e6", "amp_zero3_hz": "28.4e6",
+     "cin_out_f": "5.26e-15", "cmiller_f": "0.68e-12", "miller_pole_hz": "120e3", "steps_per_clock": "256"},
     {"r4_ohm": "1.134e6"},
 ])
 def test_resonance_against_network(binary, tmp_path, changes):

@@ -28,3 +28,5 @@ the AC run. At 2 MHz the response still leaves 11 to 14 % (8.6 % up to
 point did not converge, so it was not kept. The 2 MHz op-amp fit and the
 8 MHz input-admittance fit stay open, with the model rows at those rates
 on the pending list.
+They were closed by new fit forms, in the design note on the op-amp and
+input fits at 2 and 8 MHz.
