@@ -226,39 +226,30 @@ or low, at 4 and 8 MHz, in the same form.
      - 8 MHz
    * - 7|6
      - ff, 1.62 V, 70 C, res and cap low
-     - -21.2 %: +2.40 %, -3.23 %
-     - -20.9 %: +3.42 %, -2.39 %
+     - -21.8 %: +1.77 %, -3.86 %
+     - -22.0 %: +2.03 %, -3.77 %
    * - 6|5
      - ff, 1.62 V, 70 C, res and cap low
-     - -15.7 %: +3.45 %, -2.87 %
-     - -15.0 %: +4.82 %, -1.60 %
+     - -16.3 %: +2.81 %, -3.48 %
+     - -16.3 %: +3.31 %, -3.04 %
    * - 2|1
      - ss, 1.62 V, 0 C, res and cap high
-     - +13.5 %: +5.04 %, -3.89 %
-     - +14.0 %: +5.43 %, -3.52 %
+     - +12.4 %: +3.99 %, -4.84 %
+     - +11.8 %: +3.30 %, -5.45 %
    * - 1|0
      - ss, 1.62 V, 0 C, res and cap high
-     - +25.0 %: +5.80 %, -3.82 %
-     - +26.8 %: +7.23 %, -2.51 %
+     - +23.8 %: +4.72 %, -4.82 %
+     - +24.1 %: +4.91 %, -4.67 %
 
-At 4 MHz the worst residuals that stand for a part are +5.80 % on code 1
-at the 1|0 boundary at ss, 1.62 V, 0 C with the passives high, and
--4.17 % on code 4 at the 5|4 boundary at ff, 1.62 V, 70 C, which the sweep
-at typical passives reaches with plates 16 % small, so that figure is a
-bound. The boundaries at ss lie about 1.2 % above the half step at 4|3,
-where the plates are at their drawn size, and at cap high the replica's
-own capacitance adds about 0.7 %, so the upper codes carry the larger
-residuals at ss.
-
-At 8 MHz the 1|0 boundary at ss, 1.62 V, 0 C with the passives high lies at
-a plate scale of 0.998 and leaves code 1 at +7.23 %, outside the +/-6 % of
-the specification without mismatch. The slow_cold corner itself is 0.2 %
-of capacitance on the code 0 side, and over the five mismatch samples of
-the tau_trimmed_8m row two of them end on code 1 at +7.56 % and +7.38 %
-(``signoff sim signoff/divreso.toml trim --corner slow_cold --samples 5
---at fclk=8e6``), so that row fails. The replica's own capacitance is
-10.9 % of the replica at 8 MHz against 5.7 % at 4 MHz, which doubles its
-shift at cap high (design note on the 8 MHz boundary).
+At both rates the worst residuals that stand for a part lie on the lower
+code at ss with the passives high, -4.84 % at 4 MHz and -5.45 % at 8 MHz,
+both at the 2|1 boundary. The replica's own capacitance, which does not
+follow the kit's MIM corner, is 5.7 % of the replica at 4 MHz and 10.9 %
+at 8 MHz, so its shift at cap high doubles at 8 MHz (design note on the
+8 MHz boundary). The 3.6 um plate of sub-bank 1 was sized on these four
+corners. With a 5.1 um plate the 8 MHz boundaries at ss read -6.79 % and
+-6.12 % on the lower code, and with none +7.23 % on code 1 at 1|0 (design
+note on the replica at the rates).
 
 Runs: ``signoff sim benches/boundaries.toml boundaries --corner C
 --samples 0`` at ss_cold, ff_hot_low_supply, ss_cold_rc_high and
@@ -291,7 +282,7 @@ the untrimmed error at code 3.
      - 0: -2.55 %, +26.8 %
    * - fast_hot: ff, 1.98 V, 70 C, res and cap low
      - 7: +1.95 %, -21.6 %
-     - 6: -3.33 %, -21.6 %
+     - 7: +2.57 %, -21.6 %
      - 7: +1.64 %, -21.9 %
    * - ss, 1.62 V, 0 C, res and cap low
      - 7: -4.81 %, -26.9 %
@@ -306,11 +297,10 @@ The figures come from ``signoff sim signoff/divreso.toml trim --corner C
 --samples 0`` for the first three lines and ``signoff sim
 signoff/crossings.toml trim --corner C --samples 0`` for the last two,
 with ``--at fclk=4e6``, ``8e6`` or ``2e6``, all on 23 December 2026 with
-the replica's 5.1 um plate in place. The passive crossings sit at the ends
+the replica's 3.6 um plate in place. The passive crossings sit at the ends
 of the bank, where the replica cannot move the code, so their errors follow
 the extracted filter alone. The ss crossing with the passives low keeps the
-least margin at 2 MHz, -5.06 % on code 7. At fast_hot and 8 MHz the corner
-lies close to the 7|6 boundary, and the search ends on code 6 at -3.33 %.
+least margin at 2 MHz, -5.06 % on code 7.
 
 5. Attempts
 ===========

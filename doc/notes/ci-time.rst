@@ -578,3 +578,64 @@ The three 2,000-clock records of the extracted circuit took 46
 core-minutes with two jobs on the machine, and all other runs 41 more.
 Even with every other run halved, the chain of two whole-circuit runs
 keeps CI near 40 minutes on two cores here, so the CI time stays open.
+
+11. Four-part core
+------------------
+
+On the redrawn core with four sub-banks the whole-circuit deck holds 593
+MOSFETs, 4,544 capacitors and 585 resistors in 3,852 equations, most of
+them the body nodes of the kit's MOSFET model. A 185-clock run at tt
+(``rusage all``, one core, 23 December 2026) took 177 s: 79 accepted time
+points a clock, 4.6 Newton iterations a point and 2.7 ms an iteration, of
+which 1.6 ms went to device evaluation and 0.6 ms to the KLU factor. About
+60 of the 79 points follow the four clock edges. Every device is evaluated
+in full at the first iteration of each time point, so a device that sits
+still between the edges still costs its share.
+
+The table below gives the change in time of the same run when one part is
+taken out or one setting changed. The first three lines are measurements
+of where the time goes, and none of them is a change to the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 32
+
+   * - Deck
+     - Time
+     - Kept
+   * - Core's 3,053 extracted capacitors left out
+     - -21 %
+     - no, a measurement
+   * - Core's 166 bank switches as 1 kOhm resistors
+     - -16 %
+     - no, a measurement
+   * - Replica left out (107 MOSFETs)
+     - -15 %
+     - no, a measurement
+   * - reltol 2e-3
+     - -6 %
+     - no, it loosens every tolerance
+   * - Clock edges of 2 ns in place of 1 ns
+     - -12 %
+     - yes
+   * - Clock edges of 3 ns
+     - -14 %
+     - no, little more than 2 ns
+   * - 2 ns edges and trtol 28
+     - -21 %
+     - no, not checked over a record
+   * - 2 ns edges and a 50 ns ceiling
+     - 0 %
+     - no
+   * - Smooth tanh clocks with one breakpoint an edge
+     - +17 %
+     - no
+   * - Gear integration
+     - +56 %
+     - no
+
+With 2 ns edges a 100-clock run at tt read 68.6 clocks to a valid
+bitstream, 0.227 V of filter swing and 117.5 uW (``signoff sim
+signoff/divreso.toml modulator --corner tt --at nrec=100``). A 2,000-clock
+run therefore still takes about 35 minutes at tt on one core, more than
+twice the aim of 15 minutes.

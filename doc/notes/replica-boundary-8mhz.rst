@@ -23,10 +23,14 @@ cap high. At 8 MHz the boundaries at ff, 1.62 V, 70 C with res and cap low
 also sit high (6|5 at +4.82 % and -1.60 %), so a shift of the threshold
 alone would move the miss to the other end.
 
-**Fix.** Not made here. The node's own share must fall at 8 MHz, for
-example with a replica of twice the capacitance on half the resistance
-(two strings of nine units in parallel), and the boundaries at ss must
-then be brought back to the half step.
+**Fix.** Sub-bank 1 of the replica gained a plate of its own, first of
+5.1 um and then of 3.6 um, which moves the replica's share of fixed
+capacitance back toward the filter's. With the 3.6 um plate the 1|0
+boundary at this corner reads +4.91 % and -4.67 % at 8 MHz, and the five
+samples of slow_cold end on code 0 at -3.02 to -2.81 % (design note on the
+replica at the rates). The node's own share is unchanged, so a replica
+of twice the capacitance on half the resistance remains the way to take
+the corner dependence out.
 
 Runs: ``signoff sim signoff/divreso.toml trim --corner slow_cold --samples
 5 --at fclk=8e6`` and ``signoff sim benches/boundaries.toml boundaries

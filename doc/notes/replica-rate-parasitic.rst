@@ -39,3 +39,47 @@ then ended on code 0 at -3.02 to -2.81 % (``signoff sim
 signoff/divreso.toml trim --corner slow_cold --at fclk=8e6 --samples 5``,
 23 December 2026). The small plate tracks the cells' plate-edge term less
 well, which moves the replica by a small part of its 0.05 pF.
+
+**Third failure.** With the 5.1 um plate the boundary sweep at ss,
+1.62 V, 0 C with the passives high put the 8 MHz boundaries 2|1 and 1|0 at
++1.82 % and -6.79 %, and +3.30 % and -6.12 %, so a part between that
+corner and typical passives would trim outside +/-6 %. Without the plate
+the same boundaries had read +5.43 % and -3.52 %, and +7.23 % and
+-2.51 %. The plate moved every boundary at 8 MHz down by about 3.7 % and
+at 4 MHz by about 1.7 %, twice what centring needs.
+
+**Third fix.** The plate is 3.6 um (0.145 of a cell). The table below
+gives the boundaries that bound the range at the two corners of passives,
+each as the upper code's and the lower code's trimmed error
+(``signoff sim benches/boundaries.toml boundaries --corner C --samples 0
+--at fclk=F``, 23 December 2026, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 29 29
+
+   * - Corner
+     - Boundary
+     - 4 MHz
+     - 8 MHz
+   * - ss, 1.62 V, 0 C, res and cap high
+     - 2|1
+     - +3.99 %, -4.84 %
+     - +3.30 %, -5.45 %
+   * - ss, 1.62 V, 0 C, res and cap high
+     - 1|0
+     - +4.72 %, -4.82 %
+     - +4.91 %, -4.67 %
+   * - ff, 1.62 V, 70 C, res and cap low
+     - 7|6
+     - +1.77 %, -3.86 %
+     - +2.03 %, -3.77 %
+   * - ff, 1.62 V, 70 C, res and cap low
+     - 6|5
+     - +2.81 %, -3.48 %
+     - +3.31 %, -3.04 %
+
+Over five mismatch samples at 8 MHz the search then ended on code 3 at tt
+(+0.79 to +0.97 %), code 0 at slow_cold (-3.02 to -2.81 %) and code 7 at
+fast_hot (+2.46 to +2.62 %) (``signoff sim signoff/divreso.toml trim
+--corner tt,slow_cold,fast_hot --at fclk=8e6 --samples 5``).
