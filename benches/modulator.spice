@@ -49,15 +49,14 @@ VIIREF iref_s iref_pin 0
 * -----------------------------------------------------------------------------
 * Clocks and reset
 * -----------------------------------------------------------------------------
-* 2 ns edges, 50% points on k*tclk for CLK and at 12.5% and 87.5% of the
+* 1 ns edges, 50% points on k*tclk for CLK and at 12.5% and 87.5% of the
 * period for CLK75. The breakpoints of the edges keep the time step short
-* while the StrongARM regenerates. After the breakpoint at the end of an
-* edge ngspice restarts from a tenth of its last step, and 2 ns edges take
-* a sixth fewer time points than 1 ns edges (12,401 against 14,962 in
-* 185 clocks at tt on the extracted core).
-VCLK   clk_s  0 pulse(0 {vdd} {-1n+tclk} 2n 2n {tclk/2-2n} {tclk})
+* while the StrongARM regenerates. With 2 ns edges the step inside the
+* edge grew to about 0.8 ns and spanned the decision, so the filter swing
+* nearly doubled.
+VCLK   clk_s  0 pulse(0 {vdd} {-0.5n+tclk} 1n 1n {tclk/2-1n} {tclk})
 RCLK   clk_s  clk 50
-VCK75  ck75_s 0 pulse(0 {vdd} {tclk/8-1n} 2n 2n {0.75*tclk-2n} {tclk})
+VCK75  ck75_s 0 pulse(0 {vdd} {tclk/8-0.5n} 1n 1n {0.75*tclk-1n} {tclk})
 RCK75  ck75_s ck75 50
 VRSTN  rstn_s 0 pwl(0 0 {trel-0.5n} 0 {trel+0.5n} {vdd})
 RRSTN  rstn_s rstn 50

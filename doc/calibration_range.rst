@@ -180,7 +180,9 @@ corners with passives high or low cross the end boundaries with plates
 within about 11 % of their drawn size, and their figures stand for a part.
 
 The table below gives the seven boundaries on the extracted core at the two
-transistor crossings at 4 MHz, without mismatch. Each cell holds the
+transistor crossings at 4 MHz, with the replica's 3.6 um plate and without
+mismatch. The 1|0 figures at ss and the 7|6 figures at ff are reached with
+plates 29 % and 27 % from their drawn size, so they are bounds. Each cell holds the
 untrimmed error at the boundary, then the upper code's and the lower
 code's trimmed error.
 
@@ -192,26 +194,26 @@ code's trimmed error.
      - ss, 1.62 V, 0 C, typical passives
      - ff, 1.62 V, 70 C, typical passives
    * - 7|6
-     - -21.5 %: +2.10 %, -3.49 %
-     - -22.7 %: +0.41 %, -5.04 %
+     - -22.0 %: +1.49 %, -4.11 %
+     - -23.2 %: -0.16 %, -5.63 %
    * - 6|5
-     - -16.1 %: +3.09 %, -3.21 %
-     - -17.2 %: +1.67 %, -4.52 %
+     - -16.7 %: +2.39 %, -3.88 %
+     - -17.9 %: +0.93 %, -5.23 %
    * - 5|4
-     - -10.0 %: +3.78 %, -3.00 %
-     - -11.0 %: +2.51 %, -4.17 %
+     - -10.7 %: +3.04 %, -3.71 %
+     - -11.8 %: +1.72 %, -4.92 %
    * - 4|3
-     - -2.5 %: +4.94 %, -2.48 %
-     - -3.7 %: +3.70 %, -3.62 %
+     - -3.3 %: +4.17 %, -3.22 %
+     - -4.4 %: +2.94 %, -4.34 %
    * - 3|2
-     - +5.3 %: +5.30 %, -2.47 %
-     - +4.3 %: +4.32 %, -3.35 %
+     - +4.5 %: +4.45 %, -3.32 %
+     - +3.5 %: +3.47 %, -4.20 %
    * - 2|1
-     - +15.2 %: +6.59 %, -2.45 %
-     - +14.2 %: +5.75 %, -3.22 %
+     - +14.2 %: +5.63 %, -3.32 %
+     - +13.3 %: +4.78 %, -4.09 %
    * - 1|0
-     - +26.9 %: +7.37 %, -2.39 %
-     - +26.0 %: +6.68 %, -3.01 %
+     - +25.8 %: +6.40 %, -3.29 %
+     - +24.9 %: +5.70 %, -3.91 %
 
 The table below gives the end boundaries at the corners with passives high
 or low, at 4 and 8 MHz, in the same form.

@@ -617,7 +617,7 @@ of where the time goes, and none of them is a change to the design.
      - no, it loosens every tolerance
    * - Clock edges of 2 ns in place of 1 ns
      - -12 %
-     - yes
+     - no, the step spans the decision
    * - Clock edges of 3 ns
      - -14 %
      - no, little more than 2 ns
@@ -634,8 +634,14 @@ of where the time goes, and none of them is a change to the design.
      - +56 %
      - no
 
-With 2 ns edges a 100-clock run at tt read 68.6 clocks to a valid
-bitstream, 0.227 V of filter swing and 117.5 uW (``signoff sim
-signoff/divreso.toml modulator --corner tt --at nrec=100``). A 2,000-clock
-run therefore still takes about 35 minutes at tt on one core, more than
-twice the aim of 15 minutes.
+The 2 ns edges were first kept. A 100-clock run at tt read 68.6 clocks to
+a valid bitstream, 0.227 V of filter swing and 117.5 uW, as before, but the
+2,000-clock run of ``make spectrum`` on a clean clone read 0.400 V of swing
+and 62.6 dB at tt, and the 200-clock runs 0.348 V at 8 MHz and 0.443 V at
+2 MHz, against 0.238 V at 8 MHz with 1 ns edges (``signoff sim
+signoff/divreso.toml modulator --corner tt --at fclk=8e6 --at nrec=200``).
+Inside a 2 ns edge the step
+grows to 0.8 ns (200, 400, 800 and 600 ps), which spans the StrongARM
+decision, as the smooth clocks of section 10 did. The edges are back at
+1 ns, so a 2,000-clock run still takes about 35 minutes at tt on one core,
+more than twice the aim of 15 minutes.
