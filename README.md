@@ -49,28 +49,31 @@ the real-number model with parameters from block runs on that netlist at
 the same corner. Noise figures are estimates from .noise, because ngspice
 has no periodic noise analysis.
 
-| Row | Limit | Measured | Corner | Source, run |
+| Row | Limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| Peak SNDR in 50 kHz, -3 dBFS, after calibration (dB) | >= 64 | 69.33, 68.76 | tt, slow_cold | model, signoff sim of 0aa4cd8 (tt) and CI of aa94e4c (slow_cold) |
-| Dynamic range, stretch (dB) | >= 72 | 73.31, 72.44 | tt, slow_cold | model, as above |
-| Model resonance against the AC run (%) | -3 to 3 | 1.23, 1.12 | tt, slow_cold | model against extracted, as above |
-| Op-amp loop UGBW, worst of tt, slow_cold, fast_hot (MHz) | >= 4.6 | 6.82 | fast_hot | extracted, signoff sim of cb307cd |
-| Op-amp loop phase margin, worst (deg) | >= 55 | 60.7 | slow_cold | extracted, as above |
-| In-band input-referred noise, worst (uV rms) | <= 70 | 50.7 | slow_cold | extracted, as above |
-| Time constant after calibration, crossings, 20 samples (%) | -6 to 6 | -5.13 to 4.62 | ss_cold_rc_low, ff_hot_rc_high | extracted, CI of aa94e4c |
-| Reset release at 8 and 2 MHz (clocks) | <= 120 | 67.6, 64.6 | slow_cold, tt | extracted, CI of aa94e4c |
-| Filter swing over 200 clocks at 8 and 2 MHz (V) | <= 0.6 | 0.242, 0.223 | slow_cold, tt | extracted, CI of aa94e4c |
-| Power at 8 and 2 MHz, times 4 MHz over the clock (uW) | <= 220 | 116.1, 156.0 | tt | extracted, CI of aa94e4c (232.2 and 78.0 uW as drawn) |
-| Loop crossing over the clock at 2 and 8 MHz, worst | >= 1.15 | 2.50, 1.32 | fast_hot | extracted, signoff sim of cb307cd |
+| Peak SNDR in 50 kHz, -3 dBFS, after calibration (dB) | >= 64 | 68.69 | tt | model |
+| Peak SNDR in fclk/80 at 2 and 8 MHz (dB) | >= 64 | 67.63 | tt, 8 MHz | model |
+| Dynamic range, stretch, 4 MHz (dB) | >= 72 | 72.45 | slow_cold | model |
+| Model resonance against the AC run, every rate (%) | -3 to 3 | 1.57 | fast_hot, 2 MHz | model against extracted |
+| Op-amp loop UGBW (MHz) | >= 4.6 | 6.82 | fast_hot | extracted |
+| Op-amp loop phase margin (deg) | >= 55 | 60.7 | slow_cold | extracted |
+| Loop crossing over the clock at 2 and 8 MHz | >= 1.15 | 1.32 | fast_hot, 8 MHz | extracted |
+| In-band input-referred noise (uV rms) | <= 70 | 50.7 | slow_cold | extracted, .noise estimate |
+| Time constant after calibration, 20 samples (%) | -6 to 6 | -3.87 | fast_hot | extracted |
+| Time constant after calibration, crossings, 20 samples (%) | -6 to 6 | -4.97 | ss_cold_rc_low | extracted |
+| Reset release (us) | <= 30 | 16.9 | slow_cold | extracted |
+| Reset release at 8 and 2 MHz (clocks) | <= 120 | 64.6, 64.6 | slow_cold, tt | extracted |
+| Filter swing, -3 dBFS (V) | <= 0.6 | 0.252 | slow_cold | extracted |
+| Power in conversion at tt (uW) | <= 220 | 117.4 | tt | extracted |
+| Power at 8 and 2 MHz, times 4 MHz over the clock (uW) | <= 220 | 116.1, 156.0 | tt | extracted (232.2 and 78.0 uW as drawn) |
+| Whole-circuit SNDR, 2,000 clocks (dB) | >= 56, >= 60 at tt | 66.00 (72.21 at tt) | fast_hot | extracted |
 
-The whole-circuit rows at 4 MHz, the 20-sample calibration rows at the
-three corners and the planted faults are judged by the CI run of each
-landing; their figures on the redrawn core are in the log of that run
-and in the datasheet once generated from it. The model rows at 2 and
-8 MHz stand open in `signoff/pending`, because two of the model bench's
-block fits fail on the redrawn core, and so do the whole-circuit run
-time, the CI time, the replica comparator's offset at the crossings and
-the stretch dynamic range.
+Every figure above comes from the clean-clone CI run of commit c85d4de on
+23 December 2026, which exited 0: divreso and resonator signed off, and
+crossings open only on the replica comparator's offset. The 8 MHz dynamic
+range stretch goal, the replica offset at the crossings, the whole-circuit
+run time, the CI time and the blocks not drawn yet stand in
+`signoff/pending`.
 
 The spectrum below was written by `python3 -m divreso.spectrum_plot` from
 the tt record of the CI run of commit 4bfe1be on 2026-12-22, on the core
