@@ -508,9 +508,7 @@ def peak_figures(binary, params, seed, fs, band, other_bands=()):
         for width in (band, *other_bands):
             result = sndr(record.bits[:RECORD_CLOCKS], fs, fin, width, window=WINDOW,
                           tone_margin=0 if overloaded else TONE_MARGIN)
-            if overloaded:
-                margins.append(np.nan)
-            else:
+            if not overloaded:
                 margin = leakage_margin_db(record.bits, RECORD_CLOCKS, fs, width, result)
                 if margin < LEAKAGE_MARGIN_DB:
                     raise MeasurementError(
@@ -525,7 +523,7 @@ def peak_figures(binary, params, seed, fs, band, other_bands=()):
         peaks.append(record.vout_pk)
     return [("sndr_db", float(np.mean(sndrs))), ("sndr_spread_db", float(np.ptp(sndrs))),
             ("hd3_dbc", float(np.mean(hd3s))), ("tone_hz", fin),
-            ("leakage_margin_db", float(np.nanmin(margins)) if overloads == [] else np.nan),
+            ("leakage_margin_db", np.nan if overloads else float(min(margins))),
             ("vout_pk", float(max(peaks))),
             ("overload_clock", float(min(overloads)) if overloads else -1.0)] + \
         [(band_name(other), float(np.mean(values))) for other, values in others.items()]
