@@ -53,7 +53,9 @@ replica, comparators, latch, DAC and bias are schematics with estimated
 wire loads. The figures come from ``signoff run signoff/crossings.toml
 -j 2`` on 2026-12-22, except the boundary line, which comes from
 ``signoff sim benches/boundaries.toml boundaries --corner C`` on the same
-day. The noise is an estimate from .noise.
+day. The noise is an estimate from .noise. The time-constant errors are
+read against the nominal that the datasheet defines in section 8,
+Calibration.
 
 .. list-table::
    :header-rows: 1

@@ -243,7 +243,7 @@ Rows over mismatch give the worst of 20 samples a corner.
      - 60.7
      - slow_cold
      - extracted
-   * - Time constant after calibration, 20 samples (%)
+   * - Time constant after calibration, 20 samples (%, defined in section 8)
      - -6 to 6
      - -3.87
      - fast_hot
@@ -426,6 +426,10 @@ The calibration searches the 3-bit code in 54 clocks (13.25 us after RSTN)
 and writes it to all ten banks. The table below gives the code and the
 time-constant error before and after calibration over 20 mismatch samples
 a corner, for the run of commit 4bfe1be on 2026-12-22, on the core before the four-part banks. On the four-part core the 20-sample row reads -3.87 % at worst (fast_hot), CI run of commit c85d4de.
+The time-constant error is the nominal resonance, 38.73 kHz at 4 MHz and
+in proportion to the clock at the other rates, over the resonance fitted on
+the extracted core at the code in question (the chosen code after
+calibration, code 3 before), less one.
 
 .. list-table::
    :header-rows: 1

@@ -59,8 +59,8 @@ has no periodic noise analysis.
 | Op-amp loop phase margin (deg) | >= 55 | 60.7 | slow_cold | extracted |
 | Loop crossing over the clock at 2 and 8 MHz | >= 1.15 | 1.32 | fast_hot, 8 MHz | extracted |
 | In-band input-referred noise (uV rms) | <= 70 | 50.7 | slow_cold | extracted, .noise estimate |
-| Time constant after calibration, 20 samples (%) | -6 to 6 | -3.87 | fast_hot | extracted |
-| Time constant after calibration, crossings, 20 samples (%) | -6 to 6 | -4.97 | ss_cold_rc_low | extracted |
+| Time constant after calibration, 20 samples (%, datasheet section 8) | -6 to 6 | -3.87 | fast_hot | extracted |
+| Time constant after calibration, crossings, 20 samples (%, datasheet section 8) | -6 to 6 | -4.97 | ss_cold_rc_low | extracted |
 | Reset release (us) | <= 30 | 16.9 | slow_cold | extracted |
 | Reset release at 8 and 2 MHz (clocks) | <= 120 | 64.6, 64.6 | slow_cold, tt | extracted |
 | Filter swing, -3 dBFS (V) | <= 0.6 | 0.252 | slow_cold | extracted |
